@@ -1,0 +1,64 @@
+* Gavrel wide-swing bias generator
+
+.subckt gavrel_bias VDD VSS IREF VBP VBPC VBNC VBT VREF
+
+* Reference mirror
+* nfet_01v8 L=8, 0.5 uA per 2.5 um finger: gm/ID 15, V_DSsat 0.11 V. The low V_DSsat keeps the
+* VBP sink in saturation at ss_n40C_1v62, where VBP sits only 0.26 V above VSS.
+xref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=8 nf=20 ad=7.25 as=7.975 pd=55.8 ps=61.38
+xsink_vbp VBP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=8 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16
+xsink_vbpc VBPC IREF VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=8 nf=12 ad=4.35 as=5.075 pd=33.48 ps=39.06
+xsink_vbt VBT IREF VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=8 nf=10 ad=3.625 as=4.35 pd=27.9 ps=33.48
+
+* Unit replica
+* The unit, its steering switch and its cascode, with the unit gate taken from the cascode
+* drain, so the replica unit sees exactly the V_SD of the core's units.
+* pfet_01v8 W=12.9 L=16 at 1.5 uA: gm/ID 8, as the unit
+xreplica_unit replica_drain VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
+* switch held on, as a steering switch
+xreplica_switch replica_source VSS replica_drain VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvt L=1 at 0.4 uA/um: gm/ID 12, as the cascodes
+xreplica_cascode VBP VBPC replica_source VDD sky130_fd_pr__pfet_01v8_lvt w=3.75 l=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+
+* Cascode gate
+* lvt L=4 in 0.42 um fingers at 6 uA (1.8 uA/um). Each unit is left 85 to 165 mV above its
+* V_DSsat, the least at ss_n40C_1v62 where the headroom under VDD is tightest.
+* Keep the fingers at 0.42 um, because the narrow-width shift is what makes the diode track
+* the cascode over corners. L=4 gives 13 um2 of gate, so VBPC moves by about 2.5 mV (sigma)
+* with mismatch: the charge taken at each steering edge depends on the unit V_SD, and the
+* L=1 diode of 0.84 um2 made that the largest term of the offset.
+xcascode_diode VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.36 l=4 nf=8 ad=0.4872 as=0.5964 pd=5.88 ps=7.14
+
+* NMOS cascode gate
+* pfet_01v8 L=16 at the unit density (gm/ID 8), 1 uA
+xncascode_source VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=16 ad=2.494 as=2.494 pd=17.78 ps=17.78
+* nfet_01v8 W=0.42 L=16 at 2.4 uA/um (gm/ID 2.6) holds VBNC between 1.18 and 1.20 V at all three
+* corners. A VBNC sweep gave the flattest sink current down to the lowest ramp level near 1.15 V
+* at every corner, although that puts the mirror 0.1 V above its V_DSsat at tt.
+xncascode_diode VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Preamplifier tail gate
+* pfet_01v8 L=2 at 1.25 uA/um: gm/ID 7, 5 uA
+xtail_diode VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Comparator reference
+* source copies the tail diode, so VREF follows the preamplifier current
+xvref_source VREF VBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* nfet_01v8 L=1 at 2.5 uA/um: gm/ID 12.6, the density of the preamplifier loads
+xvref_diode VREF VREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Decoupling
+* 2 fF/um2 on (w + 0.15) x (l + 0.15): 5 pF, 1 pF and 0.5 pF
+xcap_vbp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xcap_vbpc VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcap_vbt VBT VDD sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcap_vbnc VBNC VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcap_vref VREF VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* Wire estimates
+cw_iref IREF VSS 10f
+cw_vbp VBP VSS 20f
+cw_vbpc VBPC VSS 20f
+cw_vbnc VBNC VSS 10f
+
+.ends gavrel_bias

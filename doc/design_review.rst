@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, working from the requirements and
+the plan alone. Each finding below came with a failing case, and the plan was changed
+before any circuit was drawn. A second reading of the plan added the cases R1 to R4. No
+limit was eased for any of them.
+
+"Covered" means a bench or test in this repository exercises the case today. "Pending"
+names the part that will cover it, and the same part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Preamplifier with plain diode loads gives a single-ended gain of 0.5 to 1.2, so the
+       auto-zero loop has no crossover and offsets are not divided down.
+     - blocks rows
+     - Cross-coupled NMOS of about 0.7 of the diode size beside the loads.
+     - Covered: autozero bench prints ``phase_margin_deg`` and ``preamp_gain`` at every corner.
+   * - 2
+     - The comparator is undefined while armed, so a stale trip can stop the count at 1
+       for T near 10 ns.
+     - blocks rows
+     - The control ignores TRIP for the first four discharge edges, then stops on the
+       first rising edge of the synchronised trip.
+     - Covered: convert bench hit at T = 10.05 ns. Pending: logic bench case with TRIP high
+       while armed.
+   * - 3
+     - Co-simulation stamps outputs on the design's time precision, and slow edges read by
+       bridges at 0.1 and 0.9 V are unknown for most of a period.
+     - blocks rows
+     - Control compiled with 1 ps precision; kit cells load HIT, CLK and TRIP; bridges
+       switch at half the supply.
+     - Covered: convert bench fails when the charge interval at the core differs from the
+       source interval by more than 5 ps.
+   * - 4
+     - The supply figure left out the control.
+     - incomplete figure
+     - Supply bench runs the synthesised control on the kit's transistor cells.
+     - Covered: supply bench.
+   * - 5
+     - Jitter estimate missed the held sample, the coupling node's kT/C and source noise,
+       and .noise cannot sit at the trip point with switches.
+     - stretch row
+     - Switches replaced by large inductors in the jitter bench; all terms added.
+     - Covered: jitter bench, which says its figure is an estimate.
+   * - 6
+     - The first counted edge decided on a delayed copy of the hit reads a hit 0.3 ns
+       before an edge as 20.3 ns at the slow corner.
+     - blocks rows on silicon
+     - The first edge flip-flop samples the buffered hit itself, ORed with CHARGE.
+     - Pending: transistor-level aperture bench of the synthesised hit and edge flip-flops,
+       with the flow.
+   * - 7
+     - Leakage through the open AZ_INV switch at 125 C moves the stretch factor by about 3 %.
+     - threatens stretch rows
+     - AZ_INV is a T-switch whose middle node is held at the trip level.
+     - Covered: stretch bench at ff_125C_1v98. Pending: the model's leakage term.
+   * - 8
+     - A missing trip times out at 127 counts, which also loses the next hit.
+     - minor
+     - Time-out after 88 counts, READY near 980 ns.
+     - Pending: logic bench case with no trip, and a recovery run as a make target.
+   * - 9
+     - With the cascode below the steering switch the cascode drains carry their charge to
+       the dump node, and the stretch factor falls to about 39.0.
+     - blocks stretch rows
+     - Order unit, switch, cascode, with shared ramp-side and dump-side cascodes.
+     - Covered: stretch bench. Pending: model bench with C_p from the extracted core.
+   * - 10
+     - A minimum output inverter has a trip sigma near 29 mV, about 37 ps at the input.
+     - blocks offset row
+     - Output inverter sized for sigma(Vm) of 5 mV at most.
+     - Covered: mismatch bench.
+   * - 11
+     - The valid-time chain missed a register edge and the fixed charge offsets.
+     - margin
+     - VALID from the synchronised stop edge, chain recomputed.
+     - Covered: convert bench.
+   * - 12
+     - One dump node for the 60 uA steps and the sink leaves the sink no headroom at
+       ff_125C_1v98.
+     - margin
+     - The sink has its own dump node, which sees only 1.5 uA steps.
+     - Covered: stretch bench at ff_125C_1v98 and ss_n40C_1v62.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A hit still high when READY returns was taken as a new hit at the next edge. The
+       conversion then overflowed, and the real hit 1 us later was lost, cycle after cycle.
+     - blocks function at low duty cycle
+     - The direct hit path counts an edge only if the hit was low at the edge before.
+       CHARGE still covers short pulses.
+     - Covered: every hit of the convert bench stays high for 600 ns, past READY after the
+       short intervals. Pending: the same case in the logic bench.
+   * - R2
+     - While armed, C_R and the coupling node hold their auto-zero levels without limit.
+       At the leakage budget the ramp drifts 0.75 mV/us, about 50 ps of input per
+       microsecond, so a hit after a long idle reads wrong.
+     - blocks rows at low switching rates
+     - The control has a ``refresh`` input that repeats the auto-zero while armed.
+     - Pending: the longest hold time, and a hit at that limit at ff_125C_1v98.
+   * - R3
+     - The aperture bench tried hits only before a clock edge, so a routed clock tree that
+       delays the edge flip-flop can count an edge that has already passed.
+     - blocks function on silicon
+     - The aperture bench must also take hits 0.05 and 0.9 ns after an edge, with the
+       routed clock-tree and hit-path delays, and check the edges counted at every corner.
+     - Pending: aperture bench, with the flow.
+   * - R4
+     - The supply row was read at T = 19.95 ns only, where the comparator spends least time
+       at its trip point and draws least.
+     - blocks supply row
+     - The supply bench takes the mean over three 1 us windows (armed, T = 10.05 ns and
+       T = 19.95 ns) and reports the largest.
+     - Covered: supply bench.

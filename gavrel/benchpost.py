@@ -1,0 +1,207 @@
+"""Figures of the stretch, mismatch, convert and supply benches, from the waveforms a run wrote.
+
+signoff runs this after each deck, in the project's root, with SIGNOFF_DIR naming the run's
+folder and SIGNOFF_VDD its supply. Every figure is printed as 'name = value'.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .measure import MeasureError
+
+# The control ignores the first four discharge edges, so a trip is read only after them.
+TRIP_BLANK = 40e-9
+# The charge interval at the core must equal the source interval within this.
+CHARGE_TOLERANCE = 5e-12
+CODE_BITS = 7
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDD is not set to a number") from None
+
+
+def single_edge(times, what):
+    if len(times) != 1:
+        raise MeasureError(f"expected one {what}, found {len(times)}")
+    return times[0]
+
+
+# Stretch and mismatch
+
+def stretch_runs(folder):
+    """(interval at the core, discharge to trip) of every stretch_*.txt in the folder, by interval."""
+    files = sorted(folder.glob("stretch_*.txt"))
+    if not files:
+        raise MeasureError(f"no stretch_*.txt waveforms in {folder}")
+    level = supply() / 2
+    intervals, durations = [], []
+    for path in files:
+        waves = measure.read_waveform(path, ["charge", "discharge", "trip", "ramp"])
+        time = waves["time"]
+        charge_start = single_edge(measure.crossings(time, waves["charge"], level, 1), f"CHARGE rise in {path.name}")
+        charge_end = single_edge(measure.crossings(time, waves["charge"], level, -1), f"CHARGE fall in {path.name}")
+        discharge_start = single_edge(measure.crossings(time, waves["discharge"], level, 1), f"DISCHARGE rise in {path.name}")
+        blank_end = discharge_start + TRIP_BLANK
+        if np.interp(blank_end, time, waves["trip"]) > level:
+            raise MeasureError(f"TRIP is still high {TRIP_BLANK * 1e9:.0f} ns into the discharge in {path.name}")
+        trip = measure.first_after(measure.crossings(time, waves["trip"], level, 1), blank_end, f"TRIP rise in {path.name}")
+        intervals.append(charge_end - charge_start)
+        durations.append(trip - discharge_start)
+    order = np.argsort(intervals)
+    return np.array(intervals)[order], np.array(durations)[order]
+
+
+def stretch(folder):
+    intervals, durations = stretch_runs(folder)
+    factor, _, _ = measure.stretch_fit(intervals, durations)
+    for interval, duration in zip(intervals, durations):
+        print(f"interval {interval * 1e9:.4f} ns gives discharge {duration * 1e9:.3f} ns")
+    return {"factor": factor,
+            "inl_ps": measure.inl_input_ps(intervals, durations),
+            "offset_ps": measure.offset_input_ps(intervals, durations)}
+
+
+def mismatch(folder):
+    intervals, durations = stretch_runs(folder)
+    if len(intervals) != 2:
+        raise MeasureError(f"the mismatch bench runs two intervals, found {len(intervals)}")
+    factor, _, _ = measure.stretch_fit(intervals, durations)
+    return {"factor": factor, "offset_ps": measure.offset_input_ps(intervals, durations)}
+
+
+# Whole circuit
+
+CONVERT_WAVES = ["hit_source", "clock_source", "charge", "discharge", "valid", "ready", "overflow",
+                 *[f"code{bit}" for bit in range(CODE_BITS)]]
+
+
+def conversions(waves, level):
+    """One record for each hit: source interval, interval at the core, code, valid and ready times."""
+    time = waves["time"]
+    hits = measure.crossings(time, waves["hit_source"], level, 1)
+    if not len(hits):
+        raise MeasureError("the hit source never rises")
+    clock = measure.crossings(time, waves["clock_source"], level, 1)
+    charge_rise = measure.crossings(time, waves["charge"], level, 1)
+    charge_fall = measure.crossings(time, waves["charge"], level, -1)
+    valid = measure.crossings(time, waves["valid"], level, 1)
+    ready = measure.crossings(time, waves["ready"], level, 1)
+    records = []
+    for hit in hits:
+        later = [edge for edge in clock if edge > hit]
+        if len(later) < 2:
+            raise MeasureError(f"the clock has no second edge after the hit at {hit * 1e9:.3f} ns")
+        start = measure.first_after(charge_rise, hit, "CHARGE rise")
+        end = measure.first_after(charge_fall, start, "CHARGE fall")
+        valid_at = measure.first_after(valid, hit, "VALID rise")
+        ready_at = measure.first_after(ready, valid_at, "READY rise")
+        sample = valid_at + 2e-9
+        bits = [np.interp(sample, time, waves[f"code{bit}"]) for bit in range(CODE_BITS)]
+        records.append({
+            "hit": hit,
+            "interval": later[1] - hit,
+            "charge": end - start,
+            "code": measure.code_from_bits(bits, level),
+            "overflow": bool(np.interp(sample, time, waves["overflow"]) > level),
+            "valid": valid_at - hit,
+            "ready": ready_at - hit,
+        })
+    return records
+
+
+def convert(folder):
+    level = supply() / 2
+    waves = measure.read_waveform(folder / "convert.txt", CONVERT_WAVES)
+    records = conversions(waves, level)
+    figures = {}
+    for number, record in enumerate(records, 1):
+        error = record["charge"] - record["interval"]
+        print(f"hit {number} at {record['hit'] * 1e9:.3f} ns: T {record['interval'] * 1e9:.3f} ns, "
+              f"charge at the core {record['charge'] * 1e9:.4f} ns ({error * 1e12:+.2f} ps), code {record['code']}"
+              + " OVERFLOW" * record["overflow"])
+        figures[f"code{number}"] = record["code"]
+    charge_errors = [abs(record["charge"] - record["interval"]) for record in records]
+    figures["charge_error_ps"] = measure.worst(charge_errors, "max") * 1e12
+    if figures["charge_error_ps"] > CHARGE_TOLERANCE * 1e12:
+        raise MeasureError(f"the charge interval at the core differs from the source interval by "
+                           f"{figures['charge_error_ps']:.2f} ps, more than {CHARGE_TOLERANCE * 1e12:.0f} ps")
+    if any(record["overflow"] for record in records):
+        raise MeasureError("a conversion overflowed")
+    figures["valid_ns"] = measure.worst([record["valid"] for record in records], "max") * 1e9
+    figures["ready_ns"] = measure.worst([record["ready"] for record in records], "max") * 1e9
+    figures["span_error_lsb"] = measure.span_error_lsb([record["interval"] for record in records],
+                                                       [record["code"] for record in records])
+    return figures
+
+
+def supply_current(folder):
+    """Largest mean supply current over the windows the deck names in windows.txt, in uA.
+
+    A window marked 'conversion' must hold one rising edge of VALID and one marked 'idle'
+    none, so that the current is that of the sequence the window claims.
+    """
+    level = supply() / 2
+    waves = measure.read_waveform(folder / "supply.txt", ["current", "valid"])
+    valid_edges = measure.crossings(waves["time"], waves["valid"], level, 1)
+    windows_file = folder / "windows.txt"
+    if not windows_file.is_file():
+        raise MeasureError(f"no {windows_file.name} in {folder}")
+    means = {}
+    for line in windows_file.read_text().splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\w+)\s+(\S+)\s+(\S+)\s+(idle|conversion)\s*", line)
+        if not match:
+            raise MeasureError(f"unreadable window line: {line!r}")
+        start, stop = float(match[2]), float(match[3])
+        edges = sum(start < edge < stop for edge in valid_edges)
+        if edges != (match[4] == "conversion"):
+            raise MeasureError(f"window {match[1]} is marked {match[4]} and holds {edges} rising edges of VALID")
+        time, current = waves["time"], waves["current"]
+        if not time[0] <= start < stop <= time[-1]:
+            raise MeasureError(f"window {match[1]} lies outside the run")
+        inside = (time > start) & (time < stop)
+        grid = np.concatenate([[start], time[inside], [stop]])
+        values = np.interp(grid, time, current)
+        means[match[1]] = abs(np.trapezoid(values, grid) / (stop - start)) * 1e6
+    if not means:
+        raise MeasureError(f"{windows_file.name} names no window")
+    for name, value in means.items():
+        print(f"window {name}: mean supply current {value:.2f} uA")
+    return {"current_ua": measure.worst(list(means.values()), "max")}
+
+
+BENCHES = {"stretch": stretch, "mismatch": mismatch, "convert": convert, "supply": supply_current}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m gavrel.benchpost {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]](run_folder())
+    except MeasureError as error:
+        print(f"{argv[0]} bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,79 @@
+# Gavrel
+
+Gavrel is a dual-slope time stretcher on SKY130 for the dead-time loop of a digitally
+controlled buck converter. It measures the 10 to 20 ns interval between a switch-node edge
+(the hit) and the second following edge of the 100 MHz controller clock. A 4 pF ramp
+capacitor is charged at 60 uA for that interval and discharged at 1.5 uA, so the discharge
+lasts 40 times as long and the controller's counter resolves 250 ps of input. The
+comparator that ends the discharge is auto-zeroed onto the ramp capacitor before every
+hit, so the ramp starts at the comparator's own trip point.
+
+```
+ IREF 10 uA -->[ bias ]--VBP, VBPC, VBNC-->[ core: 41 x 1.5 uA PMOS units, steering, ]--RAMP-->[ comparator ]--TRIP--+
+                   |                       [ NMOS sink, C_R 4 pF                   ]            ^   ^                |
+                   +--VBT, VREF------------------------------------------------------------------+   |                |
+                                                   CHARGE, DISCHARGE        AZ_PRE, AZ_INV           |                |
+ HIT, CLK --->[ control (SystemVerilog) ]----------------------------------------------------------+                |
+                 CODE[6:0], VALID, READY, OVERFLOW <------------------------------------------------------------------+
+```
+
+## Results
+
+Every figure below comes from the schematic (transistors with junction areas and estimated
+wire loads, no layout yet), from the `signoff sim` run of the named bench at the named
+corner. The limits are the specification's.
+
+| Row | Limit | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | Bench | Status |
+|---|---|---|---|---|---|---|
+| Stretch factor | 39.2 to 40.8 | 39.998 | 39.714 | 40.116 | stretch | met |
+| Analog INL, input-referred | 60 ps | 1.1 ps | 2.7 ps | 1.9 ps | stretch | met |
+| Stretch-factor mismatch, sigma/mean | 1.0 % | 0.55 % | | | mismatch, 30 samples | met |
+| Offset sigma after auto-zero | 20 ps | 20.9 ps | | | mismatch, 30 samples | missed, pending |
+| Code span error, 10.05 to 19.95 ns | 2 LSB | 0.4 LSB | 0.4 LSB | 0.4 LSB | convert | met |
+| Hit to VALID | 900 ns | 851 ns | 851 ns | 851 ns | convert | met |
+| Hit to READY | 1000 ns | 931 ns | 931 ns | 931 ns | convert | met |
+| Supply current, largest 1 us mean | 400 uA | 179 uA | | | supply | met |
+| Auto-zero loop phase margin | 60 deg | 101.3 deg | 103.7 deg | 103.1 deg | autozero | met |
+| Jitter estimate from .noise (stretch row) | 25 ps | 23.1 ps | 18.1 ps | 28.7 ps | jitter | missed at ff, printed only |
+| Model stretch factor against transistors | 0.5 % | | | | model | not built |
+| Control bench, slack and routing | 0 failures, 0 ns | | | | logic, flow | not built |
+
+The convert bench converts four hits at T = 10.05, 10.3, 15 and 19.95 ns into codes 42,
+44, 63 and 82 at tt_27C_1v80. The preamplifier gain printed by the autozero bench is 3.81,
+3.39 and 3.56 at the three corners.
+
+## Tools
+
+The project needs, as installed on the chip machine: ngspice 45 with XSPICE d_cosim and the
+Icarus Verilog shim, Icarus Verilog, Yosys with read_slang, the SKY130 kit under
+`$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's
+sign-off command (`signoff help`). The last line of `signoff run` is its verdict, and only
+SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF
+OPEN.
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make` | builds the control and runs one whole-circuit conversion at tt_27C_1v80, printing its codes and figures |
+| `make test` | runs the pytest tests and `signoff run` on each configuration in `signoff/` |
+| `make tables` | regenerates the gm/ID tables in `sizing/tables` |
+
+`.ci/run` installs the Python packages into `build/venv` and calls `make test`.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | bias, core and comparator subcircuits, and `gavrel_stretcher.spice` joining them |
+| `rtl/` | the conversion control and its d_cosim wrapper |
+| `benches/` | ngspice testbenches, one for each row of the specification and one for each block |
+| `gavrel/` | measurement code (`measure.py`) and the figures of each bench (`benchpost.py`) |
+| `sizing/` | gm/ID sweep script, its generated tables and a lookup script |
+| `flow/` | synthesis of the control onto sky130_fd_sc_hd for the supply bench |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | pytest tests, test cases and planted faults |
+| `doc/` | design review table and design notes |
+
+The design review of the plan is in `doc/design_review.rst`, and each failure met while
+designing, with its cause and fix, is in `doc/design_notes.rst`.
