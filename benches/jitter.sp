@@ -27,46 +27,8 @@ rktc ktc_source ktc 1k
 xktc ktc 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * Charge sources: 40 units on the bias line, drains held at the steering level
-xunit1 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit2 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit3 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit4 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit5 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit6 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit7 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit8 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit9 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit10 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit11 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit12 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit13 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit14 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit15 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit16 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit17 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit18 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit19 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit20 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit21 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit22 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit23 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit24 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit25 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit26 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit27 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit28 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit29 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit30 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit31 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit32 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit33 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit34 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit35 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit36 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit37 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit38 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit39 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xunit40 charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
+* One device with m=40 has the noise power of forty independent units.
+xunits charge_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=16 m=40 ad=3.741 as=3.741 pd=26.38 ps=26.38
 vcharge_sense charge_drain charge_level 0
 vcharge_level charge_level 0 {vdd-0.4}
 hcharge charge_noise 0 vcharge_sense 1

@@ -143,7 +143,7 @@ xcascode_sink sink_in VBPC sink_source VDD sky130_fd_pr__pfet_01v8_lvt w=3.75 l=
 xsteer_sink sink_source VSS unit41 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Wide-swing NMOS sink mirror
-* nfet_01v8 W=4.25 L=20 at 1.5 uA: gm/ID 9 (L=16 table), 0.34 % sigma(I) at 85 um2
+* nfet_01v8 W=4.25 L=20 at 1.5 uA: gm/ID 8, 0.34 % sigma(I) at 85 um2
 xmirror_in sink_tail_in sink_in VSS VSS sky130_fd_pr__nfet_01v8 w=4.25 l=20 ad=1.232 as=1.232 pd=9.08 ps=9.08
 xmirror_out sink_tail_out sink_in VSS VSS sky130_fd_pr__nfet_01v8 w=4.25 l=20 ad=1.232 as=1.232 pd=9.08 ps=9.08
 * nfet_01v8 W=0.53 L=1 at 1.5 uA: gm/ID 12, V_DSsat 0.14 V

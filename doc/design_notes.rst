@@ -26,6 +26,88 @@ NMOS dump node dipped 105 mV at every charge edge
    The holder's L=16 current source, with 1240 um2 of gate, turns that step into charge on
    the dump node. A 1 pF MIM capacitor on the node keeps the worst step near 13.5 mV.
 
+The VREF port of the core is not used inside
+   The dump holders are diodes at the current density of the VREF diode in the bias, so
+   they sit at VREF without a connection to it. The port is kept for a closed-loop holder,
+   and a later layout must tie or remove it before LVS.
+
+Bias
+----
+
+Unit current fell 0.65 % between the lowest ramp and the peak
+   With VBPC set for a unit V_SD of V_DSsat + 50 mV, the unit was still on the soft knee
+   of its output curve: a sweep of one W=12.9 L=16 unit reaches 97 % of its current only
+   at V_SD = 0.28 V. VBPC now comes from a denser low-Vt diode that leaves 85 to 165 mV
+   above V_DSsat, and the change between drains of 0.45 V and 1.04 V is 0.05 to 0.1 %
+   (bias bench).
+
+Sink 2.5 % low at the bottom of the ramp
+   VBNC from a diode at four times the cascode density left the W=4.25 L=20 mirror at
+   0.13 V, on its knee. VBNC is now about 1.18 V from a long nfet diode, which put the
+   mirror near 0.3 V at every corner. At ff_125C_1v98 the sink still loses 1.6 % at a
+   drain of 0.38 V, but the ramp never goes lower than about 0.64 V there.
+
+Unit current 2.5 % low at ss_n40C_1v62
+   The copy of the reference that feeds the unit replica sits at VBP, only 0.26 V at ss,
+   on its knee. The reference mirror runs at gm/ID 15 now, and the unit current is within
+   -2.8 % and +1.3 % of 1.5 uA over the corners. The stretch factor does not depend on it.
+
+Comparator
+----------
+
+Preamplifier gain below 3 with a cross-coupled pair of 0.7
+   The input pair's own output conductance adds to that of the loads, so 0.7 of the diode
+   gave a gain of 2.4 and 0.78 gave 2.8 to 3.2. The pair is now 0.82 of the diode, for a
+   gain of 3.39 to 3.81 (autozero bench, three corners).
+
+Trip delay of 28 ns at tt and 39 ns at ss
+   With the slow ramp the L=2 gain stage lagged by C/gds, and at -40 C its devices sat
+   nearly in weak inversion at the trip point. The stage is now L=1 with a low-Vt PMOS at
+   16 uA, for 11.5 ns at tt (comparator bench). The plan books 10 ns. The extra delay is
+   a constant offset and costs only valid-time margin.
+
+A node of the T-switch shorted to its HOLD port
+   ngspice names are not case sensitive, so an inner node ``hold`` was the port ``HOLD``.
+   The node is now ``shunt``.
+
+Jitter estimate of 31 ps from bias noise on VREF
+   With no capacitor on VREF the bias noise dominated. The bias now holds 1 pF on VREF.
+
+Whole circuit
+-------------
+
+Ramp at 1.7 V when the first conversion started
+   d_cosim holds every output low at the operating point, so AZ_PRE was open there and
+   RAMP floated. Auto-zero after the reset could not pull it back in 80 ns, and the first
+   conversion overflowed. The cosim wrapper now gives the auto-zero lines inverted and the
+   bench drives them through inverters, so the switches are closed at the operating point
+   as in the reset state of the synthesised control.
+
+Charge interval at the core 20 to 30 ps longer than the source interval
+   Two causes. The bridges read HIT and CLK after kit buffers, and a bridge sees a crossing
+   only at an accepted time point, which moved each edge by up to 10 ps. The bridges now
+   read the source nodes, whose edges have a corner at half the supply. And a buf_2 into
+   the core's CHARGE input rises and falls with delays 20 to 40 ps apart. A clkinv_1 and
+   clkinv_4 pair was chosen from a sweep of kit cells on the same load, and the interval
+   now agrees within 4.6 ps at tt_27C_1v80, 3.1 ps at ss_n40C_1v62 and 3.3 ps at
+   ff_125C_1v98 (convert bench).
+
+Start level above the planned range
+   V0 follows the preamplifier's load diodes at the VREF density, 0.72 V at tt, 0.77 V
+   at ss and 0.66 V at ff, where the plan assumed 0.40 to 0.70 V. The ramp peak at
+   T = 20 ns is 1.07 V at ss_n40C_1v62 (stretch bench), above the 1.04 V that the PMOS
+   stack budget allows, so the stack keeps about 30 mV less margin than planned. The
+   stretch factor still holds there (39.71). Moving V0 down needs the load diodes and the
+   VREF diode at a lower density together, and is left for the corner work.
+
+Supply bench did not finish in 18 minutes
+   The synthesised control puts about 2,400 transistors into the run. The supply bench
+   now runs with KLU and a relative tolerance of 1e-3, which changed the mean current by
+   0.3 % and takes about 10 minutes for 3.2 us.
+
+Offset
+------
+
 Input-referred offset sigma 42.4 ps against 20 ps (row offset_mismatch)
    The first mismatch run of the whole stretcher (mismatch bench, tt_27C_1v80, 30 samples)
    gave 42.4 ps. Splitting each sample into its parts showed that the comparator after
@@ -44,5 +126,11 @@ Input-referred offset sigma 42.4 ps against 20 ps (row offset_mismatch)
    4. Attempt 3 with the drivers of attempt 1: 20.9 ps, the best so far. Both changes are
       kept.
 
-   The row stays pending at 20.9 ps. What remains is charge at the steering edges that
-   does not follow VBPC; the next step is to find its device.
+   5. Attempt 4 with the NOR pull-ups three times wider again, so the old side of each
+      pair turns off sooner: 21.2 ps. Not kept.
+   6. Attempt 4 with steering switches W=2 L=0.7 in place of W=1 L=0.35, half the
+      threshold mismatch: 23.6 ps. Not kept.
+
+   The row stays pending at 20.9 ps. The split of that run gives about 19 ps to the charge
+   at the steering edges and 7 ps to the comparator. The charge term no longer follows
+   VBPC, the driver edges or the switch thresholds, so its device is still to be found.
