@@ -22,7 +22,8 @@ build/rtl/gavrel_control.vvp: $(RTL)
 
 # control on the kit's cells, for the supply bench
 build/flow/gavrel_control_cells.spice: rtl/gavrel_control.sv flow/synth.tcl flow/netlist_to_spice.py
-	TMPDIR=/tmp yosys -q -l build/flow/synth.log -c flow/synth.tcl
+	mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l $(@D)/synth.log -c flow/synth.tcl
 	$(PYTHON) flow/netlist_to_spice.py build/flow/gavrel_control.json $@
 
 convert: build
