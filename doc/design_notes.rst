@@ -89,7 +89,7 @@ Charge interval at the core 20 to 30 ps longer than the source interval
    read the source nodes, whose edges have a corner at half the supply. And a buf_2 into
    the core's CHARGE input rises and falls with delays 20 to 40 ps apart. A clkinv_1 and
    clkinv_4 pair was chosen from a sweep of kit cells on the same load, and the interval
-   now agrees within 4.6 ps at tt_27C_1v80, 3.1 ps at ss_n40C_1v62 and 3.3 ps at
+   now agrees within 3.1 ps at tt_27C_1v80, 4.6 ps at ss_n40C_1v62 and 3.3 ps at
    ff_125C_1v98 (convert bench).
 
 Start level above the planned range

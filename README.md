@@ -39,7 +39,7 @@ corner. The limits are the specification's.
 | Control bench, slack and routing | 0 failures, 0 ns | | | | logic, flow | not built |
 
 The convert bench converts four hits at T = 10.05, 10.3, 15 and 19.95 ns into codes 42,
-44, 63 and 82 at tt_27C_1v80. The preamplifier gain printed by the autozero bench is 3.81,
+44, 62 and 82 at tt_27C_1v80. The preamplifier gain printed by the autozero bench is 3.82,
 3.39 and 3.56 at the three corners.
 
 ## Tools
@@ -77,3 +77,7 @@ OPEN.
 
 The design review of the plan is in `doc/design_review.rst`, and each failure met while
 designing, with its cause and fix, is in `doc/design_notes.rst`.
+
+A whole `.ci/run` on a clean clone took about 11 minutes on 8 cores, most of it the supply
+bench, which simulates 3.2 us of the whole circuit with the control on about 2,400
+transistors.
