@@ -130,6 +130,8 @@ Input-referred offset sigma 42.4 ps against 20 ps (row offset_mismatch)
       pair turns off sooner: 21.2 ps. Not kept.
    6. Attempt 4 with steering switches W=2 L=0.7 in place of W=1 L=0.35, half the
       threshold mismatch: 23.6 ps. Not kept.
+   7. Attempt 4 with every driver device at L=0.3 and twice the width, which cut the
+      sigma of the switch-gate pulse width from 7.6 ps to 4.2 ps: 21.7 ps. Not kept.
 
    The row stays pending at 20.9 ps. The split of that run gives about 19 ps to the charge
    at the steering edges and 7 ps to the comparator. The charge term no longer follows

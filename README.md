@@ -20,8 +20,9 @@ hit, so the ramp starts at the comparator's own trip point.
 ## Results
 
 Every figure below comes from the schematic (transistors with junction areas and estimated
-wire loads, no layout yet), from the `signoff sim` run of the named bench at the named
-corner. The limits are the specification's.
+wire loads, no layout yet), from the named bench at the named corner in the
+`signoff run signoff/gavrel.toml` that `.ci/run` makes on a clean clone. The limits are
+the specification's.
 
 | Row | Limit | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | Bench | Status |
 |---|---|---|---|---|---|---|
