@@ -3,7 +3,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt_27C_1v80
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds sky130A)
+endif
 export PDK_ROOT
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
