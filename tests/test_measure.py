@@ -120,7 +120,7 @@ def test_fit_rejects_bad_input():
 
 # Codes
 
-def test_span_error_of_an_ideal_converter_is_zero():
+def test_span_error_counts_against_four_codes_per_ns():
     intervals = np.array([10.05, 10.3, 15.0, 19.95]) * 1e-9
     codes = [40, 41, 60, 80]
     assert measure.span_error_lsb(intervals, codes) == pytest.approx(0.4)

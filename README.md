@@ -60,7 +60,9 @@ OPEN.
 | `make test` | runs the pytest tests and `signoff run` on each configuration in `signoff/` |
 | `make tables` | regenerates the gm/ID tables in `sizing/tables` |
 
-`.ci/run` installs the Python packages into `build/venv` and calls `make test`.
+`.ci/run` installs the Python packages into `build/venv` and calls `make test`. The block
+benches (bias, core, comparator) hold no row, so `signoff run` skips them; they are run by
+hand while designing, as `signoff sim signoff/gavrel.toml core --corner tt_27C_1v80`.
 
 ## Repository
 
