@@ -12,7 +12,7 @@ iref vdd iref 10u
 xbias vdd 0 iref vbp vbpc vbnc vbt vref gavrel_bias
 
 * Device under test
-xcore core_vdd 0 vbp vbpc vbnc vref charge discharge ramp gavrel_core
+xcore core_vdd 0 vbp vbpc vbnc charge discharge ramp gavrel_core
 
 * Control inputs through kit buffers
 * One warm-up pulse sets the same history before both measured cycles.

@@ -79,6 +79,9 @@ let comparator_ps = sqrt(2 * noise1.comparator_power) / ac1.gain_total / 15u
 let ktc_ps = sqrt(noise3.ktc_power) / ac1.gain_coupled / 15u
 let source_ps = sqrt(noise5.charge_power + noise7.sink_power) / 60u / 1p
 let rms_ps = sqrt(comparator_ps^2 + ktc_ps^2 + source_ps^2)
+echo comparator_ps = $&comparator_ps
+echo ktc_ps = $&ktc_ps
+echo source_ps = $&source_ps
 echo rms_ps = $&rms_ps
 echo rms_ps is an estimate from .noise, with the held sample counted twice and coupling kT/C and source noise added
 .endc

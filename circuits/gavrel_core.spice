@@ -1,6 +1,6 @@
 * Gavrel charge and discharge core
 
-.subckt gavrel_core VDD VSS VBP VBPC VBNC VREF CHARGE DISCHARGE RAMP
+.subckt gavrel_core VDD VSS VBP VBPC VBNC CHARGE DISCHARGE RAMP
 
 * Unit sources
 * Each unit is its own instance so that every unit draws its own mismatch.
@@ -203,15 +203,5 @@ xnand_dump_nb nand_dump_mid ngate_ramp VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=
 * Ramp capacitor
 * 2 fF/um2 on (w + 0.15) x (l + 0.15) in the kit model gives 4.00 pF
 xcap_ramp RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-
-* Wire estimates
-cw_ramp RAMP VSS 30f
-cw_vbp VBP VSS 60f
-cw_ramp_source ramp_source VSS 40f
-cw_dump_source dump_source VSS 40f
-cw_pdump pdump VSS 15f
-cw_ndump ndump VSS 10f
-cw_pgate_ramp pgate_ramp VSS 40f
-cw_pgate_dump pgate_dump VSS 40f
 
 .ends gavrel_core

@@ -5,7 +5,7 @@
 
 .subckt gavrel_stretcher VDD VSS IREF CHARGE DISCHARGE AZ_PRE AZ_INV RAMP TRIP
 xbias VDD VSS IREF VBP VBPC VBNC VBT VREF gavrel_bias
-xcore VDD VSS VBP VBPC VBNC VREF CHARGE DISCHARGE RAMP gavrel_core
+xcore VDD VSS VBP VBPC VBNC CHARGE DISCHARGE RAMP gavrel_core
 xcomparator VDD VSS VBT VREF RAMP AZ_PRE AZ_INV TRIP gavrel_comparator
 
 * wire estimates between the blocks

@@ -135,3 +135,95 @@ Second review
      - The supply bench takes the mean over three 1 us windows (armed, T = 10.05 ns and
        T = 19.95 ns) and reports the largest.
      - Covered: supply bench.
+
+Third review: the first cut and the layout plan
+-----------------------------------------------
+
+The first whole circuit was read as netlists and waveforms and run once at eight crossed
+corners. The layout plan was then read by a reviewer who had no part in it, looking for
+what breaks once the core is drawn and simulated after extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The offset table had no term for the charge moved at the steering edges. The first
+       cut gave 20.85 ps of offset sigma against 20 ps, and about 19 ps of it was not in
+       the table. The ramp keeps moving for several ns after each CHARGE edge.
+     - blocks offset_mismatch
+     - A sensitivity budget by device group names the terms, and the largest are fixed at
+       their own node. The target is 16 ps, held on the extracted core.
+     - Covered: ``make offset-budget`` (schematic and extracted core) and the mismatch
+       bench, which simulates the extracted core.
+   * - 14
+     - The preamplifier gain fell to 2.74 at fs_125C_1v62, below the 3 that finding 1 asks
+       for. The locked corners gave 3.39 to 3.82.
+     - offset and jitter margin
+     - Gain of at least 3 at every crossing, or the case listed with its reason.
+     - Covered: autozero bench in ``make corners``, which prints ``preamp_gain`` at every
+       crossing. Results are in the design notes.
+   * - 15
+     - The convert bench stopped on correct conversions at sf_n40C_1v62, ss_125C_1v62 and
+       fs_125C_1v62, because the charge interval at the core was 15 to 18 ps off the source
+       interval there. The kit inverters that drive CHARGE rise and fall at different speeds
+       at skewed corners.
+     - bench fails at a legal corner
+     - The charge-interval error is printed as ``charge_error_ps``. The bench fails only on
+       a wrong code, that is a code more than 1 LSB from the best line of 4 codes per ns
+       (``code_error_lsb``), or on an overflow.
+     - Covered: convert bench in CI and in ``make corners``.
+   * - 16
+     - The systematic offset moves by 1.4 LSB over the corners (158 to 511 ps), mostly the
+       comparator delay divided by the stretch factor. No row bounds it, but the dead-time
+       loop sees it as drift.
+     - datasheet item
+     - State it at every corner and crossing.
+     - Covered: stretch bench ``offset_ps`` in CI and in ``make corners``, listed in the
+       design notes. Pending: the datasheet.
+   * - 17
+     - A circuit fault in the drawn core stops reaching the simulation once the core is
+       extracted. Patching only the schematic either fails LVS, which is no catch, or leaves
+       the extracted mirror as it was.
+     - faults check void
+     - The sink fault patches the layout script as well, with ``build = "make layout"``.
+     - Covered: the faults check of ``signoff/gavrel.toml``.
+   * - 18
+     - Separate fingers for interdigitated cascodes nearly double the junction on
+       ramp_source (about 27 fF more), and the node the offset hunt blames grows by about
+       70 %. The two cascodes carry different currents, so interdigitation buys nothing.
+     - keeps offset_mismatch blocked
+     - Each cascode is one multi-finger device with shared diffusion, with 40 fF of wiring
+       on ramp_source.
+     - Covered: ``make layout-caps`` and the mismatch bench on the extracted core.
+   * - 19
+     - A layout fault can void the core bench instead of moving its figure, because the
+       bench probes pdump and ndump and only labelled nets can be probed under a layout
+       fault.
+     - layout fault proves nothing
+     - pdump and ndump are labelled in the top cell. The layout fault must fail LVS or move
+       ``core.factor``.
+     - Covered: the faults check of ``signoff/core.toml``.
+   * - 20
+     - 53 unit-sized devices cannot fill a rectangle about a centre cell, and a 5 by 11
+       array with its ring is 216 um wide before taps.
+     - minor
+     - A 7 by 9 array with 10 point-symmetric inner dummies, 9 by 11 cells with the ring.
+     - Covered: DRC of ``signoff/core.toml`` and the layout plot.
+   * - 21
+     - A 10 fF budget on each unit drain net cannot be met with equal routes from a 9 by 11
+       array to a switch row, and the schematic carries no load on those nets, so the offset
+       hunt never sees their 0.64 pF.
+     - misleads the offset hunt
+     - 16 fF a net, and the sensitivity budget is run on the extracted core too.
+     - Covered: ``make layout-caps`` and ``make offset-budget VIEW=extracted``.
+   * - 22
+     - The core's VREF port connects to nothing inside.
+     - minor, LVS
+     - VREF leaves the core's port list.
+     - Covered: LVS of ``signoff/core.toml``.

@@ -16,8 +16,8 @@ from .measure import MeasureError
 
 # The control ignores the first four discharge edges, so a trip is read only after them.
 TRIP_BLANK = 40e-9
-# The charge interval at the core must equal the source interval within this.
-CHARGE_TOLERANCE = 5e-12
+# A code further than this from the best line of 4 codes per ns is a wrong conversion.
+CODE_TOLERANCE_LSB = 1.0
 CODE_BITS = 7
 
 
@@ -137,9 +137,11 @@ def convert(folder):
         figures[f"code{number}"] = record["code"]
     charge_errors = [abs(record["charge"] - record["interval"]) for record in records]
     figures["charge_error_ps"] = measure.worst(charge_errors, "max") * 1e12
-    if figures["charge_error_ps"] > CHARGE_TOLERANCE * 1e12:
-        raise MeasureError(f"the charge interval at the core differs from the source interval by "
-                           f"{figures['charge_error_ps']:.2f} ps, more than {CHARGE_TOLERANCE * 1e12:.0f} ps")
+    figures["code_error_lsb"] = measure.code_error_lsb([record["interval"] for record in records],
+                                                       [record["code"] for record in records])
+    if figures["code_error_lsb"] > CODE_TOLERANCE_LSB:
+        raise MeasureError(f"a code lies {figures['code_error_lsb']:.2f} LSB from the line of 4 codes per ns, "
+                           f"more than {CODE_TOLERANCE_LSB:.0f} LSB")
     if any(record["overflow"] for record in records):
         raise MeasureError("a conversion overflowed")
     figures["valid_ns"] = measure.worst([record["valid"] for record in records], "max") * 1e9

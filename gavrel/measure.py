@@ -115,6 +115,20 @@ def span_error_lsb(intervals, codes):
     return abs((codes[high] - codes[low]) - expected)
 
 
+def code_error_lsb(intervals, codes):
+    """Largest distance of a code from the best line of 4 codes per ns through all codes, in LSB.
+
+    The line's intercept is free, so a constant offset of every code counts for nothing.
+    """
+    if len(intervals) != len(codes) or len(intervals) < 2:
+        raise MeasureError("a code check needs two intervals or more, each with its code")
+    intervals, codes = np.asarray(intervals, float), np.asarray(codes, float)
+    if not (np.all(np.isfinite(intervals)) and np.all(np.isfinite(codes))):
+        raise MeasureError("a code check needs finite intervals and codes")
+    residuals = codes - CODES_PER_NS * intervals * 1e9
+    return float(np.ptp(residuals) / 2)
+
+
 def code_from_bits(bits, threshold):
     """Unsigned code from bit levels, least significant bit first."""
     return sum(1 << index for index, level in enumerate(bits) if level > threshold)

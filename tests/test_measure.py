@@ -136,6 +136,33 @@ def test_span_error_sees_a_factor_of_two():
     assert measure.span_error_lsb([10e-9, 20e-9], [40, 120]) == pytest.approx(40.0)
 
 
+def test_code_error_ignores_a_common_offset():
+    intervals = np.array([10.05, 10.3, 15.0, 19.95]) * 1e-9
+    assert measure.code_error_lsb(intervals, [42, 44, 62, 82]) == pytest.approx(0.5)
+    assert measure.code_error_lsb(intervals, [52, 54, 72, 92]) == pytest.approx(0.5)
+
+
+def test_code_error_is_the_same_in_either_order():
+    intervals = [10.05e-9, 15e-9, 19.95e-9]
+    codes = [42, 65, 82]
+    assert measure.code_error_lsb(intervals, codes) == pytest.approx(measure.code_error_lsb(intervals[::-1], codes[::-1]))
+    assert measure.code_error_lsb(intervals, codes) == pytest.approx(1.6)
+
+
+def test_code_error_sees_a_factor_of_two_and_a_swapped_code():
+    assert measure.code_error_lsb([10e-9, 20e-9], [40, 120]) == pytest.approx(20.0)
+    assert measure.code_error_lsb([10e-9, 20e-9], [80, 40]) == pytest.approx(40.0)
+
+
+def test_code_error_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        measure.code_error_lsb([10e-9], [40])
+    with pytest.raises(MeasureError):
+        measure.code_error_lsb([10e-9, 20e-9], [40])
+    with pytest.raises(MeasureError):
+        measure.code_error_lsb([10e-9, 20e-9], [40, float("nan")])
+
+
 def test_code_from_bits_is_lsb_first():
     assert measure.code_from_bits([1.8, 0, 0, 0, 0, 0, 1.8], 0.9) == 65
     assert measure.code_from_bits([0, 1.8, 0, 0, 0, 0, 0], 0.9) == 2
