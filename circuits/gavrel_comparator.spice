@@ -1,28 +1,34 @@
 * Gavrel auto-zeroed comparator
 
 * Preamplifier
-* OUTM falls when RAMP rises. The loads are sized at the current density of the
+* OUTM falls when RAMP rises. The loads are sized near the current density of the
 * VREF diode in the bias, so the stage balances with RAMP near VREF.
 .subckt gavrel_comparator_preamp VDD VSS VBT VREF RAMP OUTM OUTP
 * tail
 * gm/ID 7 at 1.25 uA/um, mirrors the W=4 VBT diode: 20 uA nominal
 xtail tail VBT VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* input pair, bulk at the tail for headroom
-* gm/ID 14.5 at 0.175 uA/um; L=1 keeps gm/gds near 45 so the pair barely loads the outputs
-xinm OUTM RAMP tail tail sky130_fd_pr__pfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xinp OUTP VREF tail tail sky130_fd_pr__pfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* input pair
+* gm/ID 14 at 0.2 uA/um; L=1 keeps gm/gds near 45 so the pair barely loads the outputs
+* Bulk at VDD rather than at the tail. Auto-zero holds V_SD equal to V_SG, which falls to 0.20 V
+* at fs_125C_1v62, and there the back bias raises gm/gds from 13 to 39. At ss_n40C_1v62 the tail
+* sits near VDD, so the pair is hardly back-biased.
+* four fingers, drains inside, to halve the junction on the outputs
+xinm OUTM RAMP tail VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=4 ad=7.25 as=10.875 pd=51.16 ps=76.74
+xinp OUTP VREF tail VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=4 ad=7.25 as=10.875 pd=51.16 ps=76.74
 
 * diode loads
-* gm/ID 12.6 at 2.5 uA/um with the cross device, as the VREF diode (W=2 L=1 at 5 uA)
-xdiodem OUTM OUTM VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xdiodep OUTP OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* gm/ID 12.9 at 2.35 uA/um with the cross device. That is 6 % under the density of the VREF
+* diode (W=2 L=1 at 5 uA), which offsets the pull of the gain towards VREF and keeps V0 2 to
+* 5 mV under VREF.
+xdiodem OUTM OUTM VSS VSS sky130_fd_pr__nfet_01v8 w=2.27 l=1 ad=0.6583 as=0.6583 pd=5.12 ps=5.12
+xdiodep OUTP OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=2.27 l=1 ad=0.6583 as=0.6583 pd=5.12 ps=5.12
 
 * cross-coupled pair
-* 0.82 of the diode rather than 0.7, because the input pair's own gds pulls the
-* gain below 3 at ss and ff with 0.7
-xcrossm OUTM OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xcrossp OUTP OUTM VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* 0.87 of the diode. At the cold corners the gain would go to infinity near 1.04, about
+* 5 sigma of the kit's mismatch away. Above 0.87 the trip delay at ss_n40C_1v62 exceeds 15.6 ns.
+xcrossm OUTM OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=1.98 l=1 ad=0.5742 as=0.5742 pd=4.54 ps=4.54
+xcrossp OUTP OUTM VSS VSS sky130_fd_pr__nfet_01v8 w=1.98 l=1 ad=0.5742 as=0.5742 pd=4.54 ps=4.54
 
 * wire estimates
 cw_ramp RAMP VSS 10f

@@ -26,10 +26,10 @@ NMOS dump node dipped 105 mV at every charge edge
    The holder's L=16 current source, with 1240 um2 of gate, turns that step into charge on
    the dump node. A 1 pF MIM capacitor on the node keeps the worst step near 13.5 mV.
 
-The VREF port of the core is not used inside
+The VREF port of the core was not used inside
    The dump holders are diodes at the current density of the VREF diode in the bias, so
-   they sit at VREF without a connection to it. The port is kept for a closed-loop holder,
-   and a later layout must tie or remove it before LVS.
+   they sit at VREF without a connection to it. The port left the core's port list before
+   LVS, which would otherwise see a pin with nothing on it.
 
 Bias
 ----
@@ -59,6 +59,34 @@ Preamplifier gain below 3 with a cross-coupled pair of 0.7
    The input pair's own output conductance adds to that of the loads, so 0.7 of the diode
    gave a gain of 2.4 and 0.78 gave 2.8 to 3.2. The pair is now 0.82 of the diode, for a
    gain of 3.39 to 3.81 (autozero bench, three corners).
+
+Preamplifier gain of 2.74 at fs_125C_1v62
+   The crossed-corner run of the autozero bench found the gain under 3 at fs_125C_1v62
+   alone. Auto-zero holds the input device's V_SD at its own V_SG, and the low-Vt V_SG falls
+   to 0.20 V there, so with the bulk at the tail the pair sat at the edge of triode with a
+   gm/gds of 13. The pair's bulk now goes to VDD, which raises V_SG and gives gm/gds 39 at
+   that corner. The pair is drawn in four fingers with the drains inside, which halves the
+   junction on the outputs and takes about 0.6 ns off the trip delay, and the cross-coupled
+   pair went from 0.82 to 0.87 of the diode (loads 2.27 um, cross devices 1.98 um). The gain
+   is now 4.02 to 5.74 over the three locked corners and the nine crossings, with at least
+   95 degrees of phase margin (autozero bench). Over 30 mismatch samples at each of those 12
+   corners the gain stays between 2.97 and 7.42 and the margin above 92 degrees. The loop
+   would latch at a ratio near 1.04, about 5 sigma of the kit's mismatch away. Trip delay
+   went to 10.89, 15.56 and 8.71 ns (comparator bench) and the jitter estimate to 22.1,
+   17.8 and 26.4 ps (jitter bench), both at tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98.
+
+   Attempts that missed, each on the autozero and comparator benches:
+
+   1. Bulk at VDD alone, ratio 0.82: 3.87 at fs_125C_1v62, but 3.23 at ss_n40C_1v62,
+      where the tail went further into triode.
+   2. Input pair at L=2 and W=100, bulk at the tail: lowest gain 3.27. With a ratio of 0.86
+      the gain was 3.91 to 6.17, but the trip delay rose to 20.4 ns at tt.
+   3. Ratio 0.9: gain 5.29 to 7.36 with the bulk at VDD, but 13.4 ns of trip delay at tt.
+   4. Loads at L=2: gain 4.28 to 5.77, trip delay 16.0 ns at tt.
+   5. Wider loads at a lower density: V0 fell below the balance point of the loads and the
+      gain collapsed to 0.34 to 1.96.
+   6. A 25 uA tail: 3.38 at ss_n40C_1v62, where the tail is in triode, for 4.4 uA more.
+   7. Ratio 0.88 with 4.3 um of load: trip delay 15.73 ns at ss_n40C_1v62, worse than before.
 
 Trip delay of 28 ns at tt and 39 ns at ss
    With the slow ramp the L=2 gain stage lagged by C/gds, and at -40 C its devices sat
