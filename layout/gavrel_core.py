@@ -84,16 +84,16 @@ DRIVER_ROW = [
 ]
 
 SINK_ROW = [
+    ("xsink_ramp", "sink", "RAMP", "ngate_ramp", "sink_out"),
+    ("xsink_dump", "sink", "ndump", "ngate_dump", "sink_out"),
+    ("xncascode_in", "ncascode", "sink_in", "VBNC", "sink_tail_in"),
+    ("xncascode_out", "ncascode", "sink_out", "VBNC", "sink_tail_out"),
     ("dummy_mirror_left", "mirror_in", "VSS", "VSS", "VSS"),
     ("xmirror_in_a", "mirror_in", "sink_tail_in", "sink_in", "VSS"),
     ("xmirror_out_a", "mirror_out", "sink_tail_out", "sink_in", "VSS"),
     ("xmirror_out_b", "mirror_out", "sink_tail_out", "sink_in", "VSS"),
     ("xmirror_in_b", "mirror_in", "sink_tail_in", "sink_in", "VSS"),
     ("dummy_mirror_right", "mirror_in", "VSS", "VSS", "VSS"),
-    ("xncascode_in", "ncascode", "sink_in", "VBNC", "sink_tail_in"),
-    ("xncascode_out", "ncascode", "sink_out", "VBNC", "sink_tail_out"),
-    ("xsink_ramp", "sink", "RAMP", "ngate_ramp", "sink_out"),
-    ("xsink_dump", "sink", "ndump", "ngate_dump", "sink_out"),
     ("xpdump_diode", "pdump_diode", "pdump", "pdump", "VSS"),
     ("xndump_diode", "ndump_diode", "ndump", "ndump", "VSS"),
 ]
@@ -128,6 +128,8 @@ TEXT = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
 TRACK = 0.7     # met3 track pitch in a channel
 SPINE = 0.6     # met2 spine pitch at the left edge
 STUB_CLEAR = 0.5
+BUS = 0.4       # met2 pitch of the unit drain bus
+RING_SIDE = 0.17   # tap width of a generated device's guard ring
 
 
 def snap(value):
@@ -395,9 +397,11 @@ def main():
     array_rows = len(ARRAY) + 2
     unit = devices["unit"]
 
-    # Steering row: one slot of two switches for every unit, and one for the sink switch
+    # Steering row: one slot of two switches for every unit, and one for the sink switch.
+    # Neighbouring switches share one side of their tap rings, which narrows the row by a fifth.
     switch = devices["steer"]
-    slot = snap(2 * max(switch.width, devices["steer_sink"].width))
+    switch_pitch = snap(switch.ring_x1 - switch.ring_x0 - RING_SIDE)
+    slot = 2 * switch_pitch
     slots = sum(row.count("U") + row.count("C") for row in ARRAY)
 
     # Array cells; x is relative to the array's left edge until the spines are placed
@@ -425,25 +429,37 @@ def main():
     drain_x = unit.strips[-1][0]
     vbp_offset = source_x + 0.85
 
-    # Drain tracks inside each column
+    # Drain tracks inside each column. The unit drains of a column run as one tight bus, because
+    # they all swing together and the bus shields each track from the gates and wells around it.
+    # The longest track takes the middle, so no one track is the bus edge all the way down, and
+    # the holder and sink tracks keep well clear of the bus.
     tracks = {}
     for c in range(1, columns - 1):
         xc = column_x(c)
-        candidates = []
-        x = xc + source_x + 1.4
-        while x <= xc + drain_x - 0.6:
-            if abs(x - (xc + vbp_offset)) >= 0.6 and all(abs(x - s) >= 0.6 for s in slot_centres):
-                candidates.append(snap(x))
-            x += 0.6
-        users = sorted([item for item in cell_list if item[1] == c and item[2] != "D"], key=lambda item: -item[0])
-        if len(users) > len(candidates):
-            raise RuntimeError(f"column {c} has too few drain tracks")
-        # Spread over the column, as neighbouring tracks couple over their whole length
-        step = (len(candidates) - 1) / max(len(users) - 1, 1)
-        for index, item in enumerate(users):
-            tracks[(item[0], item[1])] = candidates[round(index * step)]
+        users = [item for item in cell_list if item[1] == c and item[2] != "D"]
+        bus = sorted((item for item in users if item[2] == "U"), key=lambda item: -item[0])
+        others = [item for item in users if item[2] != "U"]
+
+        def clear(x):
+            return abs(x - (xc + vbp_offset)) >= 0.6 and all(abs(x - s) >= 0.6 for s in slot_centres)
+
+        right = xc + drain_x - 1.2
+        while not all(clear(right - k * BUS) for k in range(len(bus))):
+            right -= 0.05
+        order = sorted(range(len(bus)), key=lambda k: abs(k - (len(bus) - 1) / 2))
+        for item, k in zip(bus, order):
+            tracks[(item[0], item[1])] = snap(right - k * BUS)
+        x = right - (len(bus) - 1) * BUS
+        for item in others:
+            x -= 2.4
+            while not clear(x):
+                x -= 0.05
+            if x < xc + source_x + 1.4:
+                raise RuntimeError(f"column {c} has too few drain tracks")
+            tracks[(item[0], item[1])] = snap(x)
 
     unit_tracks = sorted((tracks[(r, c)], net) for r, c, code, net in cell_list if code in "UC")
+    row_of = {net: r for r, c, code, net in cell_list if code in "UC"}
     slot_of = {}
     for k, (x, net) in enumerate(unit_tracks):
         slot_of[net] = k
@@ -453,23 +469,23 @@ def main():
     switch_row = {"shapes": [], "stubs": [], "width": array_width,
                   "height": max(switch.height, devices["steer_sink"].height)}
     switch_cells = []
+    outer = {}
     for net, k in slot_of.items():
         px = slot_centres[k]
         if net == sink_net:
             pairs = [("steer_sink", STEER_SINK)]
         else:
-            pairs = [("steer", nets) for nets in STEER_PAIR]
+            pairs = [("steer", nets) for nets in (STEER_PAIR if k % 2 == 0 else STEER_PAIR[::-1])]
         for side, (name, (drain, gate)) in zip((-1, 1), pairs):
             switch = devices[name]
             mirror = side < 0
-            cx = px + side * switch.width / 2
+            cx = px + side * switch_pitch / 2
             sign = -1 if mirror else 1
             x_s = cx + sign * switch.strips[0][0]
             x_d = cx - sign * switch.strips[0][0]
             switch_cells.append((cx, switch))
             switch_row["shapes"].append(("switch", cx, mirror, name))
-            switch_row["shapes"].append(("via1", x_d, 0))
-            switch_row["stubs"].append((drain, x_d, 0, "down"))
+            outer[(k, side)] = (drain, x_d)
             pad = switch.gate_bottom[0]
             gy = (pad[1] + pad[3]) / 2
             gx = px + side * 0.5
@@ -480,6 +496,20 @@ def main():
                 if (top_pad[2] - top_pad[0]) * (top_pad[3] - top_pad[1]) < 0.09:
                     switch_row["shapes"].append(("m1", cx - 0.2, top_pad[1], cx + 0.2, top_pad[3]))
             switch_row["shapes"].append(("m1", x_s, -0.115, px, 0.115))
+
+    # Every other pair is flipped, so the drains of neighbouring pairs face each other on the
+    # same net and share one stub
+    for k in range(slots - 1):
+        right, left = outer.get((k, 1)), outer.get((k + 1, -1))
+        if right and left and right[0] == left[0]:
+            del outer[(k, 1)], outer[(k + 1, -1)]
+            x_mid = (right[1] + left[1]) / 2
+            switch_row["shapes"].append(("m1", right[1], -0.115, left[1], 0.115))
+            switch_row["shapes"].append(("via1", x_mid, 0))
+            switch_row["stubs"].append((right[0], x_mid, 0, "down"))
+    for drain, x_d in outer.values():
+        switch_row["shapes"].append(("via1", x_d, 0))
+        switch_row["stubs"].append((drain, x_d, 0, "down"))
     switch_cells.sort(key=lambda item: item[0])
     left_ring = switch_cells[0][0] + switch_cells[0][1].ring_x0 + 0.085
     switch_row["shapes"].append(("mcon", left_ring, 0))
@@ -552,8 +582,11 @@ def main():
             group_levels = {net: renumber[level] for net, level in group_levels.items()}
             quiet = {renumber[level] for level in quiet}
             position = {}
+            # Quiet tracks keep an empty track on each side, and two beside ramp_source where it
+            # runs next to dump_source along the whole switch row
+            wide = {level for net, level in group_levels.items() if net == "ramp_source" and group == "upper"}
             for level in range(count):
-                if level in quiet and level > 0 and level - 1 not in quiet:
+                if level in quiet and level > 0 and (level - 1 not in quiet or {level, level - 1} & wide):
                     offset += 1
                 position[level] = offset
                 offset += 2 if level in quiet else 1
@@ -648,9 +681,14 @@ def main():
         for net in set(channel.by_net["lower"]) & set(channel.by_net["upper"]):
             if net in spine_x:
                 continue
-            xs = [p[0] for group in ("lower", "upper") for p in channel.by_net[group][net]]
+            lower = [p[0] for p in channel.by_net["lower"][net]]
+            upper = [p[0] for p in channel.by_net["upper"][net]]
             taken = [shift(x) for group in ("lower", "upper") for _, x, _ in channel.stubs[group]]
-            xr = free_x(taken, min(xs), max(xs))
+            # Riser where the two tracks overlap, so that neither runs out only to reach it
+            try:
+                xr = free_x(taken, max(min(lower), min(upper)), min(max(lower), max(upper)))
+            except RuntimeError:
+                xr = free_x(taken, min(lower + upper), max(lower + upper))
             risers[net] = xr
             y0 = track_y(channel, "lower", net)
             y1 = track_y(channel, "upper", net)
@@ -673,8 +711,8 @@ def main():
     # Unit jogs: met2 from the array, met3 across, met1 down onto the pair's bar
     switch_y = row_y[3]
     jog_base = jog_y + TRACK * jog.count
-    track_top = array_y + (array_rows - 1.5) * pitch_y
     for x, net in unit_tracks:
+        track_top = array_y + (row_of[net] + 0.5) * pitch_y + 0.2
         xt = shift(x)
         xp = shift(slot_centres[slot_of[net]])
         ty = snap(jog_base + TRACK * jog_levels[net])
@@ -766,12 +804,13 @@ def main():
     layout.rect(M2, pin_x - 0.1, vbp_y, pin_x + 0.1, top_y)
     layout.label(M2, "VBP", pin_x, top_y - 0.2)
 
-    # Capacitors over the array, stacked from the bottom interior row up
+    # Capacitors over the array, stacked from the bottom interior row up. They start over the
+    # dummy column, so that the VSS bottom plates cover the drain bus of one unit column only.
     cap_top = array_y + (array_rows - 1) * pitch_y - 1.0
     y_cursor = array_y + pitch_y + 1.0
     for name, net in reversed(CAPS):
         cap = devices[name]
-        cx = shift(pitch_x) - cap.x0 + 1.0
+        cx = shift(0) - cap.x0 + 1.0
         cy = y_cursor - cap.y0
         layout.place(cap, cx, cy)
         y_cursor += cap.height + 2.0
