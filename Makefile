@@ -45,7 +45,7 @@ signoff: build layout
 	done
 
 # crossed corners, outside CI; results go to build/corners/results.txt
-corners: build
+corners: build layout
 	$(PYTHON) corners/run.py bias core comparator autozero stretch convert
 
 # drawn core from the kit's generated devices
