@@ -17,17 +17,19 @@ xsink_vbt VBT IREF VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=8 nf=10 ad=3.625 as=4.
 xreplica_unit replica_drain VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12.9 l=16 ad=3.741 as=3.741 pd=26.38 ps=26.38
 * switch held on, as a steering switch
 xreplica_switch replica_source VSS replica_drain VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* lvt L=1 at 0.4 uA/um: gm/ID 12, as the cascodes
-xreplica_cascode VBP VBPC replica_source VDD sky130_fd_pr__pfet_01v8_lvt w=3.75 l=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+* lvt L=1 in two 3.75 um fingers at 0.2 uA/um: gm/ID 14, as the cascodes
+xreplica_cascode VBP VBPC replica_source VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 nf=2 ad=1.0875 as=2.175 pd=8.08 ps=16.16
 
 * Cascode gate
-* lvt L=4 in 0.42 um fingers at 6 uA (1.8 uA/um). Each unit is left 85 to 165 mV above its
-* V_DSsat, the least at ss_n40C_1v62 where the headroom under VDD is tightest.
-* Keep the fingers at 0.42 um, because the narrow-width shift is what makes the diode track
-* the cascode over corners. L=4 gives 13 um2 of gate, so VBPC moves by about 2.5 mV (sigma)
-* with mismatch: the charge taken at each steering edge depends on the unit V_SD, and the
-* L=1 diode of 0.84 um2 made that the largest term of the offset.
-xcascode_diode VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.36 l=4 nf=8 ad=0.4872 as=0.5964 pd=5.88 ps=7.14
+* lvt L=6 in 0.42 um fingers at 6 uA (1.8 uA/um). Keep the fingers at 0.42 um, because the
+* narrow-width shift is what makes the diode track the cascode over corners.
+* VBPC sets the unit V_SD: 0.46 V at tt_27C_1v80, 0.35 V at ss_n40C_1v62 and 0.56 V at
+* ff_125C_1v98. The 40 unit drains swap between the ramp and dump cascode levels at every
+* charge edge, and a unit close to V_DSsat still holds drain charge that follows V_SD (30 fF
+* a unit at 0.33 V, 7 fF at 0.46 V). With L=4 that made the threshold mismatch of the two
+* cascodes the largest offset term. At ss_n40C_1v62 the ramp cascode still keeps 0.17 V at
+* the ramp peak, against a V_DSsat of 0.075 V there.
+xcascode_diode VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.36 l=6 nf=8 ad=0.4872 as=0.5964 pd=5.88 ps=7.14
 
 * NMOS cascode gate
 * pfet_01v8 L=16 at the unit density (gm/ID 8), 1 uA

@@ -132,13 +132,16 @@ xsteer_ramp40 ramp_source pgate_ramp unit40 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.
 xsteer_dump40 dump_source pgate_dump unit40 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Shared cascodes
-* lvt L=1 at 60 uA in W=150 (1.5 uA per 3.75 um finger): gm/ID 12, gm/gds 42, V_DSsat 0.13 V
-xcascode_ramp RAMP VBPC ramp_source VDD sky130_fd_pr__pfet_01v8_lvt w=150 l=1 nf=40 ad=21.75 as=22.84 pd=161.6 ps=169.7
-xcascode_dump pdump VBPC dump_source VDD sky130_fd_pr__pfet_01v8_lvt w=150 l=1 nf=40 ad=21.75 as=22.84 pd=161.6 ps=169.7
+* lvt L=1 at 60 uA in W=300 (1 uA per 5 um finger): gm/ID 14, gm/gds 44, V_DSsat 0.10 V
+* 60 fingers of 5 um rather than 80 of 3.75 um, so that the two fit side by side in the core's width
+* The unit drains move by the threshold difference of these two at every charge edge, and
+* that charge is the largest offset term. 300 um2 each holds the difference to 0.77 mV (sigma).
+xcascode_ramp RAMP VBPC ramp_source VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328.0
+xcascode_dump pdump VBPC dump_source VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328.0
 
 * Sink reference unit and its cascode
-* lvt L=1 at 1.5 uA in W=3.75: gm/ID 12, same density as the shared cascodes
-xcascode_sink sink_in VBPC sink_source VDD sky130_fd_pr__pfet_01v8_lvt w=3.75 l=1 ad=1.087 as=1.087 pd=8.08 ps=8.08
+* lvt L=1 at 1.5 uA in two 3.75 um fingers: gm/ID 14, same density as the shared cascodes
+xcascode_sink sink_in VBPC sink_source VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 nf=2 ad=1.0875 as=2.175 pd=8.08 ps=16.16
 * Always-on copy of a steering switch, so unit 41 sees the same drain voltage as the others
 xsteer_sink sink_source VSS unit41 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -31,6 +31,57 @@ The VREF port of the core was not used inside
    they sit at VREF without a connection to it. The port left the core's port list before
    LVS, which would otherwise see a pin with nothing on it.
 
+Layout
+------
+
+The drawn core is built by ``make layout`` from layout/gavrel_core.py, which places the
+kit's generated devices and draws the wiring, and ``make layout-caps`` prints the extracted
+capacitance of the charge nets after ``signoff extract signoff/core.toml gavrel_core``.
+For the unit drains it counts only the capacitance to nets that do not switch with them,
+because the 40 drains move together at every edge.
+
+Offset sigma of 31.5 ps on the first extracted core
+   The first layout routed each unit drain on its own met2 track, spaced out, partly under
+   the VSS plate of C_R. ``make layout-caps`` gave 15.8 to 26.7 fF on the unit drains,
+   86.0 fF on ramp_source, 196.1 fF on dump_source and 73.2 fF on RAMP besides C_R. With
+   that core the mismatch bench gave an offset sigma of 31.5 ps against 20.3 ps for the
+   schematic, and the stretch bench at tt_27C_1v80 gave a factor of 39.777 and 14.3 ps of
+   INL (39.398 at ss_n40C_1v62). Grounded capacitors added to the schematic core split
+   the cause (mismatch bench, 30 samples each): 19 fF on every unit drain alone gave
+   32.2 ps, 86 fF on ramp_source alone 26.3 ps, and 196 fF on dump_source moved little.
+   Every unit drain swings between the source levels of the ramp-side and dump-side
+   cascodes, and the charge that this takes at the start of a charge comes out of the ramp.
+   The difference of those levels carries the threshold mismatch of the two cascodes, and
+   the ramp cascode's own output conductance makes the ramp-side level follow RAMP, which
+   costs stretch factor and linearity. The drain tracks of each array column now run as one
+   tight met2 bus, neighbouring switch pairs share their stubs, the switch row is 146 um
+   long instead of 189 um, and C_R sits over the left dummy column so that its plate
+   covers a single bus. The unit drains now carry 6.8 to 11.4 fF (mean 8.4 fF), RAMP
+   54.8 fF, ramp_source 71.8 fF and dump_source 178.2 fF. The stretch bench at
+   tt_27C_1v80 gives 39.901 with 6.0 ps of INL, and the offset sigma is 20.9 ps.
+
+Capacitance budgets of ramp_source and dump_source still missed
+   About 31 fF of ramp_source lies inside the generated cells (the 40-finger cascode's
+   source strips and the 40 switch drains), and the rest is the 146 um track along the
+   switch row. A switch row folded into two facing rows would be needed for 40 fF.
+   dump_source carries the six keeper fingers, which sit in the array for the centroid and
+   reach the switch row over the gates. In the grounded-capacitor runs above dump_source
+   moved the offset little, while ramp_source did (86 fF alone took it from 20.3 to
+   26.3 ps), so ramp_source is the next place to look in the layout.
+
+ndump stepped by 29 mV at each edge
+   A track of ngate_dump ran beside ndump and coupled 14.5 fF into it. Held nets now get an
+   empty track on each side, and the step is 10 mV (core bench, tt_27C_1v80).
+
+Magic adds 172 fF across the plates of C_R
+   Extracted alone, the generated C_R cell shows a plate-edge capacitance beside the MIM
+   device. It stays in the simulated netlist, where it only scales the ramp swing. The
+   capacitance report takes it off to show the wiring.
+
+Small gate contacts failed the met1 minimum area
+   The generator's gate contact on the W=1 switches is a met1 patch under the minimum
+   area. The script widens every gate contact it connects.
+
 Bias
 ----
 
@@ -132,6 +183,156 @@ Supply bench did not finish in 18 minutes
    The synthesised control puts about 2,400 transistors into the run. The supply bench
    now runs with KLU and a relative tolerance of 1e-3, which changed the mean current by
    0.3 % and takes about 10 minutes for 3.2 us.
+
+Corners
+-------
+
+The locked corners are judged in CI. ``make corners`` runs the bias, core, comparator,
+autozero, stretch and convert benches once at each crossing that the specification's
+ranges allow (corners/crossings.toml), with the core extracted from its layout, and writes
+build/corners/results.txt. The run below took 37 minutes on 8 cores with the comparator
+of the 0.87 cross ratio and the second layout. All 54 runs gave figures and none failed.
+The core SF is the core bench alone, SF, INL and offset are the stretch bench, and the
+codes are those of the convert bench for T = 10.05, 10.3, 15 and 19.95 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Core SF
+     - SF
+     - INL ps
+     - Offset ps
+     - Preamp gain
+     - PM deg
+     - Trip delay ns
+     - Codes
+     - Charge error ps
+     - VALID ns
+     - READY ns
+   * - ss_125C_1v62
+     - 39.614
+     - 39.618
+     - 2.7
+     - 344
+     - 5.38
+     - 95
+     - 13.4
+     - 42 44 62 82
+     - 16.0
+     - 851
+     - 931
+   * - ff_125C_1v62
+     - 39.692
+     - 39.720
+     - 3.4
+     - 195
+     - 5.25
+     - 97
+     - 10.7
+     - 42 43 62 81
+     - 10.5
+     - 841
+     - 921
+   * - ff_n40C_1v98
+     - 39.891
+     - 39.896
+     - 4.2
+     - 156
+     - 5.01
+     - 99
+     - 8.5
+     - 42 43 62 82
+     - 10.8
+     - 851
+     - 931
+   * - sf_n40C_1v62
+     - 39.381
+     - 39.363
+     - 15.1
+     - 568
+     - 4.22
+     - 100
+     - 15.0
+     - 43 44 63 82
+     - 8.6
+     - 851
+     - 931
+   * - fs_n40C_1v62
+     - 39.792
+     - 39.764
+     - 4.2
+     - 231
+     - 4.50
+     - 99
+     - 11.5
+     - 42 44 63 82
+     - 14.2
+     - 851
+     - 931
+   * - ss_n40C_1v62_highcap
+     - 39.704
+     - 39.677
+     - 9.2
+     - 435
+     - 4.02
+     - 101
+     - 16.2
+     - 43 44 63 83
+     - 11.6
+     - 861
+     - 941
+   * - fs_125C_1v62
+     - 39.510
+     - 39.524
+     - 5.8
+     - 334
+     - 4.82
+     - 97
+     - 10.3
+     - 42 43 62 81
+     - 25.0
+     - 841
+     - 921
+   * - sf_125C_1v98
+     - 39.949
+     - 39.948
+     - 9.0
+     - 181
+     - 5.74
+     - 97
+     - 10.7
+     - 42 44 62 82
+     - 14.8
+     - 851
+     - 931
+   * - ff_125C_1v98_lowcap
+     - 39.992
+     - 40.001
+     - 5.4
+     - 105
+     - 5.44
+     - 97
+     - 9.0
+     - 42 43 62 82
+     - 8.4
+     - 851
+     - 931
+
+Every crossing converts correctly and meets every row that the locked corners hold. The
+lowest stretch factor is 39.363 at sf_n40C_1v62, where the units keep only 55 mV above
+their V_DSsat (bias bench), and the largest INL is 15.1 ps at the same corner. The
+preamplifier gain is at least 4.02 everywhere. The systematic offset moves from 105 to
+568 ps over the crossings, so the stretcher's zero drifts by up to 1.9 LSB with process and
+temperature, which the dead-time loop must absorb. The charge interval at the core differs
+from the source interval by up to 25 ps at fs_125C_1v62, because the kit inverters that
+drive CHARGE rise and fall at different speeds there. The convert bench prints it as
+``charge_error_ps`` and fails only on a wrong code.
+
+At fs_n40C_1v62 and ss_n40C_1v62 with high capacitance the core bench starts its two
+cycles 10 to 16 mV apart, because the bench's own reset transistor from VREF no longer
+fully resets the ramp at -40 C and 1.62 V. The stretcher itself starts from the
+auto-zero level and is not affected.
 
 Offset
 ------
