@@ -1,7 +1,7 @@
 * Gavrel auto-zeroed comparator
 
 * Preamplifier
-* OUTM falls when RAMP rises. The loads are sized near the current density of the
+* OUTM falls when RAMP rises. The loads are sized at the current density of the
 * VREF diode in the bias, so the stage balances with RAMP near VREF.
 .subckt gavrel_comparator_preamp VDD VSS VBT VREF RAMP OUTM OUTP
 * tail
@@ -18,17 +18,16 @@ xinm OUTM RAMP tail VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=4 ad=7.25 as=10.
 xinp OUTP VREF tail VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=4 ad=7.25 as=10.875 pd=51.16 ps=76.74
 
 * diode loads
-* gm/ID 12.9 at 2.35 uA/um with the cross device. That is 6 % under the density of the VREF
-* diode (W=2 L=1 at 5 uA), which offsets the pull of the gain towards VREF and keeps V0 2 to
-* 5 mV under VREF.
-xdiodem OUTM OUTM VSS VSS sky130_fd_pr__nfet_01v8 w=2.27 l=1 ad=0.6583 as=0.6583 pd=5.12 ps=5.12
-xdiodep OUTP OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=2.27 l=1 ad=0.6583 as=0.6583 pd=5.12 ps=5.12
+* gm/ID 12.6 at 2.5 uA/um with the cross device, as the VREF diode (W=2 L=1 at 5 uA)
+xdiodem OUTM OUTM VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xdiodep OUTP OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
 
 * cross-coupled pair
-* 0.87 of the diode. At the cold corners the gain would go to infinity near 1.04, about
-* 5 sigma of the kit's mismatch away. Above 0.87 the trip delay at ss_n40C_1v62 exceeds 15.6 ns.
-xcrossm OUTM OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=1.98 l=1 ad=0.5742 as=0.5742 pd=4.54 ps=4.54
-xcrossp OUTP OUTM VSS VSS sky130_fd_pr__nfet_01v8 w=1.98 l=1 ad=0.5742 as=0.5742 pd=4.54 ps=4.54
+* 0.82 of the diode. A higher ratio buys gain, but the gain then follows the load mismatch so
+* steeply that the comparator delay becomes the largest offset term: 0.87 doubled the offset
+* sigma of the schematic mismatch run.
+xcrossm OUTM OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xcrossp OUTP OUTM VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 
 * wire estimates
 cw_ramp RAMP VSS 10f

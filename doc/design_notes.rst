@@ -58,7 +58,18 @@ Offset sigma of 31.5 ps on the first extracted core
    long instead of 189 um, and C_R sits over the left dummy column so that its plate
    covers a single bus. The unit drains now carry 6.8 to 11.4 fF (mean 8.4 fF), RAMP
    54.8 fF, ramp_source 71.8 fF and dump_source 178.2 fF. The stretch bench at
-   tt_27C_1v80 gives 39.901 with 6.0 ps of INL, and the offset sigma is 20.9 ps.
+   tt_27C_1v80 gives 39.901 with 6.0 ps of INL, and the offset sigma is 20.9 ps. The drain
+   tracks are no longer of equal length, since each runs only from its own row down. Their
+   spread is a fixed charge, the same in every sample, so it moves the systematic offset
+   and not its sigma.
+
+Layout after the offset fix
+   With the shared cascodes at W=300 (see Offset) the core is 215.8 by 217.9 um, and
+   ``make layout-caps`` gives 79.8 fF on RAMP besides C_R, 97.2 fF on ramp_source,
+   206.4 fF on dump_source and 6.8 to 11.4 fF (mean 8.4 fF) on the unit drains. The larger
+   cascode drain puts RAMP over its 60 fF budget. The stretch bench on this extracted core
+   gives a factor of 40.117, 39.899 and 40.231 with 4.5, 9.8 and 3.5 ps of INL at
+   tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98, with the comparator of the 0.87 ratio.
 
 Capacitance budgets of ramp_source and dump_source still missed
    About 31 fF of ramp_source lies inside the generated cells (the 40-finger cascode's
@@ -116,20 +127,17 @@ Preamplifier gain of 2.74 at fs_125C_1v62
    alone. Auto-zero holds the input device's V_SD at its own V_SG, and the low-Vt V_SG falls
    to 0.20 V there, so with the bulk at the tail the pair sat at the edge of triode with a
    gm/gds of 13. The pair's bulk now goes to VDD, which raises V_SG and gives gm/gds 39 at
-   that corner. The pair is drawn in four fingers with the drains inside, which halves the
-   junction on the outputs and takes about 0.6 ns off the trip delay, and the cross-coupled
-   pair went from 0.82 to 0.87 of the diode (loads 2.27 um, cross devices 1.98 um). The gain
-   is now 4.02 to 5.74 over the three locked corners and the nine crossings, with at least
-   95 degrees of phase margin (autozero bench). Over 30 mismatch samples at each of those 12
-   corners the gain stays between 2.97 and 7.42 and the margin above 92 degrees. The loop
-   would latch at a ratio near 1.04, about 5 sigma of the kit's mismatch away. Trip delay
-   went to 10.89, 15.56 and 8.71 ns (comparator bench) and the jitter estimate to 22.1,
-   17.8 and 26.4 ps (jitter bench), both at tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98.
+   that corner, and the pair is drawn in four fingers with the drains inside, which halves
+   the junction on the outputs. The cross-coupled pair stays at 0.82 of the diode. The gain
+   is now 3.23 to 4.57 over the three locked corners and the nine crossings, with at least
+   99 degrees of phase margin (autozero bench). The trip delay is 10.0, 14.9 and 7.4 ns
+   (comparator bench) and the jitter estimate 22.8, 18.0 and 27.5 ps (jitter bench), at
+   tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98.
 
-   Attempts that missed, each on the autozero and comparator benches:
+   Attempts, each on the autozero and comparator benches:
 
-   1. Bulk at VDD alone, ratio 0.82: 3.87 at fs_125C_1v62, but 3.23 at ss_n40C_1v62,
-      where the tail went further into triode.
+   1. Bulk at VDD alone, one finger: 3.87 at fs_125C_1v62 and 3.23 at ss_n40C_1v62. The
+      design that was kept is this one drawn in four fingers.
    2. Input pair at L=2 and W=100, bulk at the tail: lowest gain 3.27. With a ratio of 0.86
       the gain was 3.91 to 6.17, but the trip delay rose to 20.4 ns at tt.
    3. Ratio 0.9: gain 5.29 to 7.36 with the bulk at VDD, but 13.4 ns of trip delay at tt.
@@ -137,7 +145,12 @@ Preamplifier gain of 2.74 at fs_125C_1v62
    5. Wider loads at a lower density: V0 fell below the balance point of the loads and the
       gain collapsed to 0.34 to 1.96.
    6. A 25 uA tail: 3.38 at ss_n40C_1v62, where the tail is in triode, for 4.4 uA more.
-   7. Ratio 0.88 with 4.3 um of load: trip delay 15.73 ns at ss_n40C_1v62, worse than before.
+   7. Bulk at VDD, four fingers and a ratio of 0.87 (loads 2.27 um, cross devices 1.98 um):
+      gain 4.02 to 5.74 and trip delay 10.9 ns at tt, and this version was kept for a while.
+      Its gain follows the load and cross-device mismatch so steeply (3.99 to 6.84 over 30
+      samples at tt) that the comparator delay became the largest offset term. On the same
+      30 draws of the schematic mismatch run the offset sigma was 18.5 ps with 0.87 and
+      10.0 ps with 0.82, so the ratio went back to 0.82.
 
 Trip delay of 28 ns at tt and 39 ns at ss
    With the slow ramp the L=2 gain stage lagged by C/gds, and at -40 C its devices sat
@@ -190,10 +203,15 @@ Corners
 The locked corners are judged in CI. ``make corners`` runs the bias, core, comparator,
 autozero, stretch and convert benches once at each crossing that the specification's
 ranges allow (corners/crossings.toml), with the core extracted from its layout, and writes
-build/corners/results.txt. The run below took 37 minutes on 8 cores with the comparator
-of the 0.87 cross ratio and the second layout. All 54 runs gave figures and none failed.
-The core SF is the core bench alone, SF, INL and offset are the stretch bench, and the
-codes are those of the convert bench for T = 10.05, 10.3, 15 and 19.95 ns.
+build/corners/results.txt. The whole run took 37 minutes on 8 cores, with the second
+layout redrawn for the 300 um2 cascodes and with the comparator at a cross ratio of 0.87.
+All 54 runs gave figures and none failed. When the ratio went back to 0.82, the autozero
+and comparator benches were run again at every crossing (18 runs, none failed), so the
+gain, phase margin and trip delay columns are from the final comparator, while the core,
+stretch and convert columns are from the 0.87 one. The shorter trip delay of the final
+comparator lowers the systematic offset by about 20 ps and leaves the rest. The core SF
+is the core bench alone, SF, INL and offset are the stretch bench, and the codes are those
+of the convert bench for T = 10.05, 10.3, 15 and 19.95 ns.
 
 .. list-table::
    :header-rows: 1
@@ -215,9 +233,9 @@ codes are those of the convert bench for T = 10.05, 10.3, 15 and 19.95 ns.
      - 39.618
      - 2.7
      - 344
-     - 5.38
-     - 95
-     - 13.4
+     - 4.26
+     - 99
+     - 12.3
      - 42 44 62 82
      - 16.0
      - 851
@@ -227,9 +245,9 @@ codes are those of the convert bench for T = 10.05, 10.3, 15 and 19.95 ns.
      - 39.720
      - 3.4
      - 195
-     - 5.25
-     - 97
-     - 10.7
+     - 4.21
+     - 100
+     - 9.5
      - 42 43 62 81
      - 10.5
      - 841
@@ -239,9 +257,9 @@ codes are those of the convert bench for T = 10.05, 10.3, 15 and 19.95 ns.
      - 39.896
      - 4.2
      - 156
-     - 5.01
-     - 99
-     - 8.5
+     - 3.96
+     - 103
+     - 7.6
      - 42 43 62 82
      - 10.8
      - 851
@@ -251,9 +269,9 @@ codes are those of the convert bench for T = 10.05, 10.3, 15 and 19.95 ns.
      - 39.363
      - 15.1
      - 568
-     - 4.22
-     - 100
-     - 15.0
+     - 3.40
+     - 104
+     - 14.4
      - 43 44 63 82
      - 8.6
      - 851
@@ -263,9 +281,9 @@ codes are those of the convert bench for T = 10.05, 10.3, 15 and 19.95 ns.
      - 39.764
      - 4.2
      - 231
-     - 4.50
-     - 99
-     - 11.5
+     - 3.54
+     - 104
+     - 10.8
      - 42 44 63 82
      - 14.2
      - 851
@@ -275,9 +293,9 @@ codes are those of the convert bench for T = 10.05, 10.3, 15 and 19.95 ns.
      - 39.677
      - 9.2
      - 435
-     - 4.02
-     - 101
-     - 16.2
+     - 3.23
+     - 105
+     - 15.7
      - 43 44 63 83
      - 11.6
      - 861
@@ -287,9 +305,9 @@ codes are those of the convert bench for T = 10.05, 10.3, 15 and 19.95 ns.
      - 39.524
      - 5.8
      - 334
-     - 4.82
-     - 97
-     - 10.3
+     - 3.87
+     - 101
+     - 9.0
      - 42 43 62 81
      - 25.0
      - 841
@@ -299,9 +317,9 @@ codes are those of the convert bench for T = 10.05, 10.3, 15 and 19.95 ns.
      - 39.948
      - 9.0
      - 181
-     - 5.74
-     - 97
-     - 10.7
+     - 4.57
+     - 100
+     - 9.5
      - 42 44 62 82
      - 14.8
      - 851
@@ -311,9 +329,9 @@ codes are those of the convert bench for T = 10.05, 10.3, 15 and 19.95 ns.
      - 40.001
      - 5.4
      - 105
-     - 5.44
-     - 97
-     - 9.0
+     - 4.35
+     - 100
+     - 7.5
      - 42 43 62 82
      - 8.4
      - 851
@@ -322,7 +340,7 @@ codes are those of the convert bench for T = 10.05, 10.3, 15 and 19.95 ns.
 Every crossing converts correctly and meets every row that the locked corners hold. The
 lowest stretch factor is 39.363 at sf_n40C_1v62, where the units keep only 55 mV above
 their V_DSsat (bias bench), and the largest INL is 15.1 ps at the same corner. The
-preamplifier gain is at least 4.02 everywhere. The systematic offset moves from 105 to
+preamplifier gain is at least 3.23 everywhere, at ss_n40C_1v62 with either capacitance. The systematic offset moves from 105 to
 568 ps over the crossings, so the stretcher's zero drifts by up to 1.9 LSB with process and
 temperature, which the dead-time loop must absorb. The charge interval at the core differs
 from the source interval by up to 25 ps at fs_125C_1v62, because the kit inverters that
@@ -362,6 +380,32 @@ Input-referred offset sigma 42.4 ps against 20 ps (row offset_mismatch)
    7. Attempt 4 with every driver device at L=0.3 and twice the width, which cut the
       sigma of the switch-gate pulse width from 7.6 ps to 4.2 ps: 21.7 ps. Not kept.
 
-   The row stays pending at 20.9 ps. The split of that run gives about 19 ps to the charge
-   at the steering edges and 7 ps to the comparator. The charge term no longer follows
-   VBPC, the driver edges or the switch thresholds, so its device is still to be found.
+   After attempt 7 the row stood at 20.9 ps. The split of that run gave about 19 ps to the
+   charge at the steering edges and 7 ps to the comparator, and the charge term no longer
+   followed VBPC, the driver edges or the switch thresholds.
+
+   The sensitivity budget (``make offset-budget``) then named the device. It shifts the gate
+   of each device, or of one member of a group of identical devices, by 1 mV in series,
+   reads the offset change on the mismatch bench, and weights it by that device's own
+   threshold sigma from 200 kit mismatch samples at its operating point. On the schematic
+   core of attempt 4 it added up to 17.9 ps against the 30-sample 20.3 ps, and 83 % of the
+   variance came from two devices, the ramp-side and dump-side cascodes (16.4 and -15.4 ps
+   per mV, 12.0 and 10.9 ps). At every charge edge the 40 unit drains move from the dump
+   cascode's source level to the ramp cascode's, so any threshold difference between the
+   two moves charge onto C_R. The units sat at a V_SD of only 0.33 V, so close to V_DSsat
+   that each drain still held about 30 fF per volt (7 fF at 0.46 V), about 1.4 pF over the
+   40 drains. The next attempts, each a 30-sample schematic run at tt_27C_1v80:
+
+   8. VBPC diode at L=6 in place of L=4, which lowers VBPC by 116 mV at typical and puts the
+      units at a V_SD of 0.46 V (0.35 V at ss_n40C_1v62, 0.56 V at ff_125C_1v98): 13.8 ps.
+   9. Attempt 8 with both shared cascodes at W=300 in place of 150, which halves the
+      threshold sigma of their difference: 11.4 ps.
+   10. Attempt 9 with the sink reference cascode and the bias replica cascode also at twice
+       the width, so that unit 41 and the replica see the current density of the shared
+       cascodes: 11.5 ps. Kept. The shared cascodes are drawn as 60 fingers of 5 um, so
+       that the two fit side by side in the core.
+
+   The comparator of the 0.87 cross ratio (see Comparator) took the same design to 18.5 ps
+   on the schematic, and 0.82 brought it back to 10.0 ps. With the final comparator and
+   the core extracted from its layout the mismatch bench gives 9.3 ps.
+

@@ -46,41 +46,44 @@ The convert bench converts four hits at T = 10.05, 10.3, 15 and 19.95 ns into co
 ## Tools
 
 The project needs, as installed on the chip machine: ngspice 45 with XSPICE d_cosim and the
-Icarus Verilog shim, Icarus Verilog, Yosys with read_slang, the SKY130 kit under
-`$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's
-sign-off command (`signoff help`). The last line of `signoff run` is its verdict, and only
-SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF
-OPEN.
+Icarus Verilog shim, Icarus Verilog, Yosys with read_slang, Magic, netgen and KLayout, the
+SKY130 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt` (gdstk draws
+the core), and `signoff`, the project's sign-off command (`signoff help`). The last line of
+`signoff run` is its verdict, and only SIGNOFF PASS is signed off. While rows stand in
+`signoff/pending` the verdict is SIGNOFF OPEN.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make` | builds the control and runs one whole-circuit conversion at tt_27C_1v80, printing its codes and figures |
+| `make layout` | draws the core into build/layout/gavrel_core.gds from the kit's generated devices |
 | `make test` | runs the pytest tests and `signoff run` on each configuration in `signoff/` |
+| `make layout-caps` | prints the extracted capacitance of the charge nets, after `signoff extract signoff/core.toml gavrel_core` |
+| `make offset-budget` | the offset sensitivity budget at typical, device by device (`VIEW=extracted` for the drawn core), about 20 and 45 minutes |
+| `make corners` | runs the block, stretch and convert benches at the nine crossed corners, outside CI, about 40 minutes |
 | `make tables` | regenerates the gm/ID tables in `sizing/tables` |
 
-`.ci/run` installs the Python packages into `build/venv` and calls `make test`. The block
-benches (bias, core, comparator) hold no row, so `signoff run` skips them; they are run by
-hand while designing, as `signoff sim signoff/gavrel.toml core --corner tt_27C_1v80`.
+`.ci/run` installs the Python packages into `build/venv` and calls `make test`. The bias and
+comparator block benches hold no row, so `signoff run` skips them; they are run by hand while
+designing, as `signoff sim signoff/gavrel.toml comparator --corner tt_27C_1v80`. The core
+bench holds the row of `signoff/core.toml`.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | bias, core and comparator subcircuits, and `gavrel_stretcher.spice` joining them |
+| `layout/` | the core's layout script, its device generator call, the capacitance report and the layout plot |
 | `rtl/` | the conversion control and its d_cosim wrapper |
 | `benches/` | ngspice testbenches, one for each row of the specification and one for each block |
 | `gavrel/` | measurement code (`measure.py`) and the figures of each bench (`benchpost.py`) |
-| `sizing/` | gm/ID sweep script, its generated tables and a lookup script |
+| `sizing/` | gm/ID sweep script, its generated tables, a lookup script and the offset budget |
+| `corners/` | the crossed corners and the script that runs them |
 | `flow/` | synthesis of the control onto sky130_fd_sc_hd for the supply bench |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, test cases and planted faults |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes and the layout plot |
 
-The design review of the plan is in `doc/design_review.rst`, and each failure met while
-designing, with its cause and fix, is in `doc/design_notes.rst`.
-
-A whole `.ci/run` on a clean clone took about 11 minutes on 8 cores, most of it the supply
-bench, which simulates 3.2 us of the whole circuit with the control on about 2,400
-transistors.
+The design review is in `doc/design_review.rst`, and each failure met while designing, with
+its cause and fix, is in `doc/design_notes.rst`, with the crossed-corner results.
