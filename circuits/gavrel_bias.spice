@@ -21,15 +21,15 @@ xreplica_switch replica_source VSS replica_drain VDD sky130_fd_pr__pfet_01v8 w=1
 xreplica_cascode VBP VBPC replica_source VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 nf=2 ad=1.0875 as=2.175 pd=8.08 ps=16.16
 
 * Cascode gate
-* lvt L=6 in 0.42 um fingers at 6 uA (1.8 uA/um). Keep the fingers at 0.42 um, because the
+* lvt L=5 in 0.42 um fingers at 6 uA (1.8 uA/um). Keep the fingers at 0.42 um, because the
 * narrow-width shift is what makes the diode track the cascode over corners.
-* VBPC sets the unit V_SD: 0.46 V at tt_27C_1v80, 0.35 V at ss_n40C_1v62 and 0.56 V at
-* ff_125C_1v98. The 40 unit drains swap between the ramp and dump cascode levels at every
-* charge edge, and a unit close to V_DSsat still holds drain charge that follows V_SD (30 fF
-* a unit at 0.33 V, 7 fF at 0.46 V). With L=4 that made the threshold mismatch of the two
-* cascodes the largest offset term. At ss_n40C_1v62 the ramp cascode still keeps 0.17 V at
-* the ramp peak, against a V_DSsat of 0.075 V there.
-xcascode_diode VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.36 l=6 nf=8 ad=0.4872 as=0.5964 pd=5.88 ps=7.14
+* VBPC splits the headroom between the units and the cascodes. The 40 unit drains swap
+* between the ramp and dump cascode levels at every charge edge, and a unit close to
+* V_DSsat still holds drain charge that follows V_SD (30 fF a unit at 0.33 V, 7 fF at
+* 0.46 V), which made the threshold mismatch of the two cascodes the largest offset term
+* with L=4. L=6 left the ramp cascode too little at the ramp peak at fs_125C_1v62, where the
+* stretch factor fell to 39.11.
+xcascode_diode VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.36 l=5 nf=8 ad=0.4872 as=0.5964 pd=5.88 ps=7.14
 
 * NMOS cascode gate
 * pfet_01v8 L=16 at the unit density (gm/ID 8), 1 uA

@@ -405,7 +405,96 @@ Input-referred offset sigma 42.4 ps against 20 ps (row offset_mismatch)
        cascodes: 11.5 ps. Kept. The shared cascodes are drawn as 60 fingers of 5 um, so
        that the two fit side by side in the core.
 
+   11. Attempt 10 with the VBPC diode at L=5, because L=6 left the ramp cascode too little
+       headroom at the ramp peak at the crossing fs_125C_1v62 (see Corners): 10.4 ps on the
+       extracted core, with the final comparator. Kept.
+
    The comparator of the 0.87 cross ratio (see Comparator) took the same design to 18.5 ps
    on the schematic, and 0.82 brought it back to 10.0 ps. With the final comparator and
    the core extracted from its layout the mismatch bench gives 9.3 ps.
+
+   The budget of attempt 10 with the final comparator, on the schematic core and on the core
+   extracted from its layout (``make offset-budget`` and ``make offset-budget
+   VIEW=extracted``, each against the 30-sample run of the same netlist). The budget was not
+   run again for the L=5 diode of attempt 11, whose 30-sample figure moved from 9.3 to
+   10.4 ps on the same draws. Each term is the sensitivity times the device's
+   own sigma. The rows list every term over 1.1 ps in either view.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Device
+        - Schematic ps/mV
+        - Schematic ps
+        - Extracted ps/mV
+        - Extracted ps
+      * - dump-side cascode (core)
+        - 7.83
+        - 4.31
+        - 12.10
+        - 6.36
+      * - ramp-side cascode (core)
+        - -7.83
+        - 4.08
+        - -12.09
+        - 6.08
+      * - VBP sink of the reference mirror (bias)
+        - 4.01
+        - 1.69
+        - 8.71
+        - 3.76
+      * - unit replica (bias)
+        - 2.17
+        - 0.89
+        - 4.72
+        - 2.04
+      * - cross-coupled device on OUTP (comparator)
+        - 0.77
+        - 2.52
+        - 0.64
+        - 2.01
+      * - gain-stage nfet (comparator)
+        - -0.36
+        - 1.76
+        - -0.38
+        - 1.86
+      * - cross-coupled device on OUTM (comparator)
+        - 0.49
+        - 1.63
+        - 0.59
+        - 1.86
+      * - diode loads (comparator)
+        - -0.62, -0.51
+        - 1.56, 1.28
+        - -0.42, -0.59
+        - 1.16, 1.63
+      * - output inverter nfet (comparator)
+        - 0.21
+        - 1.31
+        - 0.21
+        - 1.43
+      * - NOR pull-down on CHARGE (core)
+        - 0.24
+        - 1.07
+        - 0.32
+        - 1.31
+      * - root sum of squares, 84 terms
+        -
+        - 8.1
+        -
+        - 11.4
+      * - 30-sample mismatch bench
+        -
+        - 10.0
+        -
+        - 9.3
+
+   The budget lies 19 % under the 30-sample figure on the schematic and 22 % over it on the
+   extracted core, outside the 15 % that we aim for in both. The 30-sample sigma is itself
+   uncertain by about 13 %, and the budget leaves out the kit buffers of the bench, the MIM
+   capacitors and every term that is not linear in one device. Both figures, and both
+   estimates, are under the 16 ps target. The cascodes still lead, and on the extracted core
+   their sensitivity is 55 % higher than on the schematic, because the wiring on the unit
+   drains adds to the charge that their threshold difference moves. The 40 units, the 80
+   switches and the drivers are each under 1.4 ps.
 

@@ -639,10 +639,10 @@ def reference_sigma(arguments, out):
 
 
 def report(rows, total, out, arguments, nominal_offset):
-    reference, netlist, folder = reference_sigma(arguments, out)
+    reference, _, folder = reference_sigma(arguments, out)
     ordered = sorted(rows, key=lambda row: -row["contribution_ps"])
     lines = [f"Offset sensitivity budget, {CORNER}, core {arguments.view}",
-             f"nominal offset {nominal_offset:.2f} ps, gate step +-{STEP * 1e3:.0f} mV, "
+             f"nominal offset {nominal_offset:.2f} ps (schematic core), gate step +-{STEP * 1e3:.0f} mV, "
              f"{SAMPLES} Monte Carlo samples per device",
              "",
              f"{'block':<10} {'instance':<26} {'drain gate source':<44} {'N':>3} {'ps/mV':>8} "
@@ -653,7 +653,7 @@ def report(rows, total, out, arguments, nominal_offset):
                      f"{row['ps_per_mv']:>8.3f} {row['sigma_mv']:>9.3f} {row['contribution_ps']:>7.2f} "
                      f"{share:>5.1f}%")
     lines += ["", f"root sum of squares {total:.2f} ps",
-              f"30-sample sigma      {reference:.2f} ps ({netlist}, {folder})"]
+              f"30-sample sigma      {reference:.2f} ps ({folder})"]
     ratio = total / reference - 1
     if abs(ratio) <= AGREEMENT:
         lines.append(f"the budget is {ratio * 100:+.1f} % from the 30-sample figure")
