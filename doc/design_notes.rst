@@ -203,15 +203,15 @@ Corners
 The locked corners are judged in CI. ``make corners`` runs the bias, core, comparator,
 autozero, stretch and convert benches once at each crossing that the specification's
 ranges allow (corners/crossings.toml), with the core extracted from its layout, and writes
-build/corners/results.txt. The whole run took 37 minutes on 8 cores, with the second
-layout redrawn for the 300 um2 cascodes and with the comparator at a cross ratio of 0.87.
-All 54 runs gave figures and none failed. When the ratio went back to 0.82, the autozero
-and comparator benches were run again at every crossing (18 runs, none failed), so the
-gain, phase margin and trip delay columns are from the final comparator, while the core,
-stretch and convert columns are from the 0.87 one. The shorter trip delay of the final
-comparator lowers the systematic offset by about 20 ps and leaves the rest. The core SF
-is the core bench alone, SF, INL and offset are the stretch bench, and the codes are those
-of the convert bench for T = 10.05, 10.3, 15 and 19.95 ns.
+build/corners/results.txt. A whole run takes about 40 minutes on 8 cores.
+
+The table below is the final design: the core, stretch and convert columns come from the
+core, stretch and convert benches run one corner at a time with ``signoff sim
+corners/crossings.toml``, after the VBPC diode went to L=5, and the gain, phase margin and
+trip delay columns from the autozero and comparator benches of ``corners/run.py`` after
+the comparator went back to a cross ratio of 0.82. The core SF is the core bench alone,
+SF, INL and offset are the stretch bench, and the codes are those of the convert bench
+for T = 10.05, 10.3, 15 and 19.95 ns.
 
 .. list-table::
    :header-rows: 1
@@ -226,131 +226,153 @@ of the convert bench for T = 10.05, 10.3, 15 and 19.95 ns.
      - Trip delay ns
      - Codes
      - Charge error ps
+     - Span error LSB
      - VALID ns
      - READY ns
    * - ss_125C_1v62
-     - 39.614
-     - 39.618
-     - 2.7
-     - 344
+     - 39.650
+     - 39.639
+     - 5.4
+     - 270
      - 4.26
      - 99
      - 12.3
-     - 42 44 62 82
-     - 16.0
-     - 851
-     - 931
+     - 42 43 62 81
+     - 15.9
+     - 0.6
+     - 841
+     - 921
    * - ff_125C_1v62
-     - 39.692
-     - 39.720
-     - 3.4
-     - 195
+     - 39.723
+     - 39.729
+     - 6.5
+     - 94
      - 4.21
      - 100
      - 9.5
-     - 42 43 62 81
+     - 41 43 61 81
      - 10.5
+     - 0.4
      - 841
      - 921
    * - ff_n40C_1v98
-     - 39.891
-     - 39.896
-     - 4.2
-     - 156
+     - 40.035
+     - 40.060
+     - 2.8
+     - -72
      - 3.96
      - 103
      - 7.6
-     - 42 43 62 82
+     - 41 43 62 82
      - 10.8
+     - 1.4
      - 851
      - 931
    * - sf_n40C_1v62
-     - 39.381
-     - 39.363
-     - 15.1
-     - 568
+     - 39.881
+     - 39.907
+     - 2.5
+     - 91
      - 3.40
      - 104
      - 14.4
-     - 43 44 63 82
+     - 41 44 62 82
      - 8.6
-     - 851
-     - 931
+     - 1.4
+     - not read
+     - not read
    * - fs_n40C_1v62
-     - 39.792
-     - 39.764
-     - 4.2
-     - 231
+     - 39.883
+     - 39.866
+     - 10.6
+     - 51
      - 3.54
      - 104
      - 10.8
-     - 42 44 63 82
+     - 41 43 62 82
      - 14.2
+     - 1.4
      - 851
      - 931
    * - ss_n40C_1v62_highcap
-     - 39.704
-     - 39.677
-     - 9.2
-     - 435
+     - 40.000
+     - 40.016
+     - 3.8
+     - 99
      - 3.23
      - 105
      - 15.7
-     - 43 44 63 83
+     - 42 44 62 82
      - 11.6
-     - 861
-     - 941
+     - 0.4
+     - 851
+     - 931
    * - fs_125C_1v62
-     - 39.510
-     - 39.524
-     - 5.8
-     - 334
+     - 39.391
+     - 39.438
+     - 10.3
+     - 322
      - 3.87
      - 101
      - 9.0
-     - 42 43 62 81
+     - 42 43 61 81
      - 25.0
+     - 0.6
      - 841
      - 921
    * - sf_125C_1v98
-     - 39.949
-     - 39.948
-     - 9.0
-     - 181
+     - 40.173
+     - 40.194
+     - 2.3
+     - -132
      - 4.57
      - 100
      - 9.5
-     - 42 44 62 82
+     - 41 43 62 82
      - 14.8
+     - 1.4
      - 851
      - 931
    * - ff_125C_1v98_lowcap
-     - 39.992
-     - 40.001
-     - 5.4
-     - 105
+     - 40.145
+     - 40.172
+     - 2.7
+     - -163
      - 4.35
      - 100
      - 7.5
-     - 42 43 62 82
+     - 41 43 62 81
      - 8.4
-     - 851
-     - 931
+     - 0.4
+     - 841
+     - 921
 
-Every crossing converts correctly and meets every row that the locked corners hold. The
-lowest stretch factor is 39.363 at sf_n40C_1v62, where the units keep only 55 mV above
-their V_DSsat (bias bench), and the largest INL is 15.1 ps at the same corner. The
-preamplifier gain is at least 3.23 everywhere, at ss_n40C_1v62 with either capacitance. The systematic offset moves from 105 to
-568 ps over the crossings, so the stretcher's zero drifts by up to 1.9 LSB with process and
-temperature, which the dead-time loop must absorb. The charge interval at the core differs
-from the source interval by up to 25 ps at fs_125C_1v62, because the kit inverters that
-drive CHARGE rise and fall at different speeds there. The convert bench prints it as
-``charge_error_ps`` and fails only on a wrong code.
+Every crossing meets the rows that the locked corners hold. The lowest stretch factor is
+39.438 at fs_125C_1v62 (core bench 39.391), and the largest INL is 10.6 ps at
+fs_n40C_1v62. The preamplifier gain is at least 3.23, at ss_n40C_1v62 with either
+capacitance. The systematic offset moves from -163 to 322 ps over the crossings, so the
+stretcher's zero drifts by up to 1.9 LSB with process, supply and temperature, which the
+dead-time loop must absorb. The charge interval at the core differs from the source
+interval by up to 25 ps at fs_125C_1v62, because the kit inverters that drive CHARGE rise
+and fall at different speeds there. The convert bench prints it as ``charge_error_ps`` and
+fails only on a wrong code.
 
-At fs_n40C_1v62 and ss_n40C_1v62 with high capacitance the core bench starts its two
-cycles 10 to 16 mV apart, because the bench's own reset transistor from VREF no longer
-fully resets the ramp at -40 C and 1.62 V. The stretcher itself starts from the
-auto-zero level and is not affected.
+Failures at the crossings
+   - With the VBPC diode at L=6 (attempt 10 under Offset) the full ``make corners`` run
+     gave a stretch factor of 39.111 and a core factor of 39.004 at fs_125C_1v62, under
+     39.2, with 27 ps of INL. Slow PMOS at 125 C and 1.62 V left the ramp cascode in triode
+     at the ramp peak. The diode went to L=5, which gives 39.438.
+   - The convert bench stops at sf_n40C_1v62: codes 41, 44, 62 and 82 put the first hit
+     1.00 LSB off the best line of 4 codes per ns, and the bench fails above 1 LSB. The
+     first hit (T = 10.05 ns, the first conversion after reset) reads about 1 LSB under the
+     others at several crossings and at tt_27C_1v80 too (code 41 against 43 for T = 10.05
+     and 10.3 ns), which quantisation alone cannot give. The span error is 1.4 LSB there,
+     under the 2 LSB of the specification. The cause is not found yet, and the case stands
+     in signoff/pending.
+   - At fs_n40C_1v62 and ss_n40C_1v62 with high capacitance the core bench starts its two
+     cycles 10 to 16 mV apart, because the bench's own reset transistor from VREF no
+     longer fully resets the ramp at -40 C and 1.62 V. The stretcher itself starts from the
+     auto-zero level and is not affected.
 
 Offset
 ------

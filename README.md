@@ -19,29 +19,37 @@ hit, so the ramp starts at the comparator's own trip point.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated
-wire loads, no layout yet), from the named bench at the named corner in the
-`signoff run signoff/gavrel.toml` that `.ci/run` makes on a clean clone. The limits are
-the specification's.
+Every figure below comes from the clean-clone run of `.ci/run` on commit fbd9e07, from the
+named bench at the named corner in `signoff run signoff/gavrel.toml` and
+`signoff run signoff/core.toml`. The limits are the specification's. In the view column,
+"extracted" means that the core is simulated from its layout as Magic extracts it (with
+capacitance, no resistance), while the bias, the comparator and the kit cells of the bench
+are always schematic with junction areas and estimated wire loads.
 
-| Row | Limit | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | Bench | Status |
-|---|---|---|---|---|---|---|
-| Stretch factor | 39.2 to 40.8 | 39.998 | 39.714 | 40.116 | stretch | met |
-| Analog INL, input-referred | 60 ps | 1.1 ps | 2.7 ps | 1.9 ps | stretch | met |
-| Stretch-factor mismatch, sigma/mean | 1.0 % | 0.55 % | | | mismatch, 30 samples | met |
-| Offset sigma after auto-zero | 20 ps | 20.9 ps | | | mismatch, 30 samples | missed, pending |
-| Code span error, 10.05 to 19.95 ns | 2 LSB | 0.4 LSB | 0.4 LSB | 0.4 LSB | convert | met |
-| Hit to VALID | 900 ns | 851 ns | 851 ns | 851 ns | convert | met |
-| Hit to READY | 1000 ns | 931 ns | 931 ns | 931 ns | convert | met |
-| Supply current, largest 1 us mean | 400 uA | 179 uA | | | supply | met |
-| Auto-zero loop phase margin | 60 deg | 101.3 deg | 103.7 deg | 103.1 deg | autozero | met |
-| Jitter estimate from .noise (stretch row) | 25 ps | 23.1 ps | 18.1 ps | 28.7 ps | jitter | missed at ff, printed only |
-| Model stretch factor against transistors | 0.5 % | | | | model | not built |
-| Control bench, slack and routing | 0 failures, 0 ns | | | | logic, flow | not built |
+| Row | Limit | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | Bench | View | Status |
+|---|---|---|---|---|---|---|---|
+| Stretch factor | 39.2 to 40.8 | 40.101 | 39.890 | 40.217 | stretch | extracted core | met |
+| Stretch factor of the core alone | 39.2 to 40.8 | 40.071 | 39.854 | 40.201 | core (signoff/core.toml) | extracted core | met |
+| Analog INL, input-referred | 60 ps | 2.9 ps | 8.0 ps | 2.6 ps | stretch | extracted core | met |
+| Stretch-factor mismatch, sigma/mean | 1.0 % | 0.54 % | | | mismatch, 30 samples | extracted core | met |
+| Offset sigma after auto-zero | 20 ps | 10.4 ps | | | mismatch, 30 samples | extracted core | met |
+| Code span error, 10.05 to 19.95 ns | 2 LSB | 1.4 LSB | 0.4 LSB | 0.4 LSB | convert | extracted core | met |
+| Hit to VALID | 900 ns | 851 ns | 851 ns | 841 ns | convert | extracted core | met |
+| Hit to READY | 1000 ns | 931 ns | 931 ns | 921 ns | convert | extracted core | met |
+| Supply current, largest 1 us mean | 400 uA | 179 uA | | | supply | extracted core | met |
+| Auto-zero loop phase margin | 60 deg | 101.5 deg | 105.2 deg | 100.8 deg | autozero | schematic | met |
+| Jitter estimate from .noise (stretch row) | 25 ps | 22.8 ps | 18.0 ps | 27.5 ps | jitter | schematic | missed at ff, printed only |
+| Model stretch factor against transistors | 0.5 % | | | | model | | not built |
+| Control bench, slack and routing | 0 failures, 0 ns | | | | logic, flow | | not built |
 
-The convert bench converts four hits at T = 10.05, 10.3, 15 and 19.95 ns into codes 42,
-44, 62 and 82 at tt_27C_1v80. The preamplifier gain printed by the autozero bench is 3.82,
-3.39 and 3.56 at the three corners.
+The drawn core is clean in KLayout's and Magic's DRC and matches its schematic in LVS
+(47,008 um2, 215.8 by 217.9 um). The convert bench converts four hits at T = 10.05, 10.3,
+15 and 19.95 ns into codes 41, 43, 62 and 82 at tt_27C_1v80. The first of them reads about
+1 LSB low, which is listed in `signoff/pending`. The preamplifier gain printed by the
+autozero bench is 3.98, 3.23 and 4.35 at the three corners. The jitter bench splits its
+estimate into the comparator with its held sample (19.5, 14.0 and 24.7 ps), the coupling
+node's kT/C (2.6, 3.1 and 2.5 ps) and the current sources (11.4, 11.0 and 11.9 ps). The
+crossed corners, run outside CI with `make corners`, are in `doc/design_notes.rst`.
 
 ## Tools
 
@@ -87,3 +95,7 @@ bench holds the row of `signoff/core.toml`.
 
 The design review is in `doc/design_review.rst`, and each failure met while designing, with
 its cause and fix, is in `doc/design_notes.rst`, with the crossed-corner results.
+
+A whole `.ci/run` on a clean clone took 19.5 minutes on 8 cores. `signoff run
+signoff/core.toml` ends SIGNOFF PASS, and `signoff run signoff/gavrel.toml` ends SIGNOFF
+OPEN, because the rows of the model, the logic bench and the flow are not built yet.
