@@ -133,7 +133,7 @@ xsteer_dump40 dump_source pgate_dump unit40 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.
 
 * Shared cascodes
 * lvt L=1 at 60 uA in W=300 (1 uA per 5 um finger): gm/ID 14, gm/gds 44, V_DSsat 0.10 V
-* 60 fingers of 5 um rather than 80 of 3.75 um, so that the two fit side by side in the core's width
+* 60 fingers of 5 um, so that the two fit side by side in the core's width
 * The unit drains move by the threshold difference of these two at every charge edge, and
 * that charge is the largest offset term. 300 um2 each holds the difference to 0.77 mV (sigma).
 xcascode_ramp RAMP VBPC ramp_source VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328.0

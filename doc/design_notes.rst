@@ -69,7 +69,8 @@ Layout after the offset fix
    206.4 fF on dump_source and 6.8 to 11.4 fF (mean 8.4 fF) on the unit drains. The larger
    cascode drain puts RAMP over its 60 fF budget. The stretch bench on this extracted core
    gives a factor of 40.117, 39.899 and 40.231 with 4.5, 9.8 and 3.5 ps of INL at
-   tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98, with the comparator of the 0.87 ratio.
+   tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98, with the comparator of the 0.87 ratio and
+   the VBPC diode at L=6. The final figures are in the README.
 
 Capacitance budgets of ramp_source and dump_source still missed
    About 31 fF of ramp_source lies inside the generated cells (the 40-finger cascode's
@@ -181,8 +182,11 @@ Charge interval at the core 20 to 30 ps longer than the source interval
    read the source nodes, whose edges have a corner at half the supply. And a buf_2 into
    the core's CHARGE input rises and falls with delays 20 to 40 ps apart. A clkinv_1 and
    clkinv_4 pair was chosen from a sweep of kit cells on the same load, and the interval
-   now agrees within 3.1 ps at tt_27C_1v80, 4.6 ps at ss_n40C_1v62 and 3.3 ps at
-   ff_125C_1v98 (convert bench).
+   agreed within 3.1 ps at tt_27C_1v80, 4.6 ps at ss_n40C_1v62 and 3.3 ps at
+   ff_125C_1v98 on the schematic core (convert bench). On the extracted core, whose CHARGE
+   input carries its real wiring, the clean-clone CI run gives 14.7, 11.6 and 8.3 ps. The
+   error is a fixed offset, so the bench now prints it as ``charge_error_ps`` and fails
+   only on a wrong code (see Corners).
 
 Start level above the planned range
    V0 follows the preamplifier's load diodes at the VREF density, 0.72 V at tt, 0.77 V

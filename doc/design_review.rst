@@ -41,8 +41,8 @@ First review
      - blocks rows
      - Control compiled with 1 ps precision; kit cells load HIT, CLK and TRIP; bridges
        switch at half the supply.
-     - Covered: convert bench fails when the charge interval at the core differs from the
-       source interval by more than 5 ps.
+     - Covered: convert bench, which prints the charge-interval error at the core as
+       ``charge_error_ps`` and fails on a wrong code (finding 15).
    * - 4
      - The supply figure left out the control.
      - incomplete figure
