@@ -12,7 +12,7 @@ export PDK_ROOT
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/gavrel_control.sv rtl/gavrel_control_cosim.sv
 
-.PHONY: all build convert test pytest signoff tables corners layout layout-caps offset-budget clean
+.PHONY: all build convert test pytest signoff flow front-end aperture hold density recovery plots tables corners layout layout-caps offset-budget clean
 
 all: convert
 
@@ -32,17 +32,61 @@ build/flow/gavrel_control_cells.spice: rtl/gavrel_control.sv flow/synth.tcl flow
 convert: build
 	$(SIGNOFF) sim signoff/gavrel.toml convert --corner $(CORNER)
 
-test: build pytest signoff
+test: build pytest signoff aperture hold
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build layout
+signoff: build layout flow
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# control through the stock ORFS flow on sky130hd, into build/flow/orfs
+FLOW_REPORT := build/flow/orfs/logs/sky130hd/gavrel_control/base/6_report.json
+FLOW_SOURCES := rtl/gavrel_control.sv flow/run_flow.sh flow/config.mk flow/constraint.sdc \
+	flow/post_cts.tcl flow/padding.tcl flow/corner_report.tcl
+
+flow: $(FLOW_REPORT)
+
+$(FLOW_REPORT): $(FLOW_SOURCES)
+	flow/run_flow.sh
+
+# routed clock and hit front end for the aperture bench, and its delays
+front-end: build/flow/front_end.spice
+
+build/flow/front_end.spice build/flow/front_end_delays.txt &: $(FLOW_REPORT) flow/front_end_to_spice.py flow/front_end_delays.tcl flow/netlist_to_spice.py
+	$(PYTHON) flow/front_end_to_spice.py build/flow/orfs build/flow
+
+# edges counted for hits 0.05 and 0.9 ns either side of a clock edge, at every locked corner
+LOCKED_CORNERS := tt_27C_1v80 ss_n40C_1v62 ff_125C_1v98
+
+aperture: build/flow/front_end.spice
+	$(PYTHON) benches/aperture.py $(LOCKED_CORNERS)
+
+# a hit after the longest hold while armed, with and without a refresh, at ff_125C_1v98
+hold: build layout
+	$(SIGNOFF) sim signoff/gavrel.toml hold --corner ff_125C_1v98 --out build/hold
+
+# code density of the model over 10^6 random hits, from the model bench at each locked corner
+density: build layout
+	@for corner in $(LOCKED_CORNERS); do \
+		$(SIGNOFF) sim signoff/gavrel.toml model --corner $$corner --out build/model/$$corner || exit 1; \
+	done
+	$(PYTHON) -m model.density --hits 1000000 --seed 1 --out build/density \
+		--runs $(foreach corner,$(LOCKED_CORNERS),build/model/$(corner)/spec/model/$(corner)/block_runs.txt)
+
+# a conversion with no trip, then hits 1 us and 2 us later, at every locked corner
+recovery: build layout
+	@for corner in $(LOCKED_CORNERS); do \
+		$(SIGNOFF) sim signoff/gavrel.toml recovery --corner $$corner --out build/recovery/$$corner; \
+	done
+
+# datasheet curves from the sign-off run, `make corners` and `make density`
+plots:
+	$(PYTHON) doc/plots.py
 
 # crossed corners, outside CI; results go to build/corners/results.txt
 corners: build layout

@@ -371,8 +371,8 @@ Failures at the crossings
      first hit (T = 10.05 ns, the first conversion after reset) reads about 1 LSB under the
      others at several crossings and at tt_27C_1v80 too (code 41 against 43 for T = 10.05
      and 10.3 ns), which quantisation alone cannot give. The span error is 1.4 LSB there,
-     under the 2 LSB of the specification. The cause is not found yet, and the case stands
-     in signoff/pending.
+     under the 2 LSB of the specification. The cause was found later and is described
+     under Hold and recovery. The case stands in signoff/pending.
    - At fs_n40C_1v62 and ss_n40C_1v62 with high capacitance the core bench starts its two
      cycles 10 to 16 mV apart, because the bench's own reset transistor from VREF no
      longer fully resets the ramp at -40 C and 1.62 V. The stretcher itself starts from the
@@ -524,3 +524,95 @@ Input-referred offset sigma 42.4 ps against 20 ps (row offset_mismatch)
    drains adds to the charge that their threshold difference moves. The 40 units, the 80
    switches and the drivers are each under 1.4 ps.
 
+Model
+-----
+
+The model bench (benches/model.py) runs the bias, core and comparator as blocks at each
+corner and compares the model's stretch factor with a two-point run of the whole stretcher
+at T = 11 and 19 ns. The row is model_factor, at most 0.5 %.
+
+Model stretch factor 0.36 to 0.77 % above the transistors (row model_factor)
+   Each attempt ran the model bench on the extracted core.
+
+   1. Currents taken with the ramp held by a source at V0 + 0.15 V, the discharge current
+      as the mean of the last 480 ns of a 900 ns discharge: 0.36 % at tt_27C_1v80, 0.20 %
+      at ff_125C_1v98 and 0.77 % at ss_n40C_1v62. The sink current is still settling
+      800 ns into a discharge (1.453 uA at the start, 1.488 uA at 900 ns, 1.494 uA in DC at
+      tt_27C_1v80), and the held ramp hides the charge that the sink's switched node takes
+      from RAMP at the discharge start, which grows with the ramp peak.
+   2. The core on its own C_R, with the ramp free, the charge current from the peaks of a
+      10 ns and a 20 ns charge and the discharge current from the slope where the ramp
+      crosses V0: 0.38 % at tt_27C_1v80. The slope at one crossing is not the mean current
+      between the two crossings that set SF.
+   3. As attempt 2, with the discharge current taken as the mean between the crossing times
+      of the two runs, which holds the settling and the charge sharing over the range of
+      trip times that sets SF: 0.033 % at tt_27C_1v80, 0.13 % at ss_n40C_1v62 and 0.055 %
+      at ff_125C_1v98. Kept.
+
+   The model's offset still differs from the transistors' by about 20 to 40 ps of input
+   (model bench at tt_27C_1v80: -5.70 against -6.49 ns of output), because the comparator
+   runs drive RAMP from a source. No row holds the offset.
+
+Control
+-------
+
+A hit 50 ps before a clock edge was counted one edge late (aperture bench)
+   The first routed control decided the first edge in a register whose D input came
+   through two gates (the qualification of the hit by hit_before and the state). The hit
+   reached that D 145 ps after the clock reached its clock pin at the slow corner (OpenSTA
+   on the routed netlist), and the aperture bench counted two edges for a hit 0.05 ns before
+   an edge at all three locked corners, so T read 20.05 ns for 10.05 ns. A sweep put the
+   decision 0.10 to 0.20 ns before the edge at the ports. The hit is now sampled by
+   hit_sampled, whose D comes from the hit's own buffer with no gate ahead of it, and the
+   decision is decoded after the registers. The hit now reaches that D 119 ps ahead of the
+   clock at the slow corner, and a sweep in 10 ps steps puts the decision 10 to 40 ps after
+   the edge at the ports (10 to 20 ps at tt_27C_1v80 and ff_125C_1v98, 30 to 40 ps at
+   ss_n40C_1v62). Every count of the aperture bench is right at the three corners.
+
+A hit in the same instant as the edge that raises READY started a conversion with no charge
+   The hit flip-flop still saw its clear when the hit rose, but the direct path had already
+   sampled the hit low at that edge, so the next edge counted it and the discharge ran with
+   no CHARGE pulse, ending in OVERFLOW (logic bench, case ready_edge). A first fix read the
+   hit sample as high until the control had been armed for one edge, but a review of the
+   changed control showed that this also hid a hit just before the first edge after READY,
+   which then read 20.1 ns for 10.1 ns once the hit flip-flop's clock-to-output was
+   modelled. The discharge now starts only if the hit flip-flop saw the hit rise, which
+   covers this race and a hit held high from before READY (case R1) alike, so the hit_before
+   register is gone.
+
+Hold and recovery
+-----------------
+
+First conversion after reset about 1.35 LSB low (first_code)
+   When the charge ends, the ramp-side cascode's source node (ramp_source) is left floating
+   and drifts down through the cascode for microseconds: 1.36 V while charging, 1.12 V
+   30 ns after, 1.02 V after 0.75 us and 0.91 V in DC at tt_27C_1v80. The charge that
+   leaves it after the auto-zero lands on C_R and is taken back at the next charge edge, so
+   it cancels. The charge that leaves it before AZ_PRE opens is removed by the auto-zero,
+   and the next charge must replace it from the units. A conversion from the operating
+   point starts with ramp_source at its DC level and loses about 22 fC more than one that
+   follows another: a whole stretcher run at tt_27C_1v80 gave a ramp peak 4.9 mV lower and
+   a discharge 13.5 ns shorter (337 ps of input) for the first of two 15 ns conversions.
+   The same drift makes the offset depend on the time from the previous charge to the next
+   auto-zero. A low-impedance clamp of ramp_source while it is idle would leak into RAMP
+   through the 300 um cascode (V_SG of 0.24 V at a ramp peak of 1.0 V), and a precharge
+   pulse in the auto-zero puts several hundred fC on C_R that the preamplifier loop cannot
+   remove within the eight auto-zero cycles. No fix is built, and the case stays in
+   signoff/pending.
+
+Hold limit while armed at ff_125C_1v98
+   The model bench's leakage terms (leakage onto C_R and the drift of the trip level) move
+   a conversion by 13.3 ps per microsecond armed at ff_125C_1v98, which would allow 9.4 us
+   for half an LSB. The hold bench at 9 us gave 154.5 ps, because a fast part of about
+   45 ps is already there after 0.3 us (47.8, 57.2, 82.4 and 127.8 ps after 0.3, 1, 3 and
+   7 us). The stated limit is 6.5 us, where the hold bench gives 123.7 ps. A refresh 50 ns
+   before the hit at that limit gives -101.0 ps, because the auto-zero removes the charge
+   that ramp_source has released since the last charge (see first_code), so a refresh does
+   not extend the hold in this design.
+
+The conversion after a time-out read 3 LSB low (recovery bench)
+   With no trip, the discharge runs to the time-out at 88 counts, and for T = 10.05 ns the
+   ramp falls 167 mV under V0. The eight auto-zero cycles bring it back only to 27 mV under
+   V0 (the preamplifier loop slews at about 1.7 mV/ns into 4.4 pF), and the next conversion
+   read code 39 against 42 a microsecond later at tt_27C_1v80 (``make recovery``). READY
+   still came 981 ns after the hit, before the next hit. The case stays in signoff/pending.

@@ -6,8 +6,8 @@ the plan alone. Each finding below came with a failing case, and the plan was ch
 before any circuit was drawn. A second reading of the plan added the cases R1 to R4. No
 limit was eased for any of them.
 
-"Covered" means a bench or test in this repository exercises the case today. "Pending"
-names the part that will cover it, and the same part stands in ``signoff/pending``.
+"Covered" means a bench or test in this repository exercises the case today. A case that
+a bench covers and that still fails stands in ``signoff/pending``.
 
 First review
 ------------
@@ -33,8 +33,9 @@ First review
      - blocks rows
      - The control ignores TRIP for the first four discharge edges, then stops on the
        first rising edge of the synchronised trip.
-     - Covered: convert bench hit at T = 10.05 ns. Pending: logic bench case with TRIP high
-       while armed.
+     - Covered: convert bench hit at T = 10.05 ns, and the logic bench's case trip_armed
+       (TRIP high while armed, a stale pulse inside the ignored edges and a stale level past
+       them).
    * - 3
      - Co-simulation stamps outputs on the design's time precision, and slow edges read by
        bridges at 0.1 and 0.9 V are unknown for most of a period.
@@ -58,25 +59,32 @@ First review
      - The first counted edge decided on a delayed copy of the hit reads a hit 0.3 ns
        before an edge as 20.3 ns at the slow corner.
      - blocks rows on silicon
-     - The first edge flip-flop samples the buffered hit itself, ORed with CHARGE.
-     - Pending: transistor-level aperture bench of the synthesised hit and edge flip-flops,
-       with the flow.
+     - The first edge flip-flop samples the buffered hit itself, ORed with CHARGE. On the
+       routed control that register still had two gates ahead of its D and missed a hit
+       0.05 ns before an edge, so the hit is now sampled by a register with no gate ahead
+       of its D and the decision is decoded after it (design notes, Control).
+     - Covered: ``make aperture`` at the three locked corners, in ``make test``.
    * - 7
      - Leakage through the open AZ_INV switch at 125 C moves the stretch factor by about 3 %.
      - threatens stretch rows
      - AZ_INV is a T-switch whose middle node is held at the trip level.
-     - Covered: stretch bench at ff_125C_1v98. Pending: the model's leakage term.
+     - Covered: stretch bench at ff_125C_1v98, and the model bench, whose block runs take
+       the leakage onto C_R and the drift of the trip level at every corner.
    * - 8
      - A missing trip times out at 127 counts, which also loses the next hit.
      - minor
      - Time-out after 88 counts, READY near 980 ns.
-     - Pending: logic bench case with no trip, and a recovery run as a make target.
+     - Covered: logic bench case no_trip (OVERFLOW, code 127, READY before the next hit),
+       and ``make recovery`` on transistors, whose result is in the design notes: READY
+       981 ns after the hit, and the next conversion 3 LSB low at tt_27C_1v80, listed in
+       ``signoff/pending``.
    * - 9
      - With the cascode below the steering switch the cascode drains carry their charge to
        the dump node, and the stretch factor falls to about 39.0.
      - blocks stretch rows
      - Order unit, switch, cascode, with shared ramp-side and dump-side cascodes.
-     - Covered: stretch bench. Pending: model bench with C_p from the extracted core.
+     - Covered: stretch bench, and the model bench, whose core runs on the extracted core
+       hold the charge shared at switching.
    * - 10
      - A minimum output inverter has a trip sigma near 29 mV, about 37 ps at the input.
      - blocks offset row
@@ -111,23 +119,30 @@ Second review
        conversion then overflowed, and the real hit 1 us later was lost, cycle after cycle.
      - blocks function at low duty cycle
      - The direct hit path counts an edge only if the hit was low at the edge before.
-       CHARGE still covers short pulses.
+       CHARGE still covers short pulses. Since the aperture fix, the discharge starts only
+       if the hit flip-flop, which a held hit cannot set, saw the hit rise.
      - Covered: every hit of the convert bench stays high for 600 ns, past READY after the
-       short intervals. Pending: the same case in the logic bench.
+       short intervals, and the logic bench's case held_hit. The planted logic fault
+       ``discharge_without_hit_seen`` drops the qualification and is caught there.
    * - R2
      - While armed, C_R and the coupling node hold their auto-zero levels without limit.
        At the leakage budget the ramp drifts 0.75 mV/us, about 50 ps of input per
        microsecond, so a hit after a long idle reads wrong.
      - blocks rows at low switching rates
      - The control has a ``refresh`` input that repeats the auto-zero while armed.
-     - Pending: the longest hold time, and a hit at that limit at ff_125C_1v98.
+     - Covered: ``make hold`` (in ``make test``) at ff_125C_1v98: 123.7 ps after the
+       stated limit of 6.5 us, and -101.0 ps with a refresh just before the hit. The
+       refresh does not extend the hold, because of the ramp-side source drift listed as
+       ``first_code`` in ``signoff/pending``.
    * - R3
      - The aperture bench tried hits only before a clock edge, so a routed clock tree that
        delays the edge flip-flop can count an edge that has already passed.
      - blocks function on silicon
      - The aperture bench must also take hits 0.05 and 0.9 ns after an edge, with the
        routed clock-tree and hit-path delays, and check the edges counted at every corner.
-     - Pending: aperture bench, with the flow.
+     - Covered: ``make aperture`` with the routed front end (cells and wire capacitance
+       from the flow), hits 0.05 and 0.9 ns before and after an edge, at the three locked
+       corners.
    * - R4
      - The supply row was read at T = 19.95 ns only, where the comparator spends least time
        at its trip point and draws least.
@@ -184,8 +199,8 @@ what breaks once the core is drawn and simulated after extraction.
        loop sees it as drift.
      - datasheet item
      - State it at every corner and crossing.
-     - Covered: stretch bench ``offset_ps`` in CI and in ``make corners``, listed in the
-       design notes. Pending: the datasheet.
+     - Covered: stretch bench ``offset_ps`` in CI and in ``make corners``, stated in the
+       datasheet for every corner and crossing.
    * - 17
      - A circuit fault in the drawn core stops reaching the simulation once the core is
        extracted. Patching only the schematic either fails LVS, which is no catch, or leaves
@@ -227,3 +242,46 @@ what breaks once the core is drawn and simulated after extraction.
      - minor, LVS
      - VREF leaves the core's port list.
      - Covered: LVS of ``signoff/core.toml``.
+
+Fourth review: the control after the aperture fix
+-------------------------------------------------
+
+The aperture bench made the first-edge decision move behind its registers. The changed
+control was read by a reviewer who had no part in it, with the requirements of the hit,
+the refresh and the reset, and worked through Icarus probes with a 150 ps clock-to-output
+on the hit flip-flop and on ``armed``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - A hit 0.1 ns before the first edge after READY read 20.1 ns, because the direct
+       path was masked for the sample taken at the arming edge, and the hit flip-flop's
+       path is a clock-to-output too late.
+     - margin
+     - The masking register is gone. The discharge starts only if the hit flip-flop saw
+       the hit rise, which covers the race at the arming edge and a held hit.
+     - Covered: logic bench cases ready_edge and held_hit. The reviewer's probe gives
+       10.1 ns after the fix.
+   * - 24
+     - A hit that falls and rises again with no clock edge in its low time is decided on
+       the sample of the held hit. Before the fix it read 20.1 ns when it rose 0.1 ns before
+       an edge. After it, a rise 0.5 ns after an edge reads 9.5 ns for 19.5 ns.
+     - minor
+     - None in the logic. The datasheet asks for a low time of at least 10 ns before each
+       hit, as the switch node gives.
+     - Covered: datasheet, Timing.
+   * - 25
+     - A refresh and a hit within about 0.15 ns of the same edge can leave a CHARGE pulse of
+       that length and lose the hit, because the refresh decision reads the hit flip-flop
+       directly.
+     - minor
+     - None in the logic. The controller issues a refresh only in a cycle with no hit due,
+       which it knows from its own switching command, and the datasheet says so.
+     - Covered: datasheet, Timing.

@@ -151,6 +151,105 @@ def convert(folder):
     return figures
 
 
+# Aperture
+
+# Offsets of the hits from the clock edge at the ports, in the order of the deck's slots
+APERTURE_OFFSETS_NS = (-0.9, -0.05, 0.05, 0.9)
+
+
+def aperture(folder):
+    """Clock edges from each hit to the edge whose samples start the discharge, which must be one.
+
+    After each edge the control decodes hit_sampled or seen_sampled, so the registers are read
+    once they have settled, 3 ns after each edge at the clk port.
+    """
+    level = supply() / 2
+    waves = measure.read_waveform(folder / "aperture.txt", ["clock", "hit", "hit_sampled", "seen_sampled"])
+    time = waves["time"]
+    edges = measure.crossings(time, waves["clock"], level, 1)
+    hits = measure.crossings(time, waves["hit"], level, 1)
+    if len(hits) != len(APERTURE_OFFSETS_NS):
+        raise MeasureError(f"the aperture bench gives {len(APERTURE_OFFSETS_NS)} hits, found {len(hits)}")
+    figures = {}
+    for offset, hit in zip(APERTURE_OFFSETS_NS, hits):
+        nearest = edges[np.argmin(np.abs(edges - hit))]
+        if abs((hit - nearest) * 1e9 - offset) > 0.01:
+            raise MeasureError(f"a hit lies {(hit - nearest) * 1e9:+.3f} ns from its edge, not {offset:+.2f} ns")
+        if any(np.interp(nearest - 7e-9, time, waves[name]) > level for name in ("hit_sampled", "seen_sampled")):
+            raise MeasureError(f"the hit {offset:+.2f} ns from the edge at {nearest * 1e9:.3f} ns was sampled before it came")
+        counted = 0
+        for edge in edges[edges > nearest - 1e-9][:3]:
+            sampled = [np.interp(edge + 3e-9, time, waves[name]) > level for name in ("hit_sampled", "seen_sampled")]
+            if edge > hit:
+                counted += 1
+            if any(sampled):
+                break
+        else:
+            raise MeasureError(f"the hit {offset:+.2f} ns from the edge at {nearest * 1e9:.3f} ns was never taken")
+        print(f"hit {offset:+.2f} ns from the edge at {nearest * 1e9:.3f} ns: taken at the edge at {edge * 1e9:.3f} ns, "
+              f"{counted} clock edge{'s' * (counted != 1)} counted")
+        figures[f"edges_{'before' if offset < 0 else 'after'}_{abs(offset):.2f}".replace(".", "p")] = counted
+    return figures
+
+
+# Hold while armed
+
+# Half an LSB of input, the error allowed at the hold limit
+HOLD_LIMIT_PS = 125.0
+NOMINAL_FACTOR = 40.0
+
+
+def second_discharge(path, level):
+    """Discharge start to TRIP of the second conversion in a hold run."""
+    waves = measure.read_waveform(path, ["charge", "discharge", "trip", "ramp"])
+    time = waves["time"]
+    starts = measure.crossings(time, waves["discharge"], level, 1)
+    if len(starts) != 2:
+        raise MeasureError(f"{path.name} should hold two discharges, found {len(starts)}")
+    trip = measure.first_after(measure.crossings(time, waves["trip"], level, 1), starts[1] + TRIP_BLANK,
+                               f"TRIP rise in {path.name}")
+    return trip - starts[1]
+
+
+def hold(folder):
+    level = supply() / 2
+    reference = second_discharge(folder / "hold_reference.txt", level)
+    figures = {}
+    for case in ("limit", "refresh"):
+        error = (second_discharge(folder / f"hold_{case}.txt", level) - reference) / NOMINAL_FACTOR
+        figures[f"{case}_error_ps"] = error * 1e12
+    for name, value in figures.items():
+        print(f"{name}: {value:+.1f} ps against a hit 20 ns after the auto-zero")
+    worst = measure.worst([abs(value) for value in figures.values()], "max")
+    if worst > HOLD_LIMIT_PS:
+        raise MeasureError(f"an error of {worst:.1f} ps at the hold limit, more than {HOLD_LIMIT_PS:.0f} ps")
+    return figures
+
+
+def recovery(folder):
+    """A conversion with no trip, then two hits of the same interval 1 us and 2 us after it."""
+    level = supply() / 2
+    waves = measure.read_waveform(folder / "recovery.txt", CONVERT_WAVES)
+    records = conversions(waves, level)
+    if len(records) != 3:
+        raise MeasureError(f"the recovery bench gives three hits, found {len(records)}")
+    timeout, after, reference = records
+    for name, record in zip(("time-out", "after", "reference"), records):
+        print(f"{name}: hit at {record['hit'] * 1e9:.3f} ns, T {record['interval'] * 1e9:.3f} ns, code {record['code']}"
+              + " OVERFLOW" * record["overflow"] + f", READY {record['ready'] * 1e9:.1f} ns after the hit")
+    if not timeout["overflow"] or timeout["code"] != 2 ** CODE_BITS - 1:
+        raise MeasureError("the conversion with no trip did not end in OVERFLOW with code 127")
+    if timeout["hit"] + timeout["ready"] >= after["hit"]:
+        raise MeasureError("READY came after the next hit")
+    if after["overflow"] or reference["overflow"]:
+        raise MeasureError("a conversion after the time-out overflowed")
+    if abs(after["code"] - reference["code"]) > CODE_TOLERANCE_LSB:
+        raise MeasureError(f"the code after the time-out is {after['code']}, against {reference['code']} a microsecond later")
+    return {"timeout_ready_ns": timeout["ready"] * 1e9,
+            "code_after": after["code"],
+            "code_reference": reference["code"]}
+
+
 def supply_current(folder):
     """Largest mean supply current over the windows the deck names in windows.txt, in uA.
 
@@ -188,7 +287,8 @@ def supply_current(folder):
     return {"current_ua": measure.worst(list(means.values()), "max")}
 
 
-BENCHES = {"stretch": stretch, "mismatch": mismatch, "convert": convert, "supply": supply_current}
+BENCHES = {"stretch": stretch, "mismatch": mismatch, "convert": convert, "supply": supply_current,
+           "recovery": recovery, "aperture": aperture, "hold": hold}
 
 
 def main(argv):

@@ -39,7 +39,7 @@ module gavrel_control #(
   state_t state;
   logic armed;
   logic hit_seen;
-  logic hit_before;
+  logic hit_sampled, seen_sampled;
   logic first_edge;
   logic trip_meta, trip_sync;
   logic [CountBits-1:0] count;
@@ -60,19 +60,21 @@ module gavrel_control #(
   assign charge = hit_seen && armed;
 
   // First counted edge
-  // This is the only register that samples the asynchronous hit. It takes the hit itself,
-  // on a path matched to the clock's, so a hit just before an edge counts that edge. CHARGE
-  // covers a pulse too short to be sampled, and a hit that was already high at the edge
-  // before (one left over from before READY) never starts a conversion.
+  // hit_sampled takes the hit straight from its port buffer, with no gate ahead of its D, so
+  // that its aperture sits at the clock edge: a hit just before an edge counts that edge.
+  // seen_sampled covers a hit pulse too short to be sampled. The decision is decoded after
+  // the registers, and the discharge starts only if the hit flip-flop saw the hit rise.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      hit_before <= 1'b1;
-      first_edge <= 1'b0;
+      hit_sampled <= 1'b0;
+      seen_sampled <= 1'b0;
     end else begin
-      hit_before <= hit;
-      first_edge <= state == Armed && !first_edge && ((hit && !hit_before) || hit_seen);
+      hit_sampled <= hit;
+      seen_sampled <= hit_seen;
     end
   end
+
+  assign first_edge = hit_sampled || seen_sampled;
 
   // Trip synchroniser
   always_ff @(posedge clk or negedge rst_n) begin
@@ -116,7 +118,11 @@ module gavrel_control #(
         end
 
         Armed: begin
-          if (first_edge) begin
+          // A hit still high from before READY, or one that rose in the same instant as the
+          // edge that armed the control, passes hit_sampled but never set the hit flip-flop,
+          // which was cleared then. hit_seen has been settled for a whole period here, so
+          // such a hit is ignored whole until it falls and rises again.
+          if (first_edge && hit_seen) begin
             armed <= 1'b0;
             discharge <= 1'b1;
             ready <= 1'b0;

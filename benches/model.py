@@ -1,0 +1,431 @@
+#!/usr/bin/env python3
+"""Model bench: block runs of the bias, core and comparator set the model, checked on a two-point stretcher run."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from gavrel import measure  # noqa: E402
+from gavrel.benchpost import stretch_runs  # noqa: E402
+from gavrel.measure import MeasureError  # noqa: E402
+from model import gavrel_model  # noqa: E402
+from model.gavrel_model import ModelError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CELLS_USED = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"]
+
+# Two-point run, as the mismatch bench
+INTERVALS = ("11n", "19n")
+
+# Hold estimate: half an LSB of input, and the armed time at which the drift is read
+HALF_LSB = 125e-12
+HOLD_PROBE = 1e-6
+
+# DC sweep span above V0, and the pause that lets the ramp settle before it is read
+FIT_SPAN = 0.32
+RAMP_SETTLE = 30e-9
+
+# Comparator runs: falls at the discharge slope that cross the auto-zero level 400 and 800 ns after AZ_INV opens
+CROSSINGS_NS = (400.0, 800.0)
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def kit_cells(folder):
+    """Copy the kit cells the decks use into the run folder."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is not set")
+    text = (Path(pdk) / KIT_CELLS).read_text()
+    blocks = []
+    for cell in CELLS_USED:
+        match = re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends", text)
+        if not match:
+            raise BenchError(f"{cell} is not in the kit's cell SPICE")
+        blocks.append(match[0])
+    path = folder / "kit_cells.spice"
+    path.write_text("\n\n".join(blocks) + "\n")
+    return path
+
+
+def without_includes(path):
+    return "".join(line for line in path.open() if not line.lower().startswith(".include"))
+
+
+def deck_head(title, env, folder):
+    return (f"{title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
+            f".include {folder / 'kit_cells.spice'}\n"
+            f"{without_includes(ROOT / 'circuits/gavrel_stretcher.spice')}\n")
+
+
+def start(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    log = (folder / f"{name}.log").open("w")
+    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(folder, name, process):
+    code = process.wait()
+    log = (folder / f"{name}.log").read_text()
+    if code != 0 or re.search(r"(?im)^\s*(error|.*\bfailed\b|.*aborted)", log):
+        raise BenchError(f"{name}.sp failed (exit {code}); see {folder / (name + '.log')}")
+    return log
+
+
+def run(folder, name, text):
+    return finish(folder, name, start(folder, name, text))
+
+
+def printed(log, name):
+    match = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+    if not match:
+        raise BenchError(f"the run printed no {name}")
+    try:
+        return float(match[-1])
+    except ValueError:
+        raise BenchError(f"{name} = {match[-1]} is not a number") from None
+
+
+# Two-point run of the whole stretcher
+
+def stretch_deck(env, folder, interval):
+    drive = without_includes(ROOT / "benches/stretcher_drive.spice")
+    return (deck_head("Gavrel model bench: whole stretcher at one interval", env, folder)
+            + drive + f"""
+.control
+set num_threads=1
+save charge discharge trip ramp az_inv
+alterparam tcharge={interval}
+reset
+tran 20p 1u 0 1n
+wrdata stretch_{interval}.txt v(charge) v(discharge) v(trip) v(ramp)
+wrdata armed_{interval}.txt v(az_inv) v(charge)
+.endc
+.end
+""")
+
+
+# Core: auto-zero level, currents against the ramp level, leakage, ramp capacitance
+
+def core_deck(env, folder):
+    return deck_head("Gavrel model bench: core currents, leakage and ramp capacitance", env, folder) + """
+vdd vdd 0 {vdd}
+
+* auto-zero level of the whole stretcher
+iref0 vdd iref0 10u
+xlevel vdd 0 iref0 0 0 vdd vdd ramp0 trip0 gavrel_stretcher
+
+* charge and discharge states on one swept ramp source
+* The steering inputs are static levels here: a DC block run has no edges to shape.
+iref1 vdd iref1 10u
+xbias1 vdd 0 iref1 vbp1 vbpc1 vbnc1 vbt1 vref1 gavrel_bias
+xcore1 vdd 0 vbp1 vbpc1 vbnc1 vdd 0 ramp1 gavrel_core
+vsense1 ramp ramp1 0
+iref2 vdd iref2 10u
+xbias2 vdd 0 iref2 vbp2 vbpc2 vbnc2 vbt2 vref2 gavrel_bias
+xcore2 vdd 0 vbp2 vbpc2 vbnc2 0 vdd ramp2 gavrel_core
+vsense2 ramp ramp2 0
+vramp ramp 0 0.7
+
+* both pairs at the dump side, and the comparator with its auto-zero switches open
+iref3 vdd iref3 10u
+xbias3 vdd 0 iref3 vbp3 vbpc3 vbnc3 vbt3 vref3 gavrel_bias
+xcore3 vdd 0 vbp3 vbpc3 vbnc3 0 0 ramp3 gavrel_core
+xcomparator3 vdd 0 vbt3 vref3 ramp4 0 0 trip3 gavrel_comparator
+vsense3 hold ramp3 0
+vsense4 hold ramp4 0
+vhold hold 0 0.7 ac 1
+
+.control
+set num_threads=1
+op
+let v0 = v(ramp0)
+echo v0 = $&v0
+alter vhold dc = $&v0
+op
+let core_leak = i(vsense3)
+let comparator_leak = i(vsense4)
+echo core_leak = $&core_leak
+echo comparator_leak = $&comparator_leak
+ac lin 1 1meg 1meg
+let c_ramp = abs(imag(i(vhold))) / (2 * pi * 1meg)
+let c_core = abs(imag(i(vsense3))) / (2 * pi * 1meg)
+echo c_ramp = $&c_ramp
+echo c_core = $&c_core
+let low = op1.v0 - 0.02
+let high = op1.v0 + 0.4
+dc vramp $&low $&high 5m
+let charging = -i(vsense1)
+let discharging = i(vsense2)
+wrdata core_dc.txt charging discharging
+.endc
+.end
+"""
+
+
+# Core on its own C_R: charge per interval, edge charges and the discharge slope at V0
+
+def ramp_deck(env, folder, v0):
+    return deck_head("Gavrel model bench: core on its own ramp capacitor, two intervals", env, folder) + f"""
+vdd vdd 0 {{vdd}}
+iref vdd iref 10u
+xbias vdd 0 iref vbp vbpc vbnc vbt vref gavrel_bias
+xcore vdd 0 vbp vbpc vbnc charge discharge ramp gavrel_core
+.ic v(ramp)={v0}
+
+* one charge of 10 or 20 ns, a {RAMP_SETTLE * 1e9:g} ns pause to read the peak, then the discharge
+.param width=10n
+vcharge charge_src 0 pulse(0 {{vdd}} 100n 200p 200p {{width-200p}} 10u)
+vdischarge discharge_src 0 pulse(0 {{vdd}} {{100n+width+{RAMP_SETTLE * 1e9:g}n}} 200p 200p 2u 10u)
+rcharge charge_src charge_in 50
+rdischarge discharge_src discharge_in 50
+xbuf1 charge_in 0 0 vdd vdd charge sky130_fd_sc_hd__buf_2
+xbuf2 discharge_in 0 0 vdd vdd discharge sky130_fd_sc_hd__buf_2
+
+* Each interval starts from the operating point, as the stretch benches do.
+.control
+set num_threads=1
+save charge discharge ramp
+foreach width 10n 20n
+  alterparam width=$width
+  reset
+  tran 50p 1100n 0 1n
+  set file = ramp_{{$width}}.txt
+  wrdata $file v(charge) v(discharge) v(ramp)
+end
+.endc
+.end
+"""
+
+
+# Comparator: delay at the discharge slope, twice, for the drift of its trip level
+
+def comparator_deck(env, folder, v0, slope):
+    lines = []
+    for index, cross in enumerate(CROSSINGS_NS):
+        lift = slope * (cross - 60.0) * 1e-9
+        bottom = 270.0 + (lift + 0.05) / slope * 1e9
+        lines.append(f"""
+iref{index} vdd iref{index} 10u
+xbias{index} vdd 0 iref{index} vbp{index} vbpc{index} vbnc{index} vbt{index} vref{index} gavrel_bias
+xcomparator{index} vdd 0 vbt{index} vref{index} ramp{index} az_pre az_inv trip{index} gavrel_comparator
+xread{index} trip{index} 0 0 vdd vdd trip_read{index} sky130_fd_sc_hd__buf_1
+vramp{index} ramp{index} 0 pwl(0 {v0} 250n {v0} 270n {v0 + lift} {bottom}n {v0 - 0.05})""")
+    return deck_head("Gavrel model bench: comparator delay at the discharge slope", env, folder) + f"""
+vdd vdd 0 {{vdd}}
+
+* The ramp is a source here so that its slope is exactly the corner's discharge slope.
+{''.join(lines)}
+
+* auto-zero through kit buffers, AZ_PRE ahead of AZ_INV
+vazpre azpre_src 0 pwl(0 {{vdd}} 200n {{vdd}} 200.2n 0)
+vazinv azinv_src 0 pwl(0 {{vdd}} 210n {{vdd}} 210.2n 0)
+razpre azpre_src azpre_in 50
+razinv azinv_src azinv_in 50
+xbufpre azpre_in 0 0 vdd vdd az_pre sky130_fd_sc_hd__buf_2
+xbufinv azinv_in 0 0 vdd vdd az_inv sky130_fd_sc_hd__buf_2
+
+.control
+set num_threads=1
+save az_inv ramp0 ramp1 trip0 trip1
+tran 0.1n {210 + max(CROSSINGS_NS) + 100}n 0 0.5n
+wrdata comparator.txt v(az_inv) v(ramp0) v(trip0) v(ramp1) v(trip1)
+.endc
+.end
+"""
+
+
+def jitter_deck(env, folder):
+    body = without_includes(ROOT / "benches/jitter.sp").split("\n", 1)[1]
+    body = re.sub(r"(?im)^\.param\s+vdd\s*=.*$", "", body)
+    return (f"Gavrel model bench: jitter terms from .noise\n.include {env['SIGNOFF_HEADER']}\n"
+            f".include {env['SIGNOFF_NETLIST']}\n" + body)
+
+
+# Figures from the block runs
+
+def linear_fit(x, y, span):
+    inside = (x >= 0) & (x <= span)
+    if inside.sum() < 5:
+        raise BenchError("the DC sweep does not cover the ramp swing")
+    slope, intercept = np.polyfit(x[inside], y[inside], 1)
+    return intercept, slope
+
+
+def ramp_figures(folder, vdd, v0):
+    """Peak, crossing time and slope at the crossing of the start level, for each interval."""
+    level = vdd / 2
+    records = []
+    for width in ("10n", "20n"):
+        waves = measure.read_waveform(folder / f"ramp_{width}.txt", ["charge", "discharge", "ramp"])
+        time, ramp = waves["time"], waves["ramp"]
+        rise = measure.crossings(time, waves["charge"], level, 1)
+        fall = measure.crossings(time, waves["charge"], level, -1)
+        start = measure.crossings(time, waves["discharge"], level, 1)
+        if len(rise) != 1 or len(fall) != 1 or len(start) != 1:
+            raise BenchError(f"the {width} ramp run should hold one charge and one discharge")
+        base = np.interp(rise[0] - 5e-9, time, ramp)
+        peak = np.interp(start[0] - 1e-9, time, ramp) - base
+        cross = measure.first_after(measure.crossings(time, ramp, base, -1), start[0], "ramp back at its start")
+        window = (time >= cross - 40e-9) & (time <= cross)
+        slope = -np.polyfit(time[window], ramp[window], 1)[0]
+        records.append({"width": fall[0] - rise[0], "peak": peak, "cross": cross - start[0], "slope": slope})
+    return records
+
+
+def comparator_figures(folder, v0, vdd):
+    waves = measure.read_waveform(folder / "comparator.txt", ["az_inv", "ramp0", "trip0", "ramp1", "trip1"])
+    time, level = waves["time"], vdd / 2
+    opened = measure.first_after(measure.crossings(time, waves["az_inv"], level, -1), 0.0, "AZ_INV fall")
+    delays, since = [], []
+    for index in range(2):
+        cross = measure.first_after(measure.crossings(time, waves[f"ramp{index}"], v0, -1), 300e-9, "ramp crossing")
+        trip = measure.first_after(measure.crossings(time, waves[f"trip{index}"], level, 1), cross - 50e-9, "TRIP rise")
+        delays.append(trip - cross)
+        since.append(cross - opened)
+    return delays, since
+
+
+def block_runs(env, folder):
+    vdd = float(env["SIGNOFF_VDD"])
+    core_log = run(folder, "core", core_deck(env, folder))
+    v0 = printed(core_log, "v0")
+    c_ramp = printed(core_log, "c_ramp")
+    c_core = printed(core_log, "c_core")
+    core_leak = printed(core_log, "core_leak")
+    comparator_leak = printed(core_log, "comparator_leak")
+
+    sweep = np.loadtxt(folder / "core_dc.txt")
+    x = sweep[:, 0] - v0
+    i_charge_dc, slope_charge = linear_fit(x, sweep[:, 1], FIT_SPAN)
+    i_discharge_dc, slope_discharge = linear_fit(x, sweep[:, 3], FIT_SPAN)
+
+    run(folder, "ramp", ramp_deck(env, folder, v0))
+    short, long = ramp_figures(folder, vdd, v0)
+
+    # Charges on the core's own C_R, with the DC sweep's conductance
+    # The core run includes its own leakage in every phase, which the model books apart.
+    g_charge, g_discharge = -slope_charge, slope_discharge
+    mean_peak = (short["peak"] + long["peak"]) / 2
+    i_charge = c_core * (long["peak"] - short["peak"]) / (long["width"] - short["width"]) + g_charge * mean_peak + core_leak
+    q_charge = c_core * short["peak"] - (i_charge - core_leak) * short["width"]
+
+    # The sink current is still settling when the ramp crosses V0, and its switched node
+    # takes a share of the ramp's charge at the discharge start. The mean current between
+    # the two crossings holds both, over the range of trip times that sets SF.
+    i_discharge = c_core * (long["peak"] - short["peak"]) / (long["cross"] - short["cross"]) - core_leak
+    q_discharge = (i_discharge + core_leak) * short["cross"] - c_core * short["peak"]
+
+    slope = i_discharge / c_ramp
+    run(folder, "comparator", comparator_deck(env, folder, v0, slope))
+    delays, since = comparator_figures(folder, v0, vdd)
+    drift_trip = -slope * (delays[1] - delays[0]) / (since[1] - since[0])
+    comparator_delay = delays[0] + drift_trip * since[0] / slope
+
+    jitter_log = run(folder, "jitter", jitter_deck(env, folder))
+
+    extra = {"v0": v0, "c_core": c_core, "i_charge_dc": i_charge_dc, "i_discharge_dc": i_discharge_dc,
+             "i_discharge_at_v0": c_core * long["slope"]}
+    return {
+        "c_ramp": c_ramp,
+        "i_charge": i_charge,
+        "g_charge": g_charge,
+        "i_discharge": i_discharge,
+        "g_discharge": g_discharge,
+        "i_leak": core_leak + comparator_leak,
+        "q_charge": q_charge,
+        "q_discharge": q_discharge,
+        "drift_trip": drift_trip,
+        "comparator_delay": comparator_delay,
+        "jitter_comparator": printed(jitter_log, "comparator_ps") * 1e-12,
+        "jitter_ktc": printed(jitter_log, "ktc_ps") * 1e-12,
+        "jitter_source": printed(jitter_log, "source_ps") * 1e-12,
+    }, extra
+
+
+# Transistor run: intervals, discharge-to-trip times, gap and armed time at the core
+
+def transistor_run(folder, vdd):
+    intervals, durations = stretch_runs(folder)
+    level = vdd / 2
+    armed, gaps = [], []
+    for interval in INTERVALS:
+        waves = measure.read_waveform(folder / f"armed_{interval}.txt", ["az_inv", "charge"])
+        opened = measure.first_after(measure.crossings(waves["time"], waves["az_inv"], level, -1), 0.0, "AZ_INV fall")
+        armed.append(measure.first_after(measure.crossings(waves["time"], waves["charge"], level, 1), opened,
+                                         "CHARGE rise") - opened)
+        stretch = measure.read_waveform(folder / f"stretch_{interval}.txt", ["charge", "discharge", "trip", "ramp"])
+        end = measure.first_after(measure.crossings(stretch["time"], stretch["charge"], level, -1), 0.0, "CHARGE fall")
+        gaps.append(measure.first_after(measure.crossings(stretch["time"], stretch["discharge"], level, 1), end,
+                                        "DISCHARGE rise") - end)
+    return intervals, durations, float(np.mean(armed)), float(np.mean(gaps))
+
+
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    kit_cells(folder)
+
+    stretchers = {interval: start(folder, f"stretch_{interval}", stretch_deck(env, folder, interval))
+                  for interval in INTERVALS}
+    parameters, extra = block_runs(env, folder)
+    for interval, process in stretchers.items():
+        finish(folder, f"stretch_{interval}", process)
+
+    runs_file = folder / "block_runs.txt"
+    runs_file.write_text(f"corner = {env['SIGNOFF_CORNER']}\n"
+                         + "".join(f"{name} = {value:.9g}\n" for name, value in parameters.items()))
+    model = gavrel_model.read_block_runs(runs_file)
+
+    intervals, durations, t_armed, t_gap = transistor_run(folder, float(env["SIGNOFF_VDD"]))
+    factor = (durations[1] - durations[0]) / (intervals[1] - intervals[0])
+    model_factor = gavrel_model.stretch_factor(model, intervals[0], intervals[1], t_armed=t_armed, t_gap=t_gap)
+    model_durations = [gavrel_model.t_out(model, interval, t_armed=t_armed, t_gap=t_gap) for interval in intervals]
+
+    for interval, duration, modelled in zip(intervals, durations, model_durations):
+        print(f"interval {interval * 1e9:.4f} ns: discharge to trip {duration * 1e9:.3f} ns, model {modelled * 1e9:.3f} ns")
+    for name, value in {**extra, **parameters}.items():
+        print(f"block run {name}: {value:.6g}")
+    print(f"transistor_factor = {factor:.5f}")
+    print(f"model_factor = {model_factor:.5f}")
+    print(f"factor_error_pct = {100 * abs(model_factor - factor) / factor:.4f}")
+    print(f"model_offset_ns = {1e9 * (model_durations[0] - model_factor * intervals[0]):.4f}")
+    print(f"transistor_offset_ns = {1e9 * (durations[0] - factor * intervals[0]):.4f}")
+
+    # Armed time after which leakage moves a 15 ns conversion by half an LSB
+    drift = (gavrel_model.input_offset(model, 15e-9, t_armed=HOLD_PROBE) -
+             gavrel_model.input_offset(model, 15e-9, t_armed=t_armed)) / (HOLD_PROBE - t_armed)
+    print(f"model_hold_us = {1e6 * HALF_LSB / abs(drift):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, ModelError, OSError, ValueError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,331 @@
+Gavrel time stretcher
+=====================
+
+Gavrel measures the dead time of a buck converter's switch node for a digital controller on
+a SKY130 power-management chip. It takes the interval T from a switch-node edge (the hit)
+to the second following rising edge of the 100 MHz controller clock, 10 to 20 ns, and
+stretches it by 40. A 4 pF ramp capacitor charges at 60 uA for T and discharges at 1.5 uA
+until an auto-zeroed comparator trips, and the control counts the discharge in clock
+periods. One code is 250 ps of input, and a conversion is ready for the next hit within
+1 us, so one dead time can be read in every switching cycle at up to 1 MHz.
+
+The macro holds the bias, the drawn core (41 cascoded 1.5 uA PMOS units, the steering
+switches, the NMOS sink and C_R), the comparator and the conversion control on
+sky130_fd_sc_hd cells.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V, -40 to 125 C
+   * - IREF
+     - input
+     - 10 uA reference current, sourced into the pin from VDD
+   * - CLK
+     - input
+     - 100 MHz controller clock, rising edges count
+   * - RST_N
+     - input
+     - asynchronous reset, active low; the control then auto-zeroes for eight cycles
+   * - HIT
+     - input
+     - switch-node edge; the rising edge starts a conversion while READY is high
+   * - REFRESH
+     - input
+     - repeats the auto-zero while armed, synchronous to CLK
+   * - CODE[6:0]
+     - output
+     - clock periods counted from the end of the charge to the comparator trip
+   * - VALID
+     - output
+     - the code is valid, from one clock edge after the trip until the next conversion
+   * - READY
+     - output
+     - a hit will be taken
+   * - OVERFLOW
+     - output
+     - no trip within 88 counts; CODE is then 127
+
+CHARGE, DISCHARGE, AZ_PRE, AZ_INV, RAMP and TRIP are internal nets between the control and
+the analog blocks.
+
+Operation
+---------
+
+After reset the comparator's preamplifier is closed in unity feedback onto C_R and its
+inverter stage is shorted, for eight clock cycles. AZ_PRE opens one cycle before AZ_INV,
+READY rises with AZ_INV's opening, and the ramp then rests at the comparator's own trip
+point.
+
+A hit raises CHARGE at once, through a flip-flop clocked by the hit. The second clock edge
+after the hit ends the charge and starts the discharge. The control counts clock edges
+until the synchronised trip, and one edge later it sets CODE and VALID and starts the next
+auto-zero. READY returns eight cycles after VALID. In steady operation the code follows
+
+   CODE = floor(4 T / 1 ns + c)
+
+with c set by the comparator delay and the charge at the steering edges. The convert bench
+gives codes 43, 62 and 82 for T = 10.3, 15 and 19.95 ns at tt_27C_1v80. The systematic
+offset moves with process, supply and temperature (see the curves), and the dead-time loop
+must absorb it.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Parameter
+     - Value
+     - Source
+   * - hit to VALID, T up to 19.95 ns
+     - 851 ns at most
+     - convert bench, three locked corners
+   * - hit to READY
+     - 931 ns at most
+     - convert bench, three locked corners
+   * - decision point of the first counted edge
+     - 10 to 40 ps after the clock edge at the ports
+     - aperture bench sweep, routed front end
+   * - low time of HIT before each hit
+     - at least 10 ns (one clock edge)
+     - design review finding 24
+   * - hold while armed for half an LSB, ff_125C_1v98
+     - 6.5 us
+     - hold bench
+   * - READY after a conversion with no trip
+     - 981 ns after the hit
+     - recovery bench, tt_27C_1v80
+
+A hit exactly at a clock edge belongs to the interval that ends 20 ns later. The aperture
+bench counts the right edges for hits 0.05 and 0.9 ns before and after an edge at the
+three locked corners, and a sweep in 10 ps steps places the decision 10 to 20 ps after the
+edge at tt_27C_1v80 and ff_125C_1v98 and 30 to 40 ps after it at ss_n40C_1v62. A hit
+inside that window reads one clock period short.
+
+While armed, leakage onto C_R and onto the comparator's coupling node moves the result. At
+ff_125C_1v98 a hit 6.5 us after READY reads 123.7 ps long (hold bench). A refresh does not
+extend that time in this design: with a refresh 50 ns before the hit the result reads
+101.0 ps short, because the auto-zero removes the charge that the idle ramp-side source
+node has released. For the same reason the first conversion after reset, or after an idle
+of several microseconds, reads about 1.35 LSB low at tt_27C_1v80. The controller should
+issue REFRESH only in a cycle in which no hit is due.
+
+With no trip (a comparator fault) the control times out at 88 counts, sets OVERFLOW and
+CODE = 127, and READY still returns before a hit 1 us later. The next conversion after a
+time-out at T = 10.05 ns reads 3 LSB low at tt_27C_1v80, because the ramp is not yet back
+at its start level after the eight auto-zero cycles.
+
+Specification
+-------------
+
+Every row of the specification, with its figure at each locked corner. The figures come
+from the clean-clone run of ``.ci/run`` named at the end of this section. "Extracted"
+means that the core is simulated from its layout as Magic extracts it (capacitance, no
+resistance), while the bias, the comparator and the bench's kit cells stay schematic with
+junction areas and estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 11 11 11 16 13
+
+   * - Row
+     - Limit
+     - tt_27C_1v80
+     - ss_n40C_1v62
+     - ff_125C_1v98
+     - Bench
+     - View
+   * - Stretch factor
+     - 39.2 to 40.8
+     - SF_TT
+     - SF_SS
+     - SF_FF
+     - stretch
+     - extracted core
+   * - Stretch factor of the core alone
+     - 39.2 to 40.8
+     - CORE_TT
+     - CORE_SS
+     - CORE_FF
+     - core
+     - extracted core
+   * - Analog INL, input-referred
+     - 60 ps
+     - INL_TT
+     - INL_SS
+     - INL_FF
+     - stretch
+     - extracted core
+   * - Stretch-factor mismatch, sigma/mean
+     - 1.0 %
+     - MM_TT
+     -
+     -
+     - mismatch, 30 samples
+     - extracted core
+   * - Offset sigma after auto-zero
+     - 20 ps
+     - OS_TT
+     -
+     -
+     - mismatch, 30 samples
+     - extracted core
+   * - Code span error, 10.05 to 19.95 ns
+     - 2 LSB
+     - SPAN_TT
+     - SPAN_SS
+     - SPAN_FF
+     - convert
+     - extracted core
+   * - Hit to VALID
+     - 900 ns
+     - VALID_TT
+     - VALID_SS
+     - VALID_FF
+     - convert
+     - extracted core
+   * - Hit to READY
+     - 1000 ns
+     - READY_TT
+     - READY_SS
+     - READY_FF
+     - convert
+     - extracted core
+   * - Supply current, largest 1 us mean
+     - 400 uA
+     - SUPPLY_TT
+     -
+     -
+     - supply
+     - extracted core
+   * - Auto-zero loop phase margin
+     - 60 deg
+     - PM_TT
+     - PM_SS
+     - PM_FF
+     - autozero
+     - schematic
+   * - Model stretch factor against the transistors
+     - 0.5 %
+     - MF_TT
+     - MF_SS
+     - MF_FF
+     - model
+     - model and extracted core
+   * - Jitter, an estimate from .noise (stretch row)
+     - 25 ps
+     - JIT_TT
+     - JIT_SS
+     - JIT_FF
+     - jitter
+     - schematic
+   * - Control bench failures
+     - 0
+     - LOGIC
+     -
+     -
+     - logic
+     - RTL in Icarus
+   * - Worst setup slack, slow and fast, 5 % derate
+     - 0 ns
+     - SETUP
+     -
+     -
+     - flow
+     - routed
+   * - Worst hold slack, slow and fast, 5 % derate
+     - 0 ns
+     - HOLD
+     -
+     -
+     - flow
+     - routed
+   * - Routing violations
+     - 0
+     - VIOL
+     -
+     -
+     - flow
+     - routed
+
+CI_RUN
+
+The jitter row is a stretch row, printed and gating nothing. Its estimate adds the
+comparator's noise at the trip point with the held auto-zero sample, the coupling node's
+kT/C and the current sources' noise, because ngspice has no periodic noise analysis.
+
+Model and code density
+----------------------
+
+The behavioural model (model/gavrel_model.py) takes its parameters from block runs of the
+bias, core and comparator at each corner in the model bench: the charge and discharge
+currents of the core on its own C_R, their output conductance, the ramp capacitance, the
+charge at the steering edges, the leakage at the corner's temperature, the comparator delay
+at the discharge slope with the drift of its trip level, and the three jitter terms. Its
+stretch factor agrees with a two-point run of the whole stretcher within the row above.
+Under the planted fault that doubles the sink mirror's output device, the model bench gives
+a model stretch factor of 18.655 against 18.671 for the transistors at tt_27C_1v80. The
+model's offset is that of a first conversion after reset, 1 to 2 codes under the steady
+codes of the convert bench.
+
+``make density`` runs the model over 10^6 hits drawn uniformly over 10 to 20 ns with seed 1
+at each corner and gives the code-density DNL and INL of the codes inside the range. The
+statistical bound of the record is 0.0063 LSB (one sigma for each code).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 20
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_n40C_1v62
+     - ff_125C_1v98
+   * - DNL, largest magnitude
+     - 0.019 LSB
+     - 0.012 LSB
+     - -0.017 LSB
+   * - INL, largest magnitude
+     - -0.028 LSB
+     - -0.023 LSB
+     - -0.018 LSB
+
+These figures come from ``make density`` on the same sources as the CI run. They lie
+within three times the record's bound, so the model's own nonlinearity (an analog INL of a
+few ps, about 0.01 LSB) is not resolved by a record of this length.
+
+Curves
+------
+
+.. figure:: figures/code_vs_interval.png
+
+   Code against T at the three locked corners. Lines are the model, circles the convert
+   bench's four conversions. The first circle of each corner is the first conversion after
+   reset.
+
+.. figure:: figures/inl.png
+
+   Analog INL against T, stretch bench on the extracted core.
+
+.. figure:: figures/factor_offset.png
+
+   Stretch factor and systematic offset at the locked corners (stretch bench in CI) and at
+   the nine crossings (``corners/run.py stretch``). The dashed lines are the limits of the
+   stretch factor.
+
+.. figure:: figures/dnl.png
+
+   Code-density DNL of the model, 10^6 random hits a corner.
+
+.. figure:: gavrel_core_layout.png
+
+   The drawn core, 215.8 by 217.9 um.

@@ -1,0 +1,42 @@
+# Control on sky130hd through the stock ORFS flow, started by flow/run_flow.sh
+
+export DESIGN_NAME = gavrel_control
+export PLATFORM = sky130hd
+
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(abspath $(FLOW_DIR)/../rtl/gavrel_control.sv)
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+
+# Slow and fast corners
+KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# Floorplan
+export DIE_AREA = 0 0 75 75
+export CORE_AREA = 5 5 70 70
+export PLACE_DENSITY = 0.5
+
+# Timing repair
+export HOLD_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0
+export TNS_END_PERCENT = 100
+
+# CTS skips its own repair. POST_CTS_TCL reads the SDC again with the tree built, so that the
+# port delays follow the tree, and then repairs. SDC_FILE is unset by then, hence GAVREL_SDC.
+export SKIP_CTS_REPAIR_TIMING = 1
+export GAVREL_SDC = $(SDC_FILE)
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+
+# conb_1 padding before every legalisation
+export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)/padding.tcl
+export PRE_CTS_TCL = $(FLOW_DIR)/padding.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/padding.tcl
+
+# Slack at each corner for flow/report.py
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_report.tcl
+
+export OR_SEED = 42

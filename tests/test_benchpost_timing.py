@@ -1,0 +1,246 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gavrel import benchpost
+from gavrel.measure import MeasureError
+
+spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).parent.parent / "benches" / "model.py")
+model_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(model_bench)
+
+VDD = 1.8
+V0 = 0.7
+EDGE = 0.2e-9
+
+
+def digital(*spans):
+    points = [(0.0, 0.0)]
+    for start, stop in spans:
+        points += [(start - EDGE / 2, 0.0), (start + EDGE / 2, VDD), (stop - EDGE / 2, VDD), (stop + EDGE / 2, 0.0)]
+    return points
+
+
+def write_waves(path, stop, *signals, step=1e-9):
+    # Every breakpoint is a sample, so a crossing read back by interpolation is exact.
+    breakpoints = [time for signal in signals for time, _ in signal]
+    grid = np.unique(np.concatenate([np.arange(0, stop, step), [stop], breakpoints]))
+    grid = grid[(grid >= 0) & (grid <= stop)]
+    columns = [np.interp(grid, *zip(*signal)) for signal in signals]
+    np.savetxt(path, np.column_stack([part for column in columns for part in (grid, column)]))
+
+
+@pytest.fixture
+def run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    return tmp_path
+
+
+# Aperture
+
+SLOT_EDGES = [35e-9 + 60e-9 * slot for slot in range(4)]
+HITS = [edge + offset * 1e-9 for edge, offset in zip(SLOT_EDGES, benchpost.APERTURE_OFFSETS_NS)]
+ON_TIME = [0, 0, 1, 1]
+
+
+def write_aperture(folder, taken=ON_TIME, hits=HITS):
+    """taken: edges from the slot's edge to the one at which hit_sampled rises, None for never."""
+    sampled = []
+    for edge, shift in zip(SLOT_EDGES, taken):
+        if shift is not None:
+            sampled.append((edge + shift * 10e-9 + 0.3e-9, edge + 25e-9))
+    clock = digital(*[(5e-9 + 10e-9 * k, 10e-9 + 10e-9 * k) for k in range(24)])
+    write_waves(folder / "aperture.txt", 240e-9, clock, digital(*[(hit, hit + 14e-9) for hit in hits]),
+                digital(*sampled), digital())
+
+
+def test_aperture_counts_one_edge_for_every_hit(run):
+    write_aperture(run)
+    assert benchpost.aperture(run) == {"edges_before_0p90": 1, "edges_before_0p05": 1,
+                                       "edges_after_0p05": 1, "edges_after_0p90": 1}
+
+
+@pytest.mark.parametrize("slot, shift, name, count", [
+    (0, 1, "edges_before_0p90", 2),
+    (1, 1, "edges_before_0p05", 2),
+    (2, 0, "edges_after_0p05", 0),
+    (3, 0, "edges_after_0p90", 0),
+    (3, 2, "edges_after_0p90", 2),
+])
+def test_aperture_sees_a_hit_taken_an_edge_early_or_late(run, slot, shift, name, count):
+    taken = list(ON_TIME)
+    taken[slot] = shift
+    write_aperture(run, taken)
+    figures = benchpost.aperture(run)
+    assert figures[name] == count
+    assert sum(value == 1 for value in figures.values()) == 3
+
+
+@pytest.mark.parametrize("taken, message", [([0, None, 1, 1], "never taken"), ([-1, 0, 1, 1], "before it came")])
+def test_aperture_hit_not_taken_after_its_edge_fails(run, taken, message):
+    write_aperture(run, taken)
+    with pytest.raises(MeasureError, match=message):
+        benchpost.aperture(run)
+
+
+def test_aperture_hit_at_the_wrong_offset_fails(run):
+    hits = list(HITS)
+    hits[1] = SLOT_EDGES[1] - 0.3e-9
+    write_aperture(run, hits=hits)
+    with pytest.raises(MeasureError, match="from its edge"):
+        benchpost.aperture(run)
+
+
+@pytest.mark.parametrize("damage, message", [("missing", "no waveform"), ("truncated", "not a numeric")])
+def test_aperture_without_a_readable_file_fails(run, damage, message):
+    if damage == "truncated":
+        write_aperture(run)
+        with open(run / "aperture.txt", "a") as file:
+            file.write("2.4e-07 1.8 2.4e-07\n")
+    with pytest.raises(MeasureError, match=message):
+        benchpost.aperture(run)
+
+
+# Hold while armed
+
+REFERENCE = 600e-9
+
+
+def write_hold(path, duration, discharges=2):
+    second = 830e-9
+    trips = [(587e-9, 700e-9), (second + 17e-9 + duration, 1550e-9)]
+    write_waves(path, 1.6e-6, digital((70e-9, 85e-9), (second, second + 15e-9)),
+                digital(*[(87e-9, 700e-9), (second + 17e-9, second + 717e-9)][:discharges]),
+                digital(*trips), [(0.0, V0)], step=10e-9)
+
+
+def write_hold_run(folder, limit_ps, refresh_ps):
+    write_hold(folder / "hold_reference.txt", REFERENCE)
+    write_hold(folder / "hold_limit.txt", REFERENCE + 40 * limit_ps * 1e-12)
+    write_hold(folder / "hold_refresh.txt", REFERENCE + 40 * refresh_ps * 1e-12)
+
+
+def test_second_discharge_is_read_from_its_own_start(tmp_path):
+    write_hold(tmp_path / "hold.txt", 612.3e-9)
+    assert benchpost.second_discharge(tmp_path / "hold.txt", VDD / 2) == pytest.approx(612.3e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("limit_ps, refresh_ps", [(100.0, -120.0), (-120.0, 100.0)])
+def test_hold_errors_are_signed_and_within_the_limit(run, limit_ps, refresh_ps):
+    write_hold_run(run, limit_ps, refresh_ps)
+    figures = benchpost.hold(run)
+    assert figures["limit_error_ps"] == pytest.approx(limit_ps, abs=0.01)
+    assert figures["refresh_error_ps"] == pytest.approx(refresh_ps, abs=0.01)
+
+
+@pytest.mark.parametrize("limit_ps, refresh_ps", [(130.0, -10.0), (-10.0, 130.0), (-130.0, 10.0), (10.0, -130.0)])
+def test_hold_worst_error_is_taken_by_magnitude(run, limit_ps, refresh_ps):
+    write_hold_run(run, limit_ps, refresh_ps)
+    with pytest.raises(MeasureError, match="130.0 ps"):
+        benchpost.hold(run)
+
+
+@pytest.mark.parametrize("damage, message", [("one discharge", "two discharges, found 1"), ("missing", "no waveform")])
+def test_hold_without_two_discharges_in_every_run_fails(run, damage, message):
+    write_hold_run(run, 0.0, 0.0)
+    if damage == "missing":
+        (run / "hold_refresh.txt").unlink()
+    else:
+        write_hold(run / "hold_limit.txt", REFERENCE, discharges=1)
+    with pytest.raises(MeasureError, match=message):
+        benchpost.hold(run)
+
+
+# Recovery after a time-out
+
+RECOVERY_HITS = (305.05e-9, 1305.05e-9, 2305.05e-9)
+
+
+def write_recovery(folder, codes=(127, 41, 42), overflow=(True, False, False), timeout_ready=980e-9):
+    valid = [hit + delay for hit, delay in zip(RECOVERY_HITS, (900e-9, 850e-9, 850e-9))]
+    ready = [hit + delay for hit, delay in zip(RECOVERY_HITS, (timeout_ready, 930e-9, 930e-9))]
+    held = [(at - 5e-9, at + 40e-9) for at in valid]
+    bits = [digital(*[span for span, code in zip(held, codes) if code >> bit & 1]) for bit in range(7)]
+    write_waves(folder / "recovery.txt", 3.3e-6,
+                digital(*[(hit, hit + 600e-9) for hit in RECOVERY_HITS]),
+                digital(*[(5.1e-9 + 10e-9 * k, 10.1e-9 + 10e-9 * k) for k in range(330)]),
+                digital(*[(hit + 0.5e-9, hit + 10.55e-9) for hit in RECOVERY_HITS]),
+                digital(*[(hit + 12e-9, hit + 820e-9) for hit in RECOVERY_HITS]),
+                digital(*[(at, at + 20e-9) for at in valid]),
+                digital(*[(at, at + 20e-9) for at in ready]),
+                digital(*[span for span, flag in zip(held, overflow) if flag]),
+                *bits)
+
+
+def test_recovery_returns_the_codes_after_a_time_out(run):
+    write_recovery(run)
+    figures = benchpost.recovery(run)
+    assert figures["timeout_ready_ns"] == pytest.approx(980.0, abs=1e-6)
+    assert (figures["code_after"], figures["code_reference"]) == (41, 42)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"codes": (127, 43, 41)}, "code after the time-out is 43"),
+    ({"timeout_ready": 1010e-9}, "READY came after the next hit"),
+    ({"overflow": (False, False, False)}, "OVERFLOW with code 127"),
+])
+def test_recovery_failures(run, change, message):
+    write_recovery(run, **change)
+    with pytest.raises(MeasureError, match=message):
+        benchpost.recovery(run)
+
+
+# Model bench figures
+
+CHARGE_SLOPE = 60e-6 / 4e-12
+DISCHARGE_SLOPE = 1.5e-6 / 4e-12
+
+
+def write_ramp(folder, width, extra_charge=False):
+    start = 130e-9 + width
+    peak = CHARGE_SLOPE * width
+    ramp = [(0.0, V0), (100e-9, V0), (100e-9 + width, V0 + peak), (start, V0 + peak),
+            (1.1e-6, V0 + peak - DISCHARGE_SLOPE * (1.1e-6 - start))]
+    charges = [(20e-9, 30e-9)] * extra_charge + [(100e-9, 100e-9 + width)]
+    write_waves(folder / f"ramp_{width * 1e9:.0f}n.txt", 1.1e-6, digital(*charges), digital((start, 2e-6)), ramp)
+
+
+def test_ramp_figures_give_peak_crossing_and_slope(tmp_path):
+    write_ramp(tmp_path, 10e-9)
+    write_ramp(tmp_path, 20e-9)
+    for record, width in zip(model_bench.ramp_figures(tmp_path, VDD, V0), (10e-9, 20e-9)):
+        assert record["width"] == pytest.approx(width, rel=1e-6)
+        assert record["peak"] == pytest.approx(CHARGE_SLOPE * width, rel=1e-6)
+        assert record["cross"] == pytest.approx(CHARGE_SLOPE * width / DISCHARGE_SLOPE, rel=1e-6)
+        assert record["slope"] == pytest.approx(DISCHARGE_SLOPE, rel=1e-6)
+
+
+def test_ramp_run_with_two_charges_fails(tmp_path):
+    write_ramp(tmp_path, 10e-9, extra_charge=True)
+    write_ramp(tmp_path, 20e-9)
+    with pytest.raises(model_bench.BenchError, match="one charge"):
+        model_bench.ramp_figures(tmp_path, VDD, V0)
+
+
+def test_comparator_figures_give_delays_and_times_since_az_inv(tmp_path):
+    signals = [digital((1e-9, 210e-9))]
+    for cross, delay in ((610e-9, 7.4e-9), (1010e-9, 7.9e-9)):
+        signals.append([(0.0, V0), (250e-9, V0), (270e-9, V0 + DISCHARGE_SLOPE * (cross - 270e-9)),
+                        (cross + 100e-9, V0 - DISCHARGE_SLOPE * 100e-9)])
+        signals.append(digital((cross + delay, 1.2e-6)))
+    write_waves(tmp_path / "comparator.txt", 1.2e-6, *signals)
+    delays, since = model_bench.comparator_figures(tmp_path, V0, VDD)
+    assert delays == pytest.approx([7.4e-9, 7.9e-9], abs=1e-14)
+    assert since == pytest.approx([400e-9, 800e-9], abs=1e-14)
+
+
+def test_linear_fit_uses_only_the_span_above_v0():
+    x = np.arange(-4, 81) * 5e-3
+    y = 60e-6 - 2.67e-6 * x + np.where(x > 0.32, 1e-6 * (x - 0.32), 0.0)
+    intercept, slope = model_bench.linear_fit(x, y, 0.32)
+    assert (intercept, slope) == pytest.approx((60e-6, -2.67e-6), rel=1e-6)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.linear_fit(x, y, 0.01)

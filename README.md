@@ -54,11 +54,13 @@ crossed corners, run outside CI with `make corners`, are in `doc/design_notes.rs
 ## Tools
 
 The project needs, as installed on the chip machine: ngspice 45 with XSPICE d_cosim and the
-Icarus Verilog shim, Icarus Verilog, Yosys with read_slang, Magic, netgen and KLayout, the
-SKY130 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt` (gdstk draws
-the core), and `signoff`, the project's sign-off command (`signoff help`). The last line of
-`signoff run` is its verdict, and only SIGNOFF PASS is signed off. While rows stand in
-`signoff/pending` the verdict is SIGNOFF OPEN.
+Icarus Verilog shim, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenSTA and the
+OpenROAD-flow-scripts under `$FLOW_HOME` (the stock flow for the control on
+sky130_fd_sc_hd), Magic, netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3
+with the packages in `requirements.txt` (gdstk draws the core, matplotlib draws the
+datasheet curves), and `signoff`, the project's sign-off command (`signoff help`). The last
+line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While rows stand
+in `signoff/pending` the verdict is SIGNOFF OPEN.
 
 ## Use
 
@@ -66,16 +68,24 @@ the core), and `signoff`, the project's sign-off command (`signoff help`). The l
 |---|---|
 | `make` | builds the control and runs one whole-circuit conversion at tt_27C_1v80, printing its codes and figures |
 | `make layout` | draws the core into build/layout/gavrel_core.gds from the kit's generated devices |
-| `make test` | runs the pytest tests and `signoff run` on each configuration in `signoff/` |
+| `make flow` | runs the control through the stock OpenROAD flow on sky130_fd_sc_hd into build/flow/orfs, about 2 minutes |
+| `make test` | runs the pytest tests, `signoff run` on each configuration in `signoff/`, the aperture bench at the three locked corners and the hold bench at ff_125C_1v98 |
+| `make aperture` | the routed hit and clock front end on transistors, with hits 0.05 and 0.9 ns before and after a clock edge, at the three locked corners; fails on a wrong count |
+| `make hold` | a hit after the 6.5 us hold limit while armed, with and without a refresh, at ff_125C_1v98; fails past half an LSB |
+| `make density` | the model bench at the three locked corners, then code-density DNL and INL of the model over 10^6 seeded random hits each, into build/density |
+| `make recovery` | a conversion with no trip and the hits 1 us and 2 us after it, at the three locked corners, into build/recovery |
+| `make plots` | the datasheet curves in `doc/figures`, from the last `signoff run`, `make corners` and `make density` |
 | `make layout-caps` | prints the extracted capacitance of the charge nets, after `signoff extract signoff/core.toml gavrel_core` |
 | `make offset-budget` | the offset sensitivity budget at typical, device by device (`VIEW=extracted` for the drawn core), about 20 and 45 minutes |
 | `make corners` | runs the block, stretch and convert benches at the nine crossed corners, outside CI, about 40 minutes |
 | `make tables` | regenerates the gm/ID tables in `sizing/tables` |
 
-`.ci/run` installs the Python packages into `build/venv` and calls `make test`. The bias and
-comparator block benches hold no row, so `signoff run` skips them; they are run by hand while
-designing, as `signoff sim signoff/gavrel.toml comparator --corner tt_27C_1v80`. The core
-bench holds the row of `signoff/core.toml`.
+`.ci/run` installs the Python packages into `build/venv` and calls `make test`. Benches that
+hold no row (the bias, core and comparator blocks of `signoff/gavrel.toml`, and the
+aperture, hold and recovery benches) are skipped by `signoff run`. The block benches are
+run by hand while designing, as `signoff sim signoff/gavrel.toml comparator --corner
+tt_27C_1v80`, and the others by their make targets. The core bench holds the row of
+`signoff/core.toml`.
 
 ## Repository
 
@@ -84,18 +94,16 @@ bench holds the row of `signoff/core.toml`.
 | `circuits/` | bias, core and comparator subcircuits, and `gavrel_stretcher.spice` joining them |
 | `layout/` | the core's layout script, its device generator call, the capacitance report and the layout plot |
 | `rtl/` | the conversion control and its d_cosim wrapper |
-| `benches/` | ngspice testbenches, one for each row of the specification and one for each block |
+| `benches/` | ngspice testbenches, the model bench, the control's SystemVerilog testbenches (`benches/logic/`) and their command scripts |
 | `gavrel/` | measurement code (`measure.py`) and the figures of each bench (`benchpost.py`) |
+| `model/` | the behavioural model (`gavrel_model.py`) and its code-density run |
 | `sizing/` | gm/ID sweep script, its generated tables, a lookup script and the offset budget |
 | `corners/` | the crossed corners and the script that runs them |
-| `flow/` | synthesis of the control onto sky130_fd_sc_hd for the supply bench |
+| `flow/` | the control's flow configuration, constraints and report script, its synthesis for the supply bench, and the routed front end for the aperture bench |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, test cases and planted faults |
-| `doc/` | design review table, design notes and the layout plot |
+| `doc/` | datasheet and its curves, design review table, design notes and the layout plot |
 
-The design review is in `doc/design_review.rst`, and each failure met while designing, with
-its cause and fix, is in `doc/design_notes.rst`, with the crossed-corner results.
-
-A whole `.ci/run` on a clean clone took 19.5 minutes on 8 cores. `signoff run
-signoff/core.toml` ends SIGNOFF PASS, and `signoff run signoff/gavrel.toml` ends SIGNOFF
-OPEN, because the rows of the model, the logic bench and the flow are not built yet.
+The datasheet is `doc/datasheet.rst`. The design review is in `doc/design_review.rst`, and
+each failure met while designing, with its cause and fix, is in `doc/design_notes.rst`,
+with the crossed-corner results.
