@@ -147,118 +147,125 @@ junction areas and estimated wire loads.
      - View
    * - Stretch factor
      - 39.2 to 40.8
-     - SF_TT
-     - SF_SS
-     - SF_FF
+     - 40.101
+     - 39.890
+     - 40.217
      - stretch
      - extracted core
    * - Stretch factor of the core alone
      - 39.2 to 40.8
-     - CORE_TT
-     - CORE_SS
-     - CORE_FF
+     - 40.071
+     - 39.854
+     - 40.201
      - core
      - extracted core
    * - Analog INL, input-referred
      - 60 ps
-     - INL_TT
-     - INL_SS
-     - INL_FF
+     - 2.9 ps
+     - 8.0 ps
+     - 2.6 ps
      - stretch
      - extracted core
    * - Stretch-factor mismatch, sigma/mean
      - 1.0 %
-     - MM_TT
+     - 0.54 %
      -
      -
      - mismatch, 30 samples
      - extracted core
    * - Offset sigma after auto-zero
      - 20 ps
-     - OS_TT
+     - 10.4 ps
      -
      -
      - mismatch, 30 samples
      - extracted core
    * - Code span error, 10.05 to 19.95 ns
      - 2 LSB
-     - SPAN_TT
-     - SPAN_SS
-     - SPAN_FF
+     - 1.4 LSB
+     - 0.4 LSB
+     - 0.4 LSB
      - convert
      - extracted core
    * - Hit to VALID
      - 900 ns
-     - VALID_TT
-     - VALID_SS
-     - VALID_FF
+     - 851 ns
+     - 851 ns
+     - 841 ns
      - convert
      - extracted core
    * - Hit to READY
      - 1000 ns
-     - READY_TT
-     - READY_SS
-     - READY_FF
+     - 931 ns
+     - 931 ns
+     - 921 ns
      - convert
      - extracted core
    * - Supply current, largest 1 us mean
      - 400 uA
-     - SUPPLY_TT
+     - 179 uA
      -
      -
      - supply
      - extracted core
    * - Auto-zero loop phase margin
      - 60 deg
-     - PM_TT
-     - PM_SS
-     - PM_FF
+     - 101.5 deg
+     - 105.2 deg
+     - 100.8 deg
      - autozero
      - schematic
    * - Model stretch factor against the transistors
      - 0.5 %
-     - MF_TT
-     - MF_SS
-     - MF_FF
+     - 0.033 %
+     - 0.13 %
+     - 0.055 %
      - model
      - model and extracted core
    * - Jitter, an estimate from .noise (stretch row)
      - 25 ps
-     - JIT_TT
-     - JIT_SS
-     - JIT_FF
+     - 22.8 ps
+     - 18.0 ps
+     - 27.5 ps
      - jitter
      - schematic
    * - Control bench failures
      - 0
-     - LOGIC
+     - 0
      -
      -
      - logic
      - RTL in Icarus
    * - Worst setup slack, slow and fast, 5 % derate
      - 0 ns
-     - SETUP
+     - 4.05 ns
      -
      -
      - flow
      - routed
    * - Worst hold slack, slow and fast, 5 % derate
      - 0 ns
-     - HOLD
+     - 0.177 ns
      -
      -
      - flow
      - routed
    * - Routing violations
      - 0
-     - VIOL
+     - 0
      -
      -
      - flow
      - routed
 
-CI_RUN
+The figures come from ``.ci/run`` on a clean clone of commit cf68d94 with an empty HOME
+(18.1 minutes on 8 cores), which ended SIGNOFF PASS on both configurations. Every row is
+met but the jitter estimate at ff_125C_1v98. The core row is judged in
+``signoff/core.toml``. The flow's slacks are the worst over its slow (ss_n40C_1v60) and
+fast (ff_n40C_1v95) Liberty corners in one run. The jitter estimate splits into the
+comparator with its held sample (19.5, 14.0 and 24.7 ps), the coupling node's kT/C (2.6,
+3.1 and 2.5 ps) and the current sources (11.4, 11.0 and 11.9 ps), and the autozero bench
+gives a preamplifier gain of 3.98, 3.23 and 4.35.
 
 The jitter row is a stretch row, printed and gating nothing. Its estimate adds the
 comparator's noise at the trip point with the held auto-zero sample, the coupling node's
@@ -306,6 +313,9 @@ few ps, about 0.01 LSB) is not resolved by a record of this length.
 Curves
 ------
 
+The curves are drawn by ``make plots`` (doc/plots.py) from the sign-off run folder of the CI
+run above, the crossed-corner stretch runs and the code-density run.
+
 .. figure:: figures/code_vs_interval.png
 
    Code against T at the three locked corners. Lines are the model, circles the convert
@@ -319,12 +329,15 @@ Curves
 .. figure:: figures/factor_offset.png
 
    Stretch factor and systematic offset at the locked corners (stretch bench in CI) and at
-   the nine crossings (``corners/run.py stretch``). The dashed lines are the limits of the
-   stretch factor.
+   the nine crossings (``corners/run.py stretch`` on the same sources). The dashed lines
+   are the limits of the stretch factor. The stretch bench starts each conversion from the
+   operating point, so its offset is that of a first conversion.
 
 .. figure:: figures/dnl.png
 
-   Code-density DNL of the model, 10^6 random hits a corner.
+   Code-density DNL of the model, 10^6 random hits a corner. The same seed serves every
+   corner, so the record's own noise, which sets these curves, repeats from corner to
+   corner.
 
 .. figure:: gavrel_core_layout.png
 

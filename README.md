@@ -19,37 +19,25 @@ hit, so the ramp starts at the comparator's own trip point.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit fbd9e07, from the
-named bench at the named corner in `signoff run signoff/gavrel.toml` and
-`signoff run signoff/core.toml`. The limits are the specification's. In the view column,
-"extracted" means that the core is simulated from its layout as Magic extracts it (with
-capacitance, no resistance), while the bias, the comparator and the kit cells of the bench
-are always schematic with junction areas and estimated wire loads.
+The datasheet, `doc/datasheet.rst`, holds every row of the specification with its figure at
+each corner, its view and the run that made it, the timing, the code density and the
+curves. In short, from the clean-clone run of `.ci/run` on commit cf68d94, where
+`signoff run` ended SIGNOFF PASS on both configurations:
 
-| Row | Limit | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | Bench | View | Status |
-|---|---|---|---|---|---|---|---|
-| Stretch factor | 39.2 to 40.8 | 40.101 | 39.890 | 40.217 | stretch | extracted core | met |
-| Stretch factor of the core alone | 39.2 to 40.8 | 40.071 | 39.854 | 40.201 | core (signoff/core.toml) | extracted core | met |
-| Analog INL, input-referred | 60 ps | 2.9 ps | 8.0 ps | 2.6 ps | stretch | extracted core | met |
-| Stretch-factor mismatch, sigma/mean | 1.0 % | 0.54 % | | | mismatch, 30 samples | extracted core | met |
-| Offset sigma after auto-zero | 20 ps | 10.4 ps | | | mismatch, 30 samples | extracted core | met |
-| Code span error, 10.05 to 19.95 ns | 2 LSB | 1.4 LSB | 0.4 LSB | 0.4 LSB | convert | extracted core | met |
-| Hit to VALID | 900 ns | 851 ns | 851 ns | 841 ns | convert | extracted core | met |
-| Hit to READY | 1000 ns | 931 ns | 931 ns | 921 ns | convert | extracted core | met |
-| Supply current, largest 1 us mean | 400 uA | 179 uA | | | supply | extracted core | met |
-| Auto-zero loop phase margin | 60 deg | 101.5 deg | 105.2 deg | 100.8 deg | autozero | schematic | met |
-| Jitter estimate from .noise (stretch row) | 25 ps | 22.8 ps | 18.0 ps | 27.5 ps | jitter | schematic | missed at ff, printed only |
-| Model stretch factor against transistors | 0.5 % | | | | model | | not built |
-| Control bench, slack and routing | 0 failures, 0 ns | | | | logic, flow | | not built |
+| Row | Limit | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | View |
+|---|---|---|---|---|---|
+| Stretch factor | 39.2 to 40.8 | 40.101 | 39.890 | 40.217 | extracted core |
+| Analog INL, input-referred | 60 ps | 2.9 ps | 8.0 ps | 2.6 ps | extracted core |
+| Offset sigma after auto-zero | 20 ps | 10.4 ps | | | extracted core |
+| Hit to VALID / READY | 900 / 1000 ns | 851 / 931 ns | 851 / 931 ns | 841 / 921 ns | extracted core |
+| Supply current | 400 uA | 179 uA | | | extracted core |
+| Model stretch factor against transistors | 0.5 % | 0.033 % | 0.13 % | 0.055 % | model |
+| Control bench failures, setup and hold slack, routing violations | 0, 0 ns, 0 ns, 0 | 0, 4.05 ns, 0.177 ns, 0 | | | RTL, routed |
+| Jitter estimate from .noise (stretch row, gates nothing) | 25 ps | 22.8 ps | 18.0 ps | 27.5 ps | schematic |
 
-The drawn core is clean in KLayout's and Magic's DRC and matches its schematic in LVS
-(47,008 um2, 215.8 by 217.9 um). The convert bench converts four hits at T = 10.05, 10.3,
-15 and 19.95 ns into codes 41, 43, 62 and 82 at tt_27C_1v80. The first of them reads about
-1 LSB low, which is listed in `signoff/pending`. The preamplifier gain printed by the
-autozero bench is 3.98, 3.23 and 4.35 at the three corners. The jitter bench splits its
-estimate into the comparator with its held sample (19.5, 14.0 and 24.7 ps), the coupling
-node's kT/C (2.6, 3.1 and 2.5 ps) and the current sources (11.4, 11.0 and 11.9 ps). The
-crossed corners, run outside CI with `make corners`, are in `doc/design_notes.rst`.
+The cases that still fail stand in `signoff/pending`: the first conversion after reset reads
+about 1.35 LSB low, the conversion after a time-out reads 3 LSB low at tt_27C_1v80, and the
+jitter estimate misses at ff_125C_1v98.
 
 ## Tools
 
@@ -80,7 +68,7 @@ in `signoff/pending` the verdict is SIGNOFF OPEN.
 | `make corners` | runs the block, stretch and convert benches at the nine crossed corners, outside CI, about 40 minutes |
 | `make tables` | regenerates the gm/ID tables in `sizing/tables` |
 
-`.ci/run` installs the Python packages into `build/venv` and calls `make test`. Benches that
+`.ci/run` installs the Python packages into `build/venv` and calls `make test`, which took 18.1 minutes on 8 cores on a clean clone. Benches that
 hold no row (the bias, core and comparator blocks of `signoff/gavrel.toml`, and the
 aperture, hold and recovery benches) are skipped by `signoff run`. The block benches are
 run by hand while designing, as `signoff sim signoff/gavrel.toml comparator --corner
