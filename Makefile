@@ -12,7 +12,7 @@ export PDK_ROOT
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/gavrel_control.sv rtl/gavrel_control_cosim.sv
 
-.PHONY: all build convert test pytest signoff flow front-end aperture hold density recovery plots tables corners layout layout-caps offset-budget clean
+.PHONY: all build convert test pytest signoff flow front-end aperture aperture-sweep hold density recovery plots tables corners layout layout-caps offset-budget clean
 
 all: convert
 
@@ -66,6 +66,12 @@ LOCKED_CORNERS := tt_27C_1v80 ss_n40C_1v62 ff_125C_1v98
 aperture: build/flow/front_end.spice
 	$(PYTHON) benches/aperture.py $(LOCKED_CORNERS)
 
+# where the first counted edge is decided, in 10 ps steps, at every locked corner
+aperture-sweep: build/flow/front_end.spice
+	@failed=0; for corner in $(LOCKED_CORNERS); do \
+		$(SIGNOFF) sim signoff/gavrel.toml aperture_sweep --corner $$corner --out build/aperture_sweep/$$corner || failed=1; \
+	done; exit $$failed
+
 # a hit after the longest hold while armed, with and without a refresh, at ff_125C_1v98
 hold: build layout
 	$(SIGNOFF) sim signoff/gavrel.toml hold --corner ff_125C_1v98 --out build/hold
@@ -80,9 +86,9 @@ density: build layout
 
 # a conversion with no trip, then hits 1 us and 2 us later, at every locked corner
 recovery: build layout
-	@for corner in $(LOCKED_CORNERS); do \
-		$(SIGNOFF) sim signoff/gavrel.toml recovery --corner $$corner --out build/recovery/$$corner; \
-	done
+	@failed=0; for corner in $(LOCKED_CORNERS); do \
+		$(SIGNOFF) sim signoff/gavrel.toml recovery --corner $$corner --out build/recovery/$$corner || failed=1; \
+	done; exit $$failed
 
 # datasheet curves from the sign-off run, `make corners` and `make density`
 plots:

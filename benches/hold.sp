@@ -4,7 +4,7 @@
 
 * One conversion from the operating point sets the history of a running stretcher. The
 * second follows after an armed time of 20 ns, of the hold limit, or of the hold limit with
-* a refresh (a second auto-zero) ending 50 ns before the hit. T = 15 ns in both.
+* a refresh (a second auto-zero) ending 50 ns before the hit. T = 15 ns in every run.
 .param armed=20n
 .param refresh=0
 .param second={810n+armed}
@@ -13,10 +13,14 @@ vvdd vdd 0 {vdd}
 iref vdd iref 10u
 xstretcher vdd 0 iref charge discharge az_pre az_inv ramp trip gavrel_stretcher
 
-vazpre azpre_src 0 pwl(0 {vdd} 40n {vdd} 40.2n 0 720n 0 720.2n {vdd} 800n {vdd} 800.2n 0
-+ {second-130n} 0 {second-129.8n} {refresh*vdd} {second-60n} {refresh*vdd} {second-59.8n} 0)
-vazinv azinv_src 0 pwl(0 {vdd} 50n {vdd} 50.2n 0 720n 0 720.2n {vdd} 810n {vdd} 810.2n 0
-+ {second-130n} 0 {second-129.8n} {refresh*vdd} {second-50n} {refresh*vdd} {second-49.8n} 0)
+* The refresh pulses sit on sources of their own in series, so that every PWL runs forward
+* in time for the short armed time too.
+vazpre azpre_base 0 pwl(0 {vdd} 40n {vdd} 40.2n 0 720n 0 720.2n {vdd} 800n {vdd} 800.2n 0)
+vazinv azinv_base 0 pwl(0 {vdd} 50n {vdd} 50.2n 0 720n 0 720.2n {vdd} 810n {vdd} 810.2n 0)
+vrefpre azpre_src azpre_base pwl(0 0 {second-130n} 0 {second-129.8n} {refresh*vdd}
++ {second-60n} {refresh*vdd} {second-59.8n} 0)
+vrefinv azinv_src azinv_base pwl(0 0 {second-130n} 0 {second-129.8n} {refresh*vdd}
++ {second-50n} {refresh*vdd} {second-49.8n} 0)
 vcharge charge_src 0 pwl(0 0 70n 0 70.2n {vdd} 85n {vdd} 85.2n 0
 + {second} 0 {second+0.2n} {vdd} {second+15n} {vdd} {second+15.2n} 0)
 vdischarge discharge_src 0 pwl(0 0 87n 0 87.2n {vdd} 700n {vdd} 700.2n 0
@@ -38,13 +42,13 @@ alterparam armed=20n
 reset
 tran 20p 1.6u 0 2n
 wrdata hold_reference.txt v(charge) v(discharge) v(trip) v(ramp)
-alterparam armed=6.5u
+alterparam armed=9.4u
 reset
-tran 20p 8.1u 0 5n
+tran 20p 11u 0 5n
 wrdata hold_limit.txt v(charge) v(discharge) v(trip) v(ramp)
 alterparam refresh=1
 reset
-tran 20p 8.1u 0 5n
+tran 20p 11u 0 5n
 wrdata hold_refresh.txt v(charge) v(discharge) v(trip) v(ramp)
 .endc
 .end

@@ -15,8 +15,9 @@ BENCHES = {
     "reset": ("gavrel_reset_tb", ROOT / "benches" / "logic" / "gavrel_reset_tb.sv"),
 }
 
-# Typical corner from the stretch bench, then the specification's limits of the stretch factor
-OFFSET_NS = "6.3"
+# Stretch factor and intercept of the stretch bench at tt_27C_1v80, then the specification's
+# limits of the stretch factor
+OFFSET_NS = "-6.4"
 STRETCH_FACTORS = ["40.10", "39.2", "40.8"]
 RUNS = [(f"control_sf{factor}", "control", [f"+stretch_factor={factor}", f"+offset_ns={OFFSET_NS}"])
         for factor in STRETCH_FACTORS] + [("reset", "reset", [])]

@@ -34,10 +34,10 @@ Pins
      - 100 MHz controller clock, rising edges count
    * - RST_N
      - input
-     - asynchronous reset, active low; the control then auto-zeroes for eight cycles
+     - asynchronous reset, active low, after which the control auto-zeroes for eight cycles
    * - HIT
      - input
-     - switch-node edge; the rising edge starts a conversion while READY is high
+     - switch-node edge, whose rising edge starts a conversion while READY is high
    * - REFRESH
      - input
      - repeats the auto-zero while armed, synchronous to CLK
@@ -52,7 +52,7 @@ Pins
      - a hit will be taken
    * - OVERFLOW
      - output
-     - no trip within 88 counts; CODE is then 127
+     - no trip within 88 counts (CODE is then 127)
 
 CHARGE, DISCHARGE, AZ_PRE, AZ_INV, RAMP and TRIP are internal nets between the control and
 the analog blocks.
@@ -95,35 +95,39 @@ Timing
      - convert bench, three locked corners
    * - decision point of the first counted edge
      - 10 to 40 ps after the clock edge at the ports
-     - aperture bench sweep, routed front end
+     - ``make aperture-sweep``, routed front end
    * - low time of HIT before each hit
      - at least 10 ns (one clock edge)
      - design review finding 24
    * - hold while armed for half an LSB, ff_125C_1v98
-     - 6.5 us
-     - hold bench
+     - 9.4 us
+     - model bench, checked by the hold bench
    * - READY after a conversion with no trip
      - 981 ns after the hit
-     - recovery bench, tt_27C_1v80
+     - ``make recovery``, three locked corners
 
 A hit exactly at a clock edge belongs to the interval that ends 20 ns later. The aperture
 bench counts the right edges for hits 0.05 and 0.9 ns before and after an edge at the
-three locked corners, and a sweep in 10 ps steps places the decision 10 to 20 ps after the
-edge at tt_27C_1v80 and ff_125C_1v98 and 30 to 40 ps after it at ss_n40C_1v62. A hit
-inside that window reads one clock period short.
+three locked corners. ``make aperture-sweep`` places the decision 10 to 20 ps after the
+edge at tt_27C_1v80 and ff_125C_1v98 and 30 to 40 ps after it at ss_n40C_1v62. Every hit
+from the edge up to that point is taken at the edge it follows and reads one clock period
+short.
 
-While armed, leakage onto C_R and onto the comparator's coupling node moves the result. At
-ff_125C_1v98 a hit 6.5 us after READY reads 123.7 ps long (hold bench). A refresh does not
-extend that time in this design: with a refresh 50 ns before the hit the result reads
-101.0 ps short, because the auto-zero removes the charge that the idle ramp-side source
-node has released. For the same reason the first conversion after reset, or after an idle
-of several microseconds, reads about 1.35 LSB low at tt_27C_1v80. The controller should
-issue REFRESH only in a cycle in which no hit is due.
+While armed, leakage onto C_R and the drift of the comparator's trip level move the
+result. The model bench puts half an LSB at 9.4 us armed at ff_125C_1v98, and the hold
+bench gives +109.0 ps for a hit at that limit. A refresh does not extend that time in this
+design. With a refresh 50 ns before the hit the result reads 172.6 ps short, because the
+auto-zero removes the charge that the idle ramp-side source node has released since the
+last charge. For the same reason the first conversion after reset, like any conversion
+whose auto-zero follows a long idle, reads about 1.37 LSB low at tt_27C_1v80 (hold bench,
+-342.3 ps). Both cases stand in ``signoff/pending``. The controller should issue REFRESH
+only in a cycle in which no hit is due.
 
 With no trip (a comparator fault) the control times out at 88 counts, sets OVERFLOW and
-CODE = 127, and READY still returns before a hit 1 us later. The next conversion after a
-time-out at T = 10.05 ns reads 3 LSB low at tt_27C_1v80, because the ramp is not yet back
-at its start level after the eight auto-zero cycles.
+CODE = 127, and READY still returns 981 ns after the hit, before a hit 1 us later. The
+conversion after a time-out at T = 10.05 ns reads 3, 2 and 6 LSB off at tt_27C_1v80,
+ss_n40C_1v62 and ff_125C_1v98, because the ramp is not yet back at its start level after
+the eight auto-zero cycles.
 
 Specification
 -------------
@@ -281,7 +285,8 @@ charge at the steering edges, the leakage at the corner's temperature, the compa
 at the discharge slope with the drift of its trip level, and the three jitter terms. Its
 stretch factor agrees with a two-point run of the whole stretcher within the row above.
 Under the planted fault that doubles the sink mirror's output device, the model bench gives
-a model stretch factor of 18.655 against 18.671 for the transistors at tt_27C_1v80. The
+a model stretch factor of 18.655 against 18.671 for the transistors at tt_27C_1v80 (one run
+outside CI, on a copy with the fault's patch applied and the layout drawn again). The
 model's offset is that of a first conversion after reset, 1 to 2 codes under the steady
 codes of the convert bench.
 
@@ -306,9 +311,11 @@ statistical bound of the record is 0.0063 LSB (one sigma for each code).
      - -0.023 LSB
      - -0.018 LSB
 
-These figures come from ``make density`` on the same sources as the CI run. They lie
-within three times the record's bound, so the model's own nonlinearity (an analog INL of a
-few ps, about 0.01 LSB) is not resolved by a record of this length.
+These figures come from a run of ``make density`` with the circuits and the model of the CI
+run's commit. The largest DNL is about three times the record's bound for one code, and
+the INL, a sum over codes, about four times. The record's own noise sets both, so the
+model's nonlinearity (an analog INL of a few ps, about 0.01 LSB) is not resolved by a
+record of this length.
 
 Curves
 ------

@@ -371,8 +371,9 @@ Failures at the crossings
      first hit (T = 10.05 ns, the first conversion after reset) reads about 1 LSB under the
      others at several crossings and at tt_27C_1v80 too (code 41 against 43 for T = 10.05
      and 10.3 ns), which quantisation alone cannot give. The span error is 1.4 LSB there,
-     under the 2 LSB of the specification. The cause was found later and is described
-     under Hold and recovery. The case stands in signoff/pending.
+     under the 2 LSB of the specification. The cause was found later (1.37 LSB in the
+     hold bench) and is described under Hold and recovery. The case stands in
+     signoff/pending.
    - At fs_n40C_1v62 and ss_n40C_1v62 with high capacitance the core bench starts its two
      cycles 10 to 16 mV apart, because the bench's own reset transistor from VREF no
      longer fully resets the ramp at -40 C and 1.62 V. The stretcher itself starts from the
@@ -561,13 +562,15 @@ A hit 50 ps before a clock edge was counted one edge late (aperture bench)
    through two gates (the qualification of the hit by hit_before and the state). The hit
    reached that D 145 ps after the clock reached its clock pin at the slow corner (OpenSTA
    on the routed netlist), and the aperture bench counted two edges for a hit 0.05 ns before
-   an edge at all three locked corners, so T read 20.05 ns for 10.05 ns. A sweep put the
-   decision 0.10 to 0.20 ns before the edge at the ports. The hit is now sampled by
+   an edge at all three locked corners, so T read 20.05 ns for 10.05 ns. Runs of the
+   aperture deck with hits 0.1 to 0.8 ns before an edge put the decision 0.10 to 0.20 ns
+   before the edge at the ports. The hit is now sampled by
    hit_sampled, whose D comes from the hit's own buffer with no gate ahead of it, and the
    decision is decoded after the registers. The hit now reaches that D 119 ps ahead of the
-   clock at the slow corner, and a sweep in 10 ps steps puts the decision 10 to 40 ps after
-   the edge at the ports (10 to 20 ps at tt_27C_1v80 and ff_125C_1v98, 30 to 40 ps at
-   ss_n40C_1v62). Every count of the aperture bench is right at the three corners.
+   clock at the slow corner, and ``make aperture-sweep`` (hits in 10 ps steps from 40 ps
+   before to 40 ps after an edge) puts the decision 10 to 20 ps after the edge at the ports
+   at tt_27C_1v80 and ff_125C_1v98 and 30 to 40 ps after it at ss_n40C_1v62. Every count of
+   the aperture bench is right at the three corners.
 
 A hit in the same instant as the edge that raises READY started a conversion with no charge
    The hit flip-flop still saw its clear when the hit rose, but the direct path had already
@@ -583,36 +586,44 @@ A hit in the same instant as the edge that raises READY started a conversion wit
 Hold and recovery
 -----------------
 
-First conversion after reset about 1.35 LSB low (first_code)
+First conversion after reset about 1.37 LSB low (first_code)
    When the charge ends, the ramp-side cascode's source node (ramp_source) is left floating
-   and drifts down through the cascode for microseconds: 1.36 V while charging, 1.12 V
-   30 ns after, 1.02 V after 0.75 us and 0.91 V in DC at tt_27C_1v80. The charge that
-   leaves it after the auto-zero lands on C_R and is taken back at the next charge edge, so
-   it cancels. The charge that leaves it before AZ_PRE opens is removed by the auto-zero,
-   and the next charge must replace it from the units. A conversion from the operating
-   point starts with ramp_source at its DC level and loses about 22 fC more than one that
-   follows another: a whole stretcher run at tt_27C_1v80 gave a ramp peak 4.9 mV lower and
-   a discharge 13.5 ns shorter (337 ps of input) for the first of two 15 ns conversions.
+   and drifts down through the cascode for microseconds. In DC it sits at 0.91 V, against
+   1.36 V while charging (operating points of the extracted core at tt_27C_1v80). The charge
+   that leaves it after the auto-zero lands on C_R and is taken back at the next charge
+   edge, so it cancels. The charge that leaves it before AZ_PRE opens is removed by the
+   auto-zero, and the next charge must replace it from the units. A conversion from the
+   operating point therefore starts with ramp_source at its DC level and loses more charge
+   than one that follows another. The hold bench, whose reference run holds two 15 ns
+   conversions 760 ns apart, gives -342.3 ps for the first against the second at
+   tt_27C_1v80 and -253.4 ps at ff_125C_1v98 (``signoff sim signoff/gavrel.toml hold``).
    The same drift makes the offset depend on the time from the previous charge to the next
-   auto-zero. A low-impedance clamp of ramp_source while it is idle would leak into RAMP
-   through the 300 um cascode (V_SG of 0.24 V at a ramp peak of 1.0 V), and a precharge
-   pulse in the auto-zero puts several hundred fC on C_R that the preamplifier loop cannot
-   remove within the eight auto-zero cycles. No fix is built, and the case stays in
-   signoff/pending.
+   auto-zero, and it is why a refresh moves the result (hold_refresh below). A
+   low-impedance clamp of ramp_source while it is idle would leak into RAMP through the
+   300 um cascode, which has a V_SG of 0.24 V at a ramp peak of 1.0 V. A precharge pulse in
+   the auto-zero puts several hundred fC on C_R, and the preamplifier loop slews at about
+   1.7 mV/ns, too slowly to remove it within the eight auto-zero cycles. No fix is built,
+   and the case stays in signoff/pending.
 
-Hold limit while armed at ff_125C_1v98
+Hold limit while armed at ff_125C_1v98, and the refresh (hold_refresh)
    The model bench's leakage terms (leakage onto C_R and the drift of the trip level) move
-   a conversion by 13.3 ps per microsecond armed at ff_125C_1v98, which would allow 9.4 us
-   for half an LSB. The hold bench at 9 us gave 154.5 ps, because a fast part of about
-   45 ps is already there after 0.3 us (47.8, 57.2, 82.4 and 127.8 ps after 0.3, 1, 3 and
-   7 us). The stated limit is 6.5 us, where the hold bench gives 123.7 ps. A refresh 50 ns
-   before the hit at that limit gives -101.0 ps, because the auto-zero removes the charge
-   that ramp_source has released since the last charge (see first_code), so a refresh does
-   not extend the hold in this design.
+   a conversion by 13.3 ps per microsecond armed at ff_125C_1v98, which gives 9.4 us for
+   half an LSB (``model_hold_us``). The hold bench at that limit gives +109.0 ps without a
+   refresh. With a refresh 50 ns before the hit it gives -172.6 ps (-175.5 ps at
+   tt_27C_1v80), because the refresh's auto-zero removes what ramp_source has released
+   since the last charge (first_code above). A refresh therefore does not extend the hold
+   in this design, and the case stands in signoff/pending.
 
-The conversion after a time-out read 3 LSB low (recovery bench)
+   The first hold benches gave 123.7 ps at 6.5 us and 154.5 ps at 9 us. The refresh pulses
+   then shared a PWL source with the first auto-zero, and for the 20 ns reference run their
+   time points ran backwards, so ngspice ended that auto-zero 30 ns early and the reference
+   hit came 50 ns after it. The refresh pulses now sit on sources of their own.
+
+The conversion after a time-out reads 3 to 6 LSB off (recovery_code)
    With no trip, the discharge runs to the time-out at 88 counts, and for T = 10.05 ns the
-   ramp falls 167 mV under V0. The eight auto-zero cycles bring it back only to 27 mV under
-   V0 (the preamplifier loop slews at about 1.7 mV/ns into 4.4 pF), and the next conversion
-   read code 39 against 42 a microsecond later at tt_27C_1v80 (``make recovery``). READY
-   still came 981 ns after the hit, before the next hit. The case stays in signoff/pending.
+   ramp falls 167 mV under V0 at tt_27C_1v80. The eight auto-zero cycles bring it back only
+   to 27 mV under V0, because the preamplifier loop slews at about 1.7 mV/ns into 4.4 pF.
+   ``make recovery`` gives codes 39, 41 and 36 for the conversion after the time-out against
+   42, 39 and 42 a microsecond later at tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98. READY
+   still came 981 ns after the hit at every corner, before the next hit. The case stays in
+   signoff/pending.

@@ -62,7 +62,8 @@ First review
      - The first edge flip-flop samples the buffered hit itself, ORed with CHARGE. On the
        routed control that register still had two gates ahead of its D and missed a hit
        0.05 ns before an edge, so the hit is now sampled by a register with no gate ahead
-       of its D and the decision is decoded after it (design notes, Control).
+       of its D, and the decision (that sample or the sampled hit flip-flop) is decoded
+       after the registers (design notes, Control).
      - Covered: ``make aperture`` at the three locked corners, in ``make test``.
    * - 7
      - Leakage through the open AZ_INV switch at 125 C moves the stretch factor by about 3 %.
@@ -75,9 +76,9 @@ First review
      - minor
      - Time-out after 88 counts, READY near 980 ns.
      - Covered: logic bench case no_trip (OVERFLOW, code 127, READY before the next hit),
-       and ``make recovery`` on transistors, whose result is in the design notes: READY
-       981 ns after the hit, and the next conversion 3 LSB low at tt_27C_1v80, listed in
-       ``signoff/pending``.
+       and ``make recovery`` on transistors at the three locked corners. READY comes 981 ns
+       after the hit, and the next conversion reads 2 to 6 LSB off, listed in
+       ``signoff/pending`` as ``recovery_code``.
    * - 9
      - With the cascode below the steering switch the cascode drains carry their charge to
        the dump node, and the stretch factor falls to about 39.0.
@@ -118,9 +119,10 @@ Second review
      - A hit still high when READY returns was taken as a new hit at the next edge. The
        conversion then overflowed, and the real hit 1 us later was lost, cycle after cycle.
      - blocks function at low duty cycle
-     - The direct hit path counts an edge only if the hit was low at the edge before.
-       CHARGE still covers short pulses. Since the aperture fix, the discharge starts only
-       if the hit flip-flop, which a held hit cannot set, saw the hit rise.
+     - The discharge starts only if the hit flip-flop saw the hit rise. A hit held high
+       from before READY cannot set it, because it was cleared until READY. The first fix,
+       a direct hit path that counted an edge only if the hit was low at the edge before,
+       was replaced with the aperture fix.
      - Covered: every hit of the convert bench stays high for 600 ns, past READY after the
        short intervals, and the logic bench's case held_hit. The planted logic fault
        ``discharge_without_hit_seen`` drops the qualification and is caught there.
@@ -130,10 +132,11 @@ Second review
        microsecond, so a hit after a long idle reads wrong.
      - blocks rows at low switching rates
      - The control has a ``refresh`` input that repeats the auto-zero while armed.
-     - Covered: ``make hold`` (in ``make test``) at ff_125C_1v98: 123.7 ps after the
-       stated limit of 6.5 us, and -101.0 ps with a refresh just before the hit. The
-       refresh does not extend the hold, because of the ramp-side source drift listed as
-       ``first_code`` in ``signoff/pending``.
+     - Covered: the model bench gives the hold limit from the leakage (9.4 us at
+       ff_125C_1v98), and ``make hold`` (in ``make test``) gives +109.0 ps at that limit.
+       With a refresh just before the hit it gives -172.6 ps, past half an LSB, because of
+       the ramp-side source drift of ``first_code``. That case is listed in
+       ``signoff/pending`` as ``hold_refresh``.
    * - R3
      - The aperture bench tried hits only before a clock edge, so a routed clock tree that
        delays the edge flip-flop can count an edge that has already passed.
@@ -267,8 +270,11 @@ on the hit flip-flop and on ``armed``.
      - margin
      - The masking register is gone. The discharge starts only if the hit flip-flop saw
        the hit rise, which covers the race at the arming edge and a held hit.
-     - Covered: logic bench cases ready_edge and held_hit. The reviewer's probe gives
-       10.1 ns after the fix.
+     - Covered in part. The logic bench's case ready_edge covers the race at the arming
+       edge, and ``make aperture`` the sampling of a hit near an edge on the routed cells.
+       The zero-delay logic bench has no clock-to-output, so the case itself was run once,
+       outside CI, in an Icarus probe with 150 ps on the hit flip-flop, which gives 10.1 ns
+       after the fix.
    * - 24
      - A hit that falls and rises again with no clock edge in its low time is decided on
        the sample of the held hit. Before the fix it read 20.1 ns when it rose 0.1 ns before
@@ -276,7 +282,7 @@ on the hit flip-flop and on ``armed``.
      - minor
      - None in the logic. The datasheet asks for a low time of at least 10 ns before each
        hit, as the switch node gives.
-     - Covered: datasheet, Timing.
+     - Not covered by a bench. The rule stands in the datasheet, Timing.
    * - 25
      - A refresh and a hit within about 0.15 ns of the same edge can leave a CHARGE pulse of
        that length and lose the hit, because the refresh decision reads the hit flip-flop
@@ -284,4 +290,4 @@ on the hit flip-flop and on ``armed``.
      - minor
      - None in the logic. The controller issues a refresh only in a cycle with no hit due,
        which it knows from its own switching command, and the datasheet says so.
-     - Covered: datasheet, Timing.
+     - Not covered by a bench. The rule stands in the datasheet, Timing.

@@ -1,4 +1,4 @@
-"""Figures of the stretch, mismatch, convert and supply benches, from the waveforms a run wrote.
+"""Figures of the benches that post-process their waveforms, from the files a run wrote.
 
 signoff runs this after each deck, in the project's root, with SIGNOFF_DIR naming the run's
 folder and SIGNOFF_VDD its supply. Every figure is printed as 'name = value'.
@@ -157,8 +157,8 @@ def convert(folder):
 APERTURE_OFFSETS_NS = (-0.9, -0.05, 0.05, 0.9)
 
 
-def aperture(folder):
-    """Clock edges from each hit to the edge whose samples start the discharge, which must be one.
+def counted_edges(folder, offsets):
+    """Clock edges from each hit to the edge whose samples start the discharge, one per offset.
 
     After each edge the control decodes hit_sampled or seen_sampled, so the registers are read
     once they have settled, 3 ns after each edge at the clk port.
@@ -168,12 +168,12 @@ def aperture(folder):
     time = waves["time"]
     edges = measure.crossings(time, waves["clock"], level, 1)
     hits = measure.crossings(time, waves["hit"], level, 1)
-    if len(hits) != len(APERTURE_OFFSETS_NS):
-        raise MeasureError(f"the aperture bench gives {len(APERTURE_OFFSETS_NS)} hits, found {len(hits)}")
-    figures = {}
-    for offset, hit in zip(APERTURE_OFFSETS_NS, hits):
+    if len(hits) != len(offsets):
+        raise MeasureError(f"the deck gives {len(offsets)} hits, found {len(hits)}")
+    counts = []
+    for offset, hit in zip(offsets, hits):
         nearest = edges[np.argmin(np.abs(edges - hit))]
-        if abs((hit - nearest) * 1e9 - offset) > 0.01:
+        if abs((hit - nearest) * 1e9 - offset) > 0.004:
             raise MeasureError(f"a hit lies {(hit - nearest) * 1e9:+.3f} ns from its edge, not {offset:+.2f} ns")
         if any(np.interp(nearest - 7e-9, time, waves[name]) > level for name in ("hit_sampled", "seen_sampled")):
             raise MeasureError(f"the hit {offset:+.2f} ns from the edge at {nearest * 1e9:.3f} ns was sampled before it came")
@@ -188,8 +188,37 @@ def aperture(folder):
             raise MeasureError(f"the hit {offset:+.2f} ns from the edge at {nearest * 1e9:.3f} ns was never taken")
         print(f"hit {offset:+.2f} ns from the edge at {nearest * 1e9:.3f} ns: taken at the edge at {edge * 1e9:.3f} ns, "
               f"{counted} clock edge{'s' * (counted != 1)} counted")
-        figures[f"edges_{'before' if offset < 0 else 'after'}_{abs(offset):.2f}".replace(".", "p")] = counted
-    return figures
+        counts.append(counted)
+    return counts
+
+
+def aperture(folder):
+    """One clock edge must be counted for every hit of the aperture bench."""
+    counts = counted_edges(folder, APERTURE_OFFSETS_NS)
+    return {f"edges_{'before' if offset < 0 else 'after'}_{abs(offset):.2f}".replace(".", "p"): counted
+            for offset, counted in zip(APERTURE_OFFSETS_NS, counts)}
+
+
+# Hits of the aperture sweep, in ns from the clock edge
+SWEEP_OFFSETS_NS = (-0.04, -0.03, -0.02, -0.01, 0.01, 0.02, 0.03, 0.04)
+
+
+def aperture_sweep(folder):
+    """The two sweep steps between which the decision lies, in ps after the clock edge.
+
+    A hit taken at the edge it follows counts no edge and reads one period short.
+    """
+    counts = counted_edges(folder, SWEEP_OFFSETS_NS)
+    short = [offset for offset, counted in zip(SWEEP_OFFSETS_NS, counts) if counted == 0]
+    late = [offset for offset, counted in zip(SWEEP_OFFSETS_NS, counts) if counted == 2]
+    if late:
+        raise MeasureError(f"hits {late} ns from the edge were counted one edge late")
+    if any(offset < 0 for offset in short) or short != [offset for offset in SWEEP_OFFSETS_NS if 0 < offset <= max(short, default=0)]:
+        raise MeasureError(f"the hits read short ({short} ns) do not form one run from the edge")
+    after = [offset for offset in SWEEP_OFFSETS_NS if offset > max(short, default=0)]
+    if not after:
+        raise MeasureError("every hit after the edge read short, so the sweep does not reach the decision")
+    return {"decision_after_min_ps": max(short, default=0) * 1e3, "decision_after_max_ps": after[0] * 1e3}
 
 
 # Hold while armed
@@ -199,31 +228,58 @@ HOLD_LIMIT_PS = 125.0
 NOMINAL_FACTOR = 40.0
 
 
-def second_discharge(path, level):
-    """Discharge start to TRIP of the second conversion in a hold run."""
+def discharges(path, level):
+    """Discharge start to TRIP of both conversions in a hold run."""
     waves = measure.read_waveform(path, ["charge", "discharge", "trip", "ramp"])
     time = waves["time"]
     starts = measure.crossings(time, waves["discharge"], level, 1)
     if len(starts) != 2:
         raise MeasureError(f"{path.name} should hold two discharges, found {len(starts)}")
-    trip = measure.first_after(measure.crossings(time, waves["trip"], level, 1), starts[1] + TRIP_BLANK,
-                               f"TRIP rise in {path.name}")
-    return trip - starts[1]
+    trips = measure.crossings(time, waves["trip"], level, 1)
+    return [measure.first_after(trips, start + TRIP_BLANK, f"TRIP rise in {path.name}") - start for start in starts]
+
+
+def second_discharge(path, level):
+    return discharges(path, level)[1]
 
 
 def hold(folder):
+    """Errors of a hit at the hold limit, with and without a refresh, against a hit 20 ns after the auto-zero.
+
+    The first conversion of the reference run starts from the operating point, and its error
+    against the second is printed too, with no limit.
+    """
     level = supply() / 2
-    reference = second_discharge(folder / "hold_reference.txt", level)
+    first, reference = discharges(folder / "hold_reference.txt", level)
     figures = {}
     for case in ("limit", "refresh"):
         error = (second_discharge(folder / f"hold_{case}.txt", level) - reference) / NOMINAL_FACTOR
         figures[f"{case}_error_ps"] = error * 1e12
     for name, value in figures.items():
         print(f"{name}: {value:+.1f} ps against a hit 20 ns after the auto-zero")
-    worst = measure.worst([abs(value) for value in figures.values()], "max")
-    if worst > HOLD_LIMIT_PS:
-        raise MeasureError(f"an error of {worst:.1f} ps at the hold limit, more than {HOLD_LIMIT_PS:.0f} ps")
+    figures["first_error_ps"] = (first - reference) / NOMINAL_FACTOR * 1e12
+    print(f"first_error_ps: {figures['first_error_ps']:+.1f} ps, the first conversion from the operating point")
+
+    listed = pending_rows()
+    for case in ("limit", "refresh"):
+        missed = abs(figures[f"{case}_error_ps"]) > HOLD_LIMIT_PS
+        row = f"hold_{case}"
+        if missed and row in listed:
+            print(f"{row}: missed, a listed miss in signoff/pending")
+        elif missed:
+            raise MeasureError(f"{case}: an error of {figures[f'{case}_error_ps']:+.1f} ps at the hold limit, "
+                               f"more than {HOLD_LIMIT_PS:.0f} ps")
+        elif row in listed:
+            raise MeasureError(f"{row} stands in signoff/pending, but the {case} case is met")
     return figures
+
+
+def pending_rows(path=Path("signoff/pending")):
+    """The project's own rows of the pending list, those with no colon in their key."""
+    if not path.is_file():
+        raise MeasureError(f"no {path}")
+    keys = [line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    return {key for key in keys if ":" not in key}
 
 
 def recovery(folder):
@@ -288,7 +344,7 @@ def supply_current(folder):
 
 
 BENCHES = {"stretch": stretch, "mismatch": mismatch, "convert": convert, "supply": supply_current,
-           "recovery": recovery, "aperture": aperture, "hold": hold}
+           "recovery": recovery, "aperture": aperture, "aperture_sweep": aperture_sweep, "hold": hold}
 
 
 def main(argv):

@@ -36,6 +36,7 @@ def write_waves(path, stop, *signals, step=1e-9):
 def run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setattr(benchpost, "pending_rows", lambda: set())
     return tmp_path
 
 
@@ -104,6 +105,43 @@ def test_aperture_without_a_readable_file_fails(run, damage, message):
         benchpost.aperture(run)
 
 
+# Aperture sweep
+
+SWEEP_EDGES = [35e-9 + 60e-9 * slot for slot in range(8)]
+
+
+def write_sweep(folder, shifts):
+    """shifts: edges from each slot's edge to the one at which hit_sampled rises."""
+    hits = [edge + offset * 1e-9 for edge, offset in zip(SWEEP_EDGES, benchpost.SWEEP_OFFSETS_NS)]
+    sampled = [(edge + shift * 10e-9 + 0.3e-9, edge + 25e-9) for edge, shift in zip(SWEEP_EDGES, shifts)]
+    clock = digital(*[(5e-9 + 10e-9 * k, 10e-9 + 10e-9 * k) for k in range(48)])
+    write_waves(folder / "aperture.txt", 480e-9, clock, digital(*[(hit, hit + 14e-9) for hit in hits]),
+                digital(*sampled), digital())
+
+
+@pytest.mark.parametrize("shifts, low, high", [
+    ([0, 0, 0, 0, 0, 0, 1, 1], 20, 30),
+    ([0, 0, 0, 0, 1, 1, 1, 1], 0, 10),
+    ([0, 0, 0, 0, 0, 0, 0, 1], 30, 40),
+])
+def test_aperture_sweep_brackets_the_decision(run, shifts, low, high):
+    write_sweep(run, shifts)
+    figures = benchpost.aperture_sweep(run)
+    assert figures["decision_after_min_ps"] == pytest.approx(low)
+    assert figures["decision_after_max_ps"] == pytest.approx(high)
+
+
+@pytest.mark.parametrize("shifts, message", [
+    ([0, 0, 0, 1, 1, 1, 1, 1], "one edge late"),
+    ([0, 0, 0, 0, 0, 1, 0, 1], "one run"),
+    ([0, 0, 0, 0, 0, 0, 0, 0], "does not reach"),
+])
+def test_aperture_sweep_fails_on_a_count_it_cannot_place(run, shifts, message):
+    write_sweep(run, shifts)
+    with pytest.raises(MeasureError, match=message):
+        benchpost.aperture_sweep(run)
+
+
 # Hold while armed
 
 REFERENCE = 600e-9
@@ -152,6 +190,28 @@ def test_hold_without_two_discharges_in_every_run_fails(run, damage, message):
         write_hold(run / "hold_limit.txt", REFERENCE, discharges=1)
     with pytest.raises(MeasureError, match=message):
         benchpost.hold(run)
+
+
+def test_hold_listed_miss_is_reported_and_passes(run, monkeypatch, capsys):
+    write_hold_run(run, 100, -160)
+    monkeypatch.setattr(benchpost, "pending_rows", lambda: {"hold_refresh"})
+    assert benchpost.hold(run)["refresh_error_ps"] == pytest.approx(-160, abs=0.01)
+    assert "hold_refresh: missed, a listed miss" in capsys.readouterr().out
+
+
+def test_hold_listed_row_that_is_met_fails(run, monkeypatch):
+    write_hold_run(run, 100, -60)
+    monkeypatch.setattr(benchpost, "pending_rows", lambda: {"hold_refresh"})
+    with pytest.raises(MeasureError, match="stands in signoff/pending"):
+        benchpost.hold(run)
+
+
+def test_pending_rows_keeps_only_the_project_keys(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# comment\ngavrel:spec:jitter  stretch row\nhold_refresh  a reason\n\n")
+    assert benchpost.pending_rows(path) == {"hold_refresh"}
+    with pytest.raises(MeasureError, match="no "):
+        benchpost.pending_rows(tmp_path / "missing")
 
 
 # Recovery after a time-out

@@ -2,18 +2,15 @@
 
 `timescale 1ns / 1ps
 
-// Unknown inputs
-// TRIP is left unknown whenever the comparator is not discharging, as the real one is. HIT
-// and REFRESH are unknown at power-up and through every reset, since the switch node and the
-// controller's own registers need not be settled then, and they stay unknown through the
-// auto-zero after the release. They must be known from the edge that raises READY, because
-// that edge samples HIT into hit_sampled, and REFRESH is read only while armed.
-// The clock always runs.
+// TRIP is unknown whenever the comparator is not discharging. HIT and REFRESH are unknown
+// from power-up through each reset and the auto-zero after it, and known from the edge that
+// raises READY. The clock always runs.
 
 module gavrel_reset_tb;
 
   localparam real PeriodNs = 10.0;
-  localparam real TripDelayNs = 607.8;
+  localparam real TripDelayNs = 40.1 * 15.0 - 6.4;
+  localparam int ExpectedCode = int'($floor(TripDelayNs / PeriodNs)) + 1;
 
   logic clk = 1'b0;
   logic rst_n, hit, trip, refresh;
@@ -57,7 +54,7 @@ module gavrel_reset_tb;
       check_outputs();
     end
 
-  // Comparator model at T = 15 ns and SF = 40.1
+  // Comparator model at T = 15 ns, SF = 40.1 and the typical intercept
   int generation = 0;
 
   always @(negedge rst_n) begin
@@ -101,9 +98,9 @@ module gavrel_reset_tb;
     #5 hit = 1'b1;
     #50 hit = 1'b0;
     #945;
-    check(valid === 1'b1 && ready === 1'b1 && code === 7'd61, $sformatf(
-          "VALID %b READY %b code %0d after a hit at T 15 ns, expected 1 1 61", valid, ready,
-          code));
+    check(valid === 1'b1 && ready === 1'b1 && code === 7'(ExpectedCode), $sformatf(
+          "VALID %b READY %b code %0d after a hit at T 15 ns, expected 1 1 %0d", valid, ready,
+          code, ExpectedCode));
   endtask
 
   initial begin
