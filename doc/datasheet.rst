@@ -73,7 +73,8 @@ auto-zero. READY returns eight cycles after VALID. In steady operation the code 
    CODE = floor(4 T / 1 ns + c)
 
 with c set by the comparator delay and the charge at the steering edges. The convert bench
-gives codes 43, 62 and 82 for T = 10.3, 15 and 19.95 ns at tt_27C_1v80. The systematic
+gives codes 43, 62 and 82 for T = 10.3, 15 and 19.95 ns at tt_27C_1v80, so c lies between
+2.2 and 2.8 there. The systematic
 offset moves with process, supply and temperature (see the curves), and the dead-time loop
 must absorb it.
 
@@ -106,7 +107,8 @@ Timing
      - 981 ns after the hit
      - ``make recovery``, three locked corners
 
-A hit exactly at a clock edge belongs to the interval that ends 20 ns later. The aperture
+By the definition of T, a hit exactly at a clock edge belongs to the interval that ends
+20 ns later. The aperture
 bench counts the right edges for hits 0.05 and 0.9 ns before and after an edge at the
 three locked corners. ``make aperture-sweep`` places the decision 10 to 20 ps after the
 edge at tt_27C_1v80 and ff_125C_1v98 and 30 to 40 ps after it at ss_n40C_1v62. Every hit
@@ -262,8 +264,8 @@ junction areas and estimated wire loads.
      - flow
      - routed
 
-The figures come from ``.ci/run`` on a clean clone of commit cf68d94 with an empty HOME
-(18.1 minutes on 8 cores), which ended SIGNOFF PASS on both configurations. Every row is
+The figures come from ``.ci/run`` on a clean clone of commit c70917e with an empty HOME
+(16.4 minutes on 8 cores), which ended SIGNOFF PASS on both configurations. Every row is
 met but the jitter estimate at ff_125C_1v98. The core row is judged in
 ``signoff/core.toml``. The flow's slacks are the worst over its slow (ss_n40C_1v60) and
 fast (ff_n40C_1v95) Liberty corners in one run. The jitter estimate splits into the

@@ -21,7 +21,7 @@ hit, so the ramp starts at the comparator's own trip point.
 
 The datasheet, `doc/datasheet.rst`, holds every row of the specification with its figure at
 each corner, its view and the run that made it, the timing, the code density and the
-curves. In short, from the clean-clone run of `.ci/run` on commit cf68d94, where
+curves. In short, from the clean-clone run of `.ci/run` on commit c70917e, where
 `signoff run` ended SIGNOFF PASS on both configurations:
 
 | Row | Limit | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | View |
@@ -74,7 +74,7 @@ stay in as listed misses.
 | `make corners` | runs the block, stretch and convert benches at the nine crossed corners, outside CI, about 40 minutes |
 | `make tables` | regenerates the gm/ID tables in `sizing/tables` |
 
-`.ci/run` installs the Python packages into `build/venv` and calls `make test`, which took 18.1 minutes on 8 cores on a clean clone. Benches that
+`.ci/run` installs the Python packages into `build/venv` and calls `make test`, which took 16.4 minutes on 8 cores on a clean clone. Benches that
 hold no row (the bias, core and comparator blocks of `signoff/gavrel.toml`, and the
 aperture, hold and recovery benches) are skipped by `signoff run`. The block benches are
 run by hand while designing, as `signoff sim signoff/gavrel.toml comparator --corner
