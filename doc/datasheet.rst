@@ -256,7 +256,7 @@ junction areas and estimated wire loads.
      -
      - flow
      - routed
-   * - Routing violations
+   * - Routing, slew, capacitance and fanout violations
      - 0
      - 0
      -
