@@ -276,7 +276,7 @@ def linear_fit(x, y, span):
     return intercept, slope
 
 
-def ramp_figures(folder, vdd, v0):
+def ramp_figures(folder, vdd):
     """Peak, crossing time and slope at the crossing of the start level, for each interval."""
     level = vdd / 2
     records = []
@@ -325,7 +325,7 @@ def block_runs(env, folder):
     i_discharge_dc, slope_discharge = linear_fit(x, sweep[:, 3], FIT_SPAN)
 
     run(folder, "ramp", ramp_deck(env, folder, v0))
-    short, long = ramp_figures(folder, vdd, v0)
+    short, long = ramp_figures(folder, vdd)
 
     # Charges on the core's own C_R, with the DC sweep's conductance
     # The core run includes its own leakage in every phase, which the model books apart.

@@ -271,7 +271,7 @@ def write_ramp(folder, width, extra_charge=False):
 def test_ramp_figures_give_peak_crossing_and_slope(tmp_path):
     write_ramp(tmp_path, 10e-9)
     write_ramp(tmp_path, 20e-9)
-    for record, width in zip(model_bench.ramp_figures(tmp_path, VDD, V0), (10e-9, 20e-9)):
+    for record, width in zip(model_bench.ramp_figures(tmp_path, VDD), (10e-9, 20e-9)):
         assert record["width"] == pytest.approx(width, rel=1e-6)
         assert record["peak"] == pytest.approx(CHARGE_SLOPE * width, rel=1e-6)
         assert record["cross"] == pytest.approx(CHARGE_SLOPE * width / DISCHARGE_SLOPE, rel=1e-6)
@@ -282,7 +282,7 @@ def test_ramp_run_with_two_charges_fails(tmp_path):
     write_ramp(tmp_path, 10e-9, extra_charge=True)
     write_ramp(tmp_path, 20e-9)
     with pytest.raises(model_bench.BenchError, match="one charge"):
-        model_bench.ramp_figures(tmp_path, VDD, V0)
+        model_bench.ramp_figures(tmp_path, VDD)
 
 
 def test_comparator_figures_give_delays_and_times_since_az_inv(tmp_path):
