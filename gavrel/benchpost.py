@@ -260,18 +260,111 @@ def hold(folder):
     figures["first_error_ps"] = (first - reference) / NOMINAL_FACTOR * 1e12
     print(f"first_error_ps: {figures['first_error_ps']:+.1f} ps, the first conversion from the operating point")
 
-    listed = pending_rows()
-    for case in ("limit", "refresh"):
-        missed = abs(figures[f"{case}_error_ps"]) > HOLD_LIMIT_PS
-        row = f"hold_{case}"
-        if missed and row in listed:
-            print(f"{row}: missed, a listed miss in signoff/pending")
-        elif missed:
-            raise MeasureError(f"{case}: an error of {figures[f'{case}_error_ps']:+.1f} ps at the hold limit, "
-                               f"more than {HOLD_LIMIT_PS:.0f} ps")
-        elif row in listed:
-            raise MeasureError(f"{row} stands in signoff/pending, but the {case} case is met")
+    judge_listed(figures, HOLD_LIMIT_PS, {f"{case}_error_ps": f"hold_{case}" for case in ("limit", "refresh")})
     return figures
+
+
+# Conversion memory
+
+MEMORY_LIMIT_PS = 10.0
+# A hit that is taken raises CHARGE within a few gate delays.
+HIT_TO_CHARGE = 5e-9
+# Runs of the memory bench, each with the number of hits it holds
+MEMORY_RUNS = {"reference": 2, "short": 2, "long": 2, "refresh": 1}
+MEMORY_WAVES = ["hit_source", "charge", "discharge", "trip", "ramp", "ready"]
+# Case, its run and hit, in the order of the figures
+MEMORY_CASES = (("first", "reference", 0), ("prev_short", "short", 1), ("prev_long", "long", 1),
+                ("refresh", "refresh", 0))
+
+
+def hit_conversions(path, level, count=None):
+    """Charge interval at the core and stretched time (charge end to TRIP) for every hit of a run.
+
+    Warm-up conversions raise CHARGE with no hit and are passed over.
+    """
+    waves = measure.read_waveform(path, MEMORY_WAVES)
+    time = waves["time"]
+    hits = measure.crossings(time, waves["hit_source"], level, 1)
+    if count is not None and len(hits) != count:
+        raise MeasureError(f"{path.name} should hold {count} hits, found {len(hits)}")
+    if not len(hits):
+        raise MeasureError(f"the hit source never rises in {path.name}")
+    charge_rise = measure.crossings(time, waves["charge"], level, 1)
+    charge_fall = measure.crossings(time, waves["charge"], level, -1)
+    discharge_rise = measure.crossings(time, waves["discharge"], level, 1)
+    trips = measure.crossings(time, waves["trip"], level, 1)
+    records = []
+    for hit in hits:
+        start = measure.first_after(charge_rise, hit, f"CHARGE rise after the hit at {hit * 1e9:.3f} ns")
+        if start - hit > HIT_TO_CHARGE:
+            raise MeasureError(f"the hit at {hit * 1e9:.3f} ns in {path.name} was not taken")
+        end = measure.first_after(charge_fall, start, "CHARGE fall")
+        discharge_start = measure.first_after(discharge_rise, start, "DISCHARGE rise")
+        blank_end = discharge_start + TRIP_BLANK
+        if np.interp(blank_end, time, waves["trip"]) > level:
+            raise MeasureError(f"TRIP is still high {TRIP_BLANK * 1e9:.0f} ns into the discharge "
+                               f"after the hit at {hit * 1e9:.3f} ns in {path.name}")
+        trip = measure.first_after(trips, blank_end, f"TRIP rise after the hit at {hit * 1e9:.3f} ns")
+        records.append({"hit": hit, "charge": end - start, "stretched": trip - end})
+    return records
+
+
+def input_shift(record, reference):
+    """Input-referred shift of a conversion against the reference, from the stretched times.
+
+    A charge interval that differs from the reference's is a different input, not memory, so
+    its difference is taken out.
+    """
+    return ((record["stretched"] - reference["stretched"]) / NOMINAL_FACTOR
+            - (record["charge"] - reference["charge"]))
+
+
+def memory(folder):
+    """Shifts of a T = 15 ns conversion after reset, after T = 10.05 and 19.95 ns and after a
+    refresh, each against the second of two T = 15 ns conversions, in ps."""
+    level = supply() / 2
+    runs = {name: hit_conversions(folder / f"memory_{name}.txt", level, count) for name, count in MEMORY_RUNS.items()}
+    reference = runs["reference"][1]
+    for name, records in runs.items():
+        for number, record in enumerate(records, 1):
+            print(f"run {name}, hit {number} at {record['hit'] * 1e9:.3f} ns: charge at the core "
+                  f"{record['charge'] * 1e9:.4f} ns, charge end to TRIP {record['stretched'] * 1e9:.3f} ns")
+    figures = {f"{case}_ps": input_shift(runs[run][index], reference) * 1e12 for case, run, index in MEMORY_CASES}
+    worst_case = max(figures, key=lambda name: abs(figures[name]))
+    figures["worst_ps"] = figures[worst_case]
+    return figures
+
+
+def memory_sequence(folder):
+    """Shifts of the conversions of a row of T = 15 ns hits against the last, in ps."""
+    records = hit_conversions(folder / "memory_sequence.txt", supply() / 2)
+    if len(records) < 2:
+        raise MeasureError("the sequence needs two hits at least")
+    figures = {}
+    for number, record in enumerate(records[:-1], 1):
+        figures[f"conversion{number}_ps"] = input_shift(record, records[-1]) * 1e12
+    return figures
+
+
+def judge_listed(figures, limit, rows):
+    """Fail on a figure in ps past the limit unless its row is a listed miss, and on a listed row that is met.
+
+    rows maps each judged figure to its row in signoff/pending.
+    """
+    listed = pending_rows()
+    problems = []
+    for name, row in rows.items():
+        missed = abs(figures[name]) > limit
+        if missed and row in listed:
+            print(f"{row}: missed, a listed miss in signoff/pending ({name} {figures[name]:+.1f} ps "
+                  f"against {limit:g} ps)")
+        elif missed:
+            problems.append(f"{name} is {figures[name]:+.1f} ps, more than {limit:g} ps")
+        elif row in listed:
+            problems.append(f"{row} stands in signoff/pending, but {name} is met")
+    if problems:
+        raise MeasureError("; ".join(problems))
+
 
 
 def pending_rows(path=Path("signoff/pending")):
