@@ -1,16 +1,20 @@
 // Conversion control of the Gavrel time stretcher.
 // A hit sets CHARGE at once through a flip-flop clocked by the hit itself, and the second
-// following clock edge moves the ramp from charge to discharge. The clock edges of the
-// discharge are counted until the synchronised comparator trip, which gives the code and
-// VALID, and the comparator is then auto-zeroed for eight cycles before READY returns.
+// following clock edge moves the ramp from charge to discharge. The discharge edges are
+// counted from that edge until the synchronised comparator trip, which gives the code and
+// VALID and starts the auto-zero. The auto-zero ends at a fixed count from the charge end,
+// whatever the trip time, and after reset or a refresh a few warm-up conversions of 15 ns
+// run before READY, so that every conversion follows the same history.
 
 `timescale 1ns / 1ps
-
 module gavrel_control #(
     parameter int CodeBits = 7,
     parameter int IgnoreEdges = 4,
     parameter int TimeoutCount = 88,
-    parameter int AutozeroCycles = 8
+    parameter int AutozeroCycles = 8,
+    parameter int AutozeroEnd = 95,
+    parameter int TimeoutAutozeroEnd = 110,
+    parameter int WarmupConversions = 2
 ) (
     input  logic                clk,
     input  logic                rst_n,
@@ -27,14 +31,16 @@ module gavrel_control #(
     output logic                overflow
 );
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     Autozero,
     Armed,
-    Discharging
+    WarmupCharge,
+    Discharging,
+    Settling
   } state_t;
 
-  localparam int CountBits = $clog2(TimeoutCount + 1);
-  localparam int AutozeroBits = $clog2(AutozeroCycles + 1);
+  localparam int CountBits = $clog2(TimeoutAutozeroEnd + 1);
+  localparam int WarmupBits = $clog2(WarmupConversions + 2);
 
   state_t state;
   logic armed;
@@ -43,7 +49,10 @@ module gavrel_control #(
   logic first_edge;
   logic trip_meta, trip_sync;
   logic [CountBits-1:0] count;
-  logic [AutozeroBits-1:0] autozero_count;
+  logic [CountBits-1:0] settle_end;
+  logic [WarmupBits-1:0] warmups_left;
+  logic warmup, timed_out;
+  logic warmup_window, warmup_late;
   logic hit_clear_n;
   logic stop;
 
@@ -57,7 +66,17 @@ module gavrel_control #(
     else hit_seen <= 1'b1;
   end
 
-  assign charge = hit_seen && armed;
+  // Warm-up charge
+  // warmup_window rises on a rising edge and warmup_late follows it on the next falling
+  // edge, so the charge runs from that falling edge to the second rising edge after it.
+  // Only one register of the pair moves at any edge, and armed is low all through a
+  // warm-up, so the OR below cannot glitch.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) warmup_late <= 1'b0;
+    else warmup_late <= warmup_window;
+  end
+
+  assign charge = (hit_seen && armed) || (warmup_window && warmup_late);
 
   // First counted edge
   // hit_sampled takes the hit straight from its port buffer, with no gate ahead of its D, so
@@ -90,13 +109,22 @@ module gavrel_control #(
   // The comparator is undefined while armed, so the first discharge edges are not read.
   assign stop = count >= CountBits'(IgnoreEdges) && trip_meta && !trip_sync;
 
+  // TRIP says nothing about the ramp while the inverter stage is shorted, so after a
+  // time-out the auto-zero runs long enough for the ramp to slew back from its undershoot.
+  assign settle_end = timed_out ? CountBits'(TimeoutAutozeroEnd) : CountBits'(AutozeroEnd);
+
   // Sequence
+  // count runs from the charge-end edge through the discharge and the auto-zero, so READY
+  // comes at the same edge for every interval.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= Autozero;
       armed <= 1'b0;
       count <= '0;
-      autozero_count <= '0;
+      warmups_left <= '0;
+      warmup <= 1'b0;
+      timed_out <= 1'b0;
+      warmup_window <= 1'b0;
       code <= '0;
       valid <= 1'b0;
       overflow <= 1'b0;
@@ -107,13 +135,21 @@ module gavrel_control #(
     end else begin
       case (state)
         Autozero: begin
-          autozero_count <= autozero_count + 1'b1;
-          if (autozero_count == AutozeroBits'(AutozeroCycles - 2)) az_pre <= 1'b0;
-          if (autozero_count == AutozeroBits'(AutozeroCycles - 1)) begin
+          count <= count + 1'b1;
+          if (count == CountBits'(AutozeroCycles - 2)) az_pre <= 1'b0;
+          if (count == CountBits'(AutozeroCycles - 1)) begin
             az_inv <= 1'b0;
-            ready <= 1'b1;
-            armed <= 1'b1;
-            state <= Armed;
+            count <= '0;
+            if (WarmupConversions > 0) begin
+              warmups_left <= WarmupBits'(WarmupConversions - 1);
+              warmup <= 1'b1;
+              warmup_window <= 1'b1;
+              state <= WarmupCharge;
+            end else begin
+              ready <= 1'b1;
+              armed <= 1'b1;
+              state <= Armed;
+            end
           end
         end
 
@@ -128,29 +164,72 @@ module gavrel_control #(
             ready <= 1'b0;
             valid <= 1'b0;
             overflow <= 1'b0;
+            warmup <= 1'b0;
             count <= '0;
             state <= Discharging;
           end else if (refresh && !hit_seen) begin
+            // The warm-ups' own auto-zero is the refresh.
             armed <= 1'b0;
             ready <= 1'b0;
-            az_pre <= 1'b1;
-            az_inv <= 1'b1;
-            autozero_count <= '0;
-            state <= Autozero;
+            count <= '0;
+            if (WarmupConversions > 0) begin
+              warmups_left <= WarmupBits'(WarmupConversions - 1);
+              warmup <= 1'b1;
+              warmup_window <= 1'b1;
+              state <= WarmupCharge;
+            end else begin
+              az_pre <= 1'b1;
+              az_inv <= 1'b1;
+              state <= Autozero;
+            end
+          end
+        end
+
+        // The second rising edge of the window ends the warm-up charge.
+        WarmupCharge: begin
+          count <= count + 1'b1;
+          if (count == CountBits'(1)) begin
+            warmup_window <= 1'b0;
+            discharge <= 1'b1;
+            count <= '0;
+            state <= Discharging;
           end
         end
 
         Discharging: begin
           count <= count + 1'b1;
           if (stop || count == CountBits'(TimeoutCount)) begin
-            code <= stop ? CodeBits'(count) : '1;
-            overflow <= !stop;
-            valid <= 1'b1;
+            if (!warmup) begin
+              code <= stop ? CodeBits'(count) : '1;
+              overflow <= !stop;
+              valid <= 1'b1;
+            end
+            timed_out <= !stop;
             discharge <= 1'b0;
             az_pre <= 1'b1;
             az_inv <= 1'b1;
-            autozero_count <= '0;
-            state <= Autozero;
+            state <= Settling;
+          end
+        end
+
+        Settling: begin
+          count <= count + 1'b1;
+          if (count == settle_end - 2'd2) az_pre <= 1'b0;
+          if (count == settle_end - 1'b1) begin
+            az_inv <= 1'b0;
+            timed_out <= 1'b0;
+            count <= '0;
+            if (warmups_left != '0) begin
+              warmups_left <= warmups_left - 1'b1;
+              warmup <= 1'b1;
+              warmup_window <= 1'b1;
+              state <= WarmupCharge;
+            end else begin
+              warmup <= 1'b0;
+              ready <= 1'b1;
+              armed <= 1'b1;
+              state <= Armed;
+            end
           end
         end
 
