@@ -15,12 +15,17 @@ module gavrel_control_tb #(
   localparam int IgnoreEdges = 4;
   localparam int TimeoutCount = 88;
   localparam int AutozeroCycles = 8;
+  localparam int AutozeroEnd = 95;
+  localparam int TimeoutAutozeroEnd = 110;
+  localparam int WarmupConversions = 2;
+  localparam real WarmupChargeNs = 15.0;
   localparam real EdgeGuardNs = 0.05;
   localparam real ValidLimitNs = 900.0;
   localparam real ReadyLimitNs = 1000.0;
 
   typedef enum int {
     Sweep,
+    ReadyTime,
     CodeRange,
     HeldHit,
     IgnoredHits,
@@ -29,6 +34,8 @@ module gavrel_control_tb #(
     Refresh,
     ResetMidway,
     ReadyEdge,
+    WarmupReset,
+    WarmupHits,
     CaseCount
   } case_t;
 
@@ -55,6 +62,7 @@ module gavrel_control_tb #(
   function automatic string case_name(case_t which);
     case (which)
       Sweep: return "sweep";
+      ReadyTime: return "ready_time";
       CodeRange: return "code_range";
       HeldHit: return "held_hit";
       IgnoredHits: return "ignored_hits";
@@ -63,6 +71,8 @@ module gavrel_control_tb #(
       Refresh: return "refresh";
       ResetMidway: return "reset_midway";
       ReadyEdge: return "ready_edge";
+      WarmupReset: return "warmup_reset";
+      WarmupHits: return "warmup_hits";
       default: return "unknown";
     endcase
   endfunction
@@ -140,19 +150,23 @@ module gavrel_control_tb #(
   int charge_rises, charge_falls, discharge_rises, valid_rises, ready_rises, ready_falls;
   int az_pre_rises;
   real charge_rose_at, charge_fell_at, discharge_rose_at, valid_rose_at, ready_rose_at;
-  real ready_fell_at;
+  real ready_fell_at, az_pre_fell_at, az_inv_fell_at;
+  real charge_rise_times[$], charge_fall_times[$], discharge_rise_times[$];
 
   always @(posedge charge) begin
     charge_rises++;
     charge_rose_at = $realtime;
+    charge_rise_times.push_back($realtime);
   end
   always @(negedge charge) begin
     charge_falls++;
     charge_fell_at = $realtime;
+    charge_fall_times.push_back($realtime);
   end
   always @(posedge discharge) begin
     discharge_rises++;
     discharge_rose_at = $realtime;
+    discharge_rise_times.push_back($realtime);
   end
   always @(posedge valid) begin
     valid_rises++;
@@ -167,6 +181,8 @@ module gavrel_control_tb #(
     ready_fell_at = $realtime;
   end
   always @(posedge az_pre) az_pre_rises++;
+  always @(negedge az_pre) az_pre_fell_at = $realtime;
+  always @(negedge az_inv) az_inv_fell_at = $realtime;
 
   task automatic clear_record();
     charge_rises = 0;
@@ -182,6 +198,11 @@ module gavrel_control_tb #(
     valid_rose_at = -1.0;
     ready_rose_at = -1.0;
     ready_fell_at = -1.0;
+    az_pre_fell_at = -1.0;
+    az_inv_fell_at = -1.0;
+    charge_rise_times.delete();
+    charge_fall_times.delete();
+    discharge_rise_times.delete();
   endtask
 
   // Extra stimulus of a conversion
@@ -205,11 +226,16 @@ module gavrel_control_tb #(
   // The discharge starts at edge D0, where count is cleared, and at D(k) the count before
   // the edge is k - 1. TRIP rising at t_trip after D0 is first sampled at D(j) with
   // j = floor(t_trip / 10 ns) + 1, and the synchroniser sees its rising edge at D(j + 1),
-  // where the count is j, so code = j, VALID rises at D(j + 1) and READY eight edges later.
-  // With no stop the count reaches 88 at D(89), which gives OVERFLOW and code 127. A trip
-  // seen before count 4 is taken as stale, so it also ends in OVERFLOW.
+  // where the count is j, so code = j and VALID rises at D(j + 1). With no stop the count
+  // reaches 88 at D(89), which gives OVERFLOW and code 127. A trip seen before count 4 is
+  // taken as stale, so it also ends in OVERFLOW. Whatever the trip, AZ_PRE falls at D(94)
+  // and READY rises at D(95), or at D(109) and D(110) after a time-out.
   function automatic int expected_code(input real interval_ns);
     return int'($floor((stretch_factor * interval_ns + offset_ns) / PeriodNs)) + 1;
+  endfunction
+
+  function automatic real autozero_end_ns(input bit timed_out);
+    return PeriodNs * (timed_out ? TimeoutAutozeroEnd : AutozeroEnd);
   endfunction
 
   // Trips closer than 50 ps to an edge are avoided, so the expected code is never a race.
@@ -231,9 +257,11 @@ module gavrel_control_tb #(
   // One conversion
   // The slot starts at edge E0 and the hit follows at 20 ns - T, so the discharge edge is
   // E0 + 20 ns. At T = 20 ns the hit is driven in the same time step as E0, after the edge
-  // has sampled it, as a hit just after the edge.
-  task automatic convert(input int interval_ps, input real hold_ns = 50.0);
-    real interval, slot_at, discharge_at, trip_ns, valid_at, ready_at, hold;
+  // has sampled it, as a hit just after the edge. A next hit, if asked for, comes 1 us
+  // after the hit and must be ignored, because it only follows a time-out.
+  task automatic convert(input int interval_ps, input real hold_ns = 50.0,
+                         input real next_hold_ns = 0.0);
+    real interval, slot_at, discharge_at, trip_ns, valid_at, ready_at, end_at, hold;
     int code_count;
     bit expect_overflow;
     logic [6:0] expect_code;
@@ -251,7 +279,9 @@ module gavrel_control_tb #(
     expect_overflow = !trip_enabled || code_count < IgnoreEdges || code_count > TimeoutCount;
     expect_code = expect_overflow ? 7'd127 : 7'(code_count);
     valid_at = discharge_at + PeriodNs * ((expect_overflow ? TimeoutCount : code_count) + 1);
-    ready_at = valid_at + PeriodNs * AutozeroCycles;
+    ready_at = discharge_at + autozero_end_ns(expect_overflow);
+    end_at = hit_at + ReadyLimitNs;
+    if (ready_at + PeriodNs > end_at) end_at = ready_at + PeriodNs;
     hold = hold_past_ready > 0.0 ? ready_at - hit_at + hold_past_ready : hold_ns;
 
     if (trip_enabled)
@@ -269,10 +299,16 @@ module gavrel_control_tb #(
       if (hit_in_autozero) pulse_hit(valid_at - $realtime + 30.0, 20.0);
       if (hit_over_ready)
         pulse_hit(valid_at - $realtime + 30.0, ready_at - valid_at + 30.0);
+      if (next_hold_ns > 0.0) pulse_hit(hit_at - $realtime + ReadyLimitNs, next_hold_ns);
+      if (next_hold_ns > 0.0) begin
+        #(hit_at - $realtime + ReadyLimitNs + PeriodNs);
+        check(ready === 1'b0 && charge === 1'b0, $sformatf(
+              "READY %b CHARGE %b after the hit 1 us on, expected 0 0", ready, charge));
+      end
       if (refresh_in_charge) pulse_refresh(discharge_at - $realtime - 13.0, 6.0);
       if (refresh_in_discharge) pulse_refresh(discharge_at - $realtime + 100.0, 10.0);
       if (refresh_in_autozero) pulse_refresh(valid_at - $realtime + 22.0, 10.0);
-      #(hit_at - $realtime + ReadyLimitNs);
+      #(end_at - $realtime);
     join
 
     check(charge_rises == 1 && near(charge_rose_at, hit_at), $sformatf(
@@ -293,12 +329,13 @@ module gavrel_control_tb #(
                                           expect_code, interval));
     check(overflow === expect_overflow, $sformatf("OVERFLOW %b, expected %b", overflow,
                                                   expect_overflow));
-    check(ready_falls == 1 && ready_rises == 1 && valid_rises == 1 &&
-          near(ready_rose_at, valid_rose_at + PeriodNs * AutozeroCycles), $sformatf(
-          "READY fell %0d and rose %0d times, last rise at %.3f ns, expected once each, 80 ns after VALID",
-          ready_falls, ready_rises, ready_rose_at));
-    check(ready_rises == 1 && ready_rose_at - hit_at < ReadyLimitNs, $sformatf(
-          "hit to READY %.3f ns, expected under 1000 ns", ready_rose_at - hit_at));
+    check(ready_falls == 1 && ready_rises == 1 && near(ready_rose_at, ready_at) &&
+          near(az_inv_fell_at, ready_at) && near(az_pre_fell_at, ready_at - PeriodNs), $sformatf(
+          "READY fell %0d and rose %0d times, last rise at %.3f ns, AZ_PRE fell at %.3f ns and AZ_INV at %.3f ns, expected READY once at %.3f ns",
+          ready_falls, ready_rises, ready_rose_at, az_pre_fell_at, az_inv_fell_at, ready_at));
+    if (!expect_overflow)
+      check(ready_rises == 1 && ready_rose_at - hit_at < ReadyLimitNs, $sformatf(
+            "hit to READY %.3f ns, expected under 1000 ns", ready_rose_at - hit_at));
     if (!expect_overflow && valid_limit) begin
       check(valid_rises == 1 && valid_rose_at - hit_at < ValidLimitNs, $sformatf(
             "hit to VALID %.3f ns, expected under 900 ns", valid_rose_at - hit_at));
@@ -310,34 +347,118 @@ module gavrel_control_tb #(
           charge, discharge, az_pre, az_inv, valid, ready));
   endtask
 
+  // Warm-ups
+  // Each warm-up starts at a rising edge W0: CHARGE from W0 + 5 ns to W0 + 20 ns, which is
+  // the warm-up's discharge edge, then the same count as a conversion, and the next warm-up
+  // or READY at the edge that ends its auto-zero. The trip model sees a 15 ns interval.
+  function automatic real warmup_ready_at(input real start_at);
+    bit timed_out;
+    timed_out = !trip_enabled || expected_code(WarmupChargeNs) < IgnoreEdges ||
+        expected_code(WarmupChargeNs) > TimeoutCount;
+    return start_at + WarmupConversions * (2 * PeriodNs + autozero_end_ns(timed_out));
+  endfunction
+
+  // Checked on the record from W0 of the first warm-up to READY. CODE, VALID and OVERFLOW
+  // must hold the values given.
+  task automatic check_warmups(input real start_at, input logic [6:0] code_before,
+                               input logic valid_before, input logic overflow_before);
+    real warmup_at, step;
+    bit timing_ok;
+
+    step = (warmup_ready_at(start_at) - start_at) / WarmupConversions;
+    timing_ok = charge_rise_times.size() == WarmupConversions &&
+        charge_fall_times.size() == WarmupConversions &&
+        discharge_rise_times.size() == WarmupConversions;
+    warmup_at = start_at;
+    for (int index = 0; timing_ok && index < WarmupConversions; index++) begin
+      timing_ok = near(charge_rise_times[index], warmup_at + PeriodNs / 2) &&
+          near(charge_fall_times[index], warmup_at + 2 * PeriodNs) &&
+          near(discharge_rise_times[index], warmup_at + 2 * PeriodNs);
+      warmup_at += step;
+    end
+    check(timing_ok, $sformatf(
+          "%0d CHARGE and %0d DISCHARGE pulses, first CHARGE at %.3f ns, expected %0d warm-ups from %.3f ns, %.3f ns apart",
+          charge_rise_times.size(), discharge_rise_times.size(),
+          charge_rise_times.size() > 0 ? charge_rise_times[0] : -1.0, WarmupConversions,
+          start_at + PeriodNs / 2, step));
+    check(ready_rises == 1 && near(ready_rose_at, warmup_ready_at(start_at)), $sformatf(
+          "READY rose %0d times, last at %.3f ns, expected once at %.3f ns", ready_rises,
+          ready_rose_at, warmup_ready_at(start_at)));
+    check(valid_rises == 0 && valid === valid_before && code === code_before &&
+          overflow === overflow_before, $sformatf(
+          "VALID rose %0d times, VALID %b, code %0d, OVERFLOW %b after the warm-ups, expected %b, %0d, %b",
+          valid_rises, valid, code, overflow, valid_before, code_before, overflow_before));
+    check(az_pre_rises == WarmupConversions, $sformatf(
+          "AZ_PRE rose %0d times in the warm-ups, expected %0d", az_pre_rises,
+          WarmupConversions));
+    check({charge, discharge, az_pre, az_inv, ready} === 5'b00001, $sformatf(
+          "CHARGE, DISCHARGE, AZ_PRE, AZ_INV, READY %b%b%b%b%b after the warm-ups, expected 00001",
+          charge, discharge, az_pre, az_inv, ready));
+  endtask
+
+  // Hits in the first warm-up (charge, discharge, auto-zero, the gap to the second) and one
+  // held high across READY
+  task automatic hits_in_warmups(input real start_at);
+    real ready_at;
+    ready_at = warmup_ready_at(start_at);
+    fork
+      pulse_hit(start_at - $realtime + 7.0, 3.0);
+      pulse_hit(start_at - $realtime + 300.0, 20.0);
+      pulse_hit(start_at - $realtime + 880.0, 20.0);
+      pulse_hit(start_at - $realtime + 968.0, 9.0);
+      pulse_hit(ready_at - $realtime - 30.0, 70.0);
+    join_none
+  endtask
+
+  // Reset between edges, then the reset's own auto-zero and the warm-ups
+  // The auto-zero ends at the eighth edge after the release, which starts the first warm-up.
+  task automatic reset_and_warm_up(input bit with_hits);
+    real start_at;
+
+    @(posedge clk);
+    hit_at = $realtime;
+    #2 rst_n = 1'b0;
+    #25 rst_n = 1'b1;
+    clear_record();
+    start_at = $realtime + 3.0 + PeriodNs * (AutozeroCycles - 1);
+    if (with_hits) hits_in_warmups(start_at);
+    #(warmup_ready_at(start_at) - $realtime - 1.0);
+    check(ready === 1'b0, "READY high 1 ns before the end of the warm-ups, expected low");
+    #(PeriodNs + 1.0);
+    check_warmups(start_at, '0, 1'b0, 1'b0);
+    wait (hit === 1'b0);
+  endtask
+
   // Refresh while armed
-  task automatic refresh_armed();
-    real edge_at;
+  // The accepted refresh drops READY at its edge, which starts the first warm-up.
+  task automatic refresh_armed(input bit with_hits);
+    real start_at;
+    logic [6:0] code_before;
+    logic valid_before, overflow_before;
 
     @(posedge clk);
     hit_at = $realtime;
     clear_record();
+    code_before = code;
+    valid_before = valid;
+    overflow_before = overflow;
     check(ready === 1'b1, "READY low before the refresh, expected high");
-    edge_at = $realtime + PeriodNs;
+    start_at = $realtime + PeriodNs;
+    if (with_hits) hits_in_warmups(start_at);
     pulse_refresh(3.0, 10.0);
-    #(PeriodNs * (AutozeroCycles + 4));
-
-    check(ready_falls == 1 && near(ready_fell_at, edge_at) && az_pre_rises == 1, $sformatf(
-          "READY fell %0d times at %.3f ns, AZ_PRE rose %0d times, expected once each at %.3f ns",
-          ready_falls, ready_fell_at, az_pre_rises, edge_at));
-    check(ready_rises == 1 && near(ready_rose_at, edge_at + PeriodNs * AutozeroCycles),
-          $sformatf("READY rose %0d times, last at %.3f ns, expected once at %.3f ns",
-                    ready_rises, ready_rose_at, edge_at + PeriodNs * AutozeroCycles));
-    check(charge_rises == 0 && discharge_rises == 0 && valid_rises == 0, $sformatf(
-          "CHARGE, DISCHARGE, VALID rose %0d, %0d, %0d times, expected never", charge_rises,
-          discharge_rises, valid_rises));
+    #(warmup_ready_at(start_at) - $realtime - 1.0);
+    check(ready_falls == 1 && near(ready_fell_at, start_at) && ready === 1'b0, $sformatf(
+          "READY fell %0d times, last at %.3f ns, READY %b 1 ns before the end of the warm-ups, expected to fall once at %.3f ns",
+          ready_falls, ready_fell_at, ready, start_at));
+    #(PeriodNs + 1.0);
+    check_warmups(start_at, code_before, valid_before, overflow_before);
+    wait (hit === 1'b0);
   endtask
 
   // Reset during a conversion
   // The reset starts 2 ns after an edge and lasts 25 ns, so it is released between edges.
   task automatic reset_midway(input real reset_after_ns);
-    real slot_at;
-    int valid_before;
+    real slot_at, start_at;
 
     @(posedge clk);
     slot_at = $realtime;
@@ -352,21 +473,12 @@ module gavrel_control_tb #(
               $sformatf("outputs %b %b %b %b %0d %b %b %b in reset, expected 0 0 1 1 0 0 0 0",
                         charge, discharge, az_pre, az_inv, code, valid, ready, overflow));
         #24 rst_n = 1'b1;
-        valid_before = valid_rises;
-        #(PeriodNs * (AutozeroCycles + 1));
-        check(ready === 1'b1 && az_pre === 1'b0 && az_inv === 1'b0, $sformatf(
-              "READY, AZ_PRE, AZ_INV %b%b%b 90 ns after reset, expected 100", ready, az_pre,
-              az_inv));
+        clear_record();
+        start_at = $realtime + 3.0 + PeriodNs * (AutozeroCycles - 1);
+        #(warmup_ready_at(start_at) - $realtime + PeriodNs);
+        check_warmups(start_at, '0, 1'b0, 1'b0);
       end
-      #(5.0 + ReadyLimitNs);
     join
-
-    check(valid_rises == valid_before && valid === 1'b0 && code === '0 && overflow === 1'b0, $sformatf(
-          "VALID rose %0d times, VALID %b, code %0d, OVERFLOW %b after the reset, expected no conversion",
-          valid_rises, valid, code, overflow));
-    check(discharge_rises <= 1 && ready_rises == 1 && ready === 1'b1, $sformatf(
-          "DISCHARGE rose %0d and READY %0d times, READY %b, expected one READY and no second discharge",
-          discharge_rises, ready_rises, ready));
   endtask
 
   // Hit in the time step of the edge that raises READY
@@ -375,8 +487,8 @@ module gavrel_control_tb #(
     @(posedge clk);
     hit_at = $realtime + 5.0;
     pulse_hit(5.0, 5.0);
-    @(posedge valid);
-    repeat (AutozeroCycles) @(posedge clk);
+    @(posedge discharge);
+    repeat (AutozeroEnd) @(posedge clk);
     clear_record();
     hit_at = $realtime;
     hit <= 1'b1;
@@ -403,26 +515,29 @@ module gavrel_control_tb #(
     void'($value$plusargs("offset_ns=%f", offset_ns));
     void'($value$plusargs("seed=%d", seed));
     unused = $urandom(seed);
-    current = Sweep;
     for (int index = 0; index < CaseCount; index++) begin
       case_checks[index] = 0;
       case_failures[index] = 0;
     end
-
-    // Reset and the first auto-zero
     rst_n = 1'bx;
     hit = 1'b0;
     refresh = 1'b0;
-    #2 rst_n = 1'b0;
-    #30 rst_n = 1'b1;
-    #(PeriodNs * (AutozeroCycles + 1));
 
-    // Both ends, the edges of the range, then random intervals
-    start_case(Sweep);
+    // Power-up, the reset's auto-zero and the warm-ups, then codes right after READY
+    start_case(WarmupReset);
+    reset_and_warm_up(1'b0);
+    convert(15000);
+    convert(10050);
+    convert(19950);
+
+    // READY at its fixed edge at both ends and at the edges of the range
+    start_case(ReadyTime);
     convert(10050);
     convert(19950);
     convert(10001);
     convert(20000);
+
+    start_case(Sweep);
     repeat (SweepHits) begin
       random_interval(interval_ps);
       convert(interval_ps);
@@ -489,17 +604,28 @@ module gavrel_control_tb #(
     armed_trip = 1'bx;
     convert(15000);
 
+    // Time-outs, each with the hit 1 us later ignored (a pulse, then one held past READY)
     start_case(NoTrip);
     trip_enabled = 1'b0;
-    convert(19950);
-    convert(10050);
+    convert(19950, 50.0, 50.0);
     trip_enabled = 1'b1;
     convert(15000);
+    trip_enabled = 1'b0;
+    convert(10050, 600.0, 600.0);
+    trip_enabled = 1'b1;
+    convert(10050);
+    convert(19950);
 
-    // Refresh while armed, during the charge, during the discharge and during the auto-zero
+    // Refresh while armed and its warm-ups, one set timing out, then refreshes during the
+    // charge, the discharge and the auto-zero, which are ignored
     start_case(Refresh);
-    refresh_armed();
+    refresh_armed(1'b0);
     convert(15000);
+    convert(19950);
+    trip_enabled = 1'b0;
+    refresh_armed(1'b0);
+    trip_enabled = 1'b1;
+    convert(10050);
     refresh_in_charge = 1'b1;
     convert(19950);
     refresh_in_charge = 1'b0;
@@ -523,6 +649,15 @@ module gavrel_control_tb #(
     hit_at_ready_edge();
     convert(15000);
 
+    // Hits during the warm-ups after a reset and after a refresh
+    start_case(WarmupHits);
+    reset_and_warm_up(1'b1);
+    convert(10050);
+    convert(15000);
+    refresh_armed(1'b1);
+    convert(19950);
+    convert(15000);
+
     for (int index = 0; index < CaseCount; index++)
       $display("case %s: %0d checks, %0d failures", case_name(case_t'(index)),
                case_checks[index], case_failures[index]);
@@ -535,7 +670,7 @@ module gavrel_control_tb #(
   // Watchdog
   // A hung bench still reports, with one failure more, so it is never read as a pass.
   initial begin
-    #((SweepHits + 100) * 1100.0);
+    #((SweepHits + 150) * 1100.0);
     $display("FAIL watchdog at %.3f ns: the bench did not finish", $realtime);
     $display("logic_summary checks=%0d failures=%0d", checks + 1, failures + 1);
     $finish;
