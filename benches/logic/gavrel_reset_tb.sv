@@ -3,8 +3,8 @@
 `timescale 1ns / 1ps
 
 // TRIP is unknown whenever the comparator is not discharging. HIT and REFRESH are unknown
-// from power-up through each reset and the auto-zero after it, and known from the edge that
-// raises READY. The clock always runs.
+// from power-up through each reset, the auto-zero and the warm-ups after it, and known from
+// the edge that raises READY. The clock always runs.
 
 module gavrel_reset_tb;
 
@@ -85,9 +85,9 @@ module gavrel_reset_tb;
     #12 hit = 1'bx;
     #6 hit = hit_level;
     #13 rst_n = 1'b1;
-    #75 hit = hit_after;
-    refresh = 1'b0;
     wait (ready === 1'b1);
+    hit = hit_after;
+    refresh = 1'b0;
     #(PeriodNs * 3);
     check(ready === 1'b1 && discharge === 1'b0, $sformatf(
           "READY %b DISCHARGE %b after the reset, expected 1 0", ready, discharge));
