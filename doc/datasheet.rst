@@ -35,12 +35,13 @@ Pins
    * - RST_N
      - input
      - asynchronous reset, active low, after which the control auto-zeroes for eight cycles
+       and runs two warm-up conversions before READY
    * - HIT
      - input
      - switch-node edge, whose rising edge starts a conversion while READY is high
    * - REFRESH
      - input
-     - repeats the auto-zero while armed, synchronous to CLK
+     - runs the warm-up conversions again while armed, synchronous to CLK
    * - CODE[6:0]
      - output
      - clock periods counted from the end of the charge to the comparator trip
@@ -62,13 +63,22 @@ Operation
 
 After reset the comparator's preamplifier is closed in unity feedback onto C_R and its
 inverter stage is shorted, for eight clock cycles. AZ_PRE opens one cycle before AZ_INV,
-READY rises with AZ_INV's opening, and the ramp then rests at the comparator's own trip
-point.
+and the ramp then rests at the comparator's own trip point.
 
 A hit raises CHARGE at once, through a flip-flop clocked by the hit. The second clock edge
 after the hit ends the charge and starts the discharge. The control counts clock edges
-until the synchronised trip, and one edge later it sets CODE and VALID and starts the next
-auto-zero. READY returns eight cycles after VALID. In steady operation the code follows
+from that edge until the synchronised trip, and one edge later it sets CODE and VALID and
+starts the next auto-zero. The count runs on through the auto-zero, which ends at count 95
+whatever the trip: AZ_PRE opens at count 94, and AZ_INV opens and READY rises at count 95,
+T + 950 ns after the hit. The ramp-side source node therefore drifts for the same time
+before every auto-zero ends, and the result does not depend on the previous interval.
+
+After reset and after an accepted REFRESH, READY waits for two warm-up conversions. Each
+is an internal 15 ns charge, from a falling clock edge to the second rising edge after it,
+then the discharge to the trip and the auto-zero to count 95, 970 ns in all. Warm-ups set
+no VALID and leave CODE and OVERFLOW as they were, and HIT is ignored until READY. READY
+rises at the 202nd rising clock edge after the reset is released, and 1940 ns after the
+edge that takes a refresh. In steady operation the code follows
 
    CODE = floor(4 T / 1 ns + c)
 
@@ -125,11 +135,12 @@ whose auto-zero follows a long idle, reads about 1.37 LSB low at tt_27C_1v80 (ho
 -342.3 ps). Both cases stand in ``signoff/pending``. The controller should issue REFRESH
 only in a cycle in which no hit is due.
 
-With no trip (a comparator fault) the control times out at 88 counts, sets OVERFLOW and
-CODE = 127, and READY still returns 981 ns after the hit, before a hit 1 us later. The
-conversion after a time-out at T = 10.05 ns reads 3, 2 and 6 LSB off at tt_27C_1v80,
-ss_n40C_1v62 and ff_125C_1v98, because the ramp is not yet back at its start level after
-the eight auto-zero cycles.
+With no trip (a comparator fault) the control times out at 88 counts and sets OVERFLOW
+and CODE = 127. TRIP says nothing about the ramp while the inverter stage is shorted, so
+the auto-zero then runs to count 110, long enough for the ramp to slew back from its
+undershoot. READY returns T + 1100 ns after the hit, and a hit 1 us after the one that
+timed out is not taken, which READY low marks. A hit still high when READY returns is
+ignored until it falls and rises again.
 
 Specification
 -------------

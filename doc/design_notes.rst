@@ -583,6 +583,30 @@ A hit in the same instant as the edge that raises READY started a conversion wit
    covers this race and a hit held high from before READY (case R1) alike, so the hit_before
    register is gone.
 
+Each conversion remembered the previous interval (review finding 26)
+   A review run of the whole circuit at tt_27C_1v80 moved a 15 ns conversion by about
+   -7.4 ps per ns of the previous interval and read the first conversion after reset
+   330 ps low. The auto-zero used to end eight cycles after the trip, and the trip follows
+   the previous interval, so ramp_source had drifted for a different time at every
+   auto-zero end (first_code below). The control now counts on from the charge-end edge
+   through the auto-zero. AZ_PRE falls at count 94 and AZ_INV and READY at count 95 for
+   every trip, so READY comes T + 950 ns after the hit, and a code of up to 86 still gets
+   eight auto-zero cycles. After reset and after an accepted refresh the control runs two
+   warm-up conversions (WarmupConversions) before READY, each a 15 ns internal charge from
+   a falling clock edge to the second rising edge after it, its discharge to the trip and
+   the same auto-zero. A warm-up leaves CODE, VALID and OVERFLOW alone, and hits during it
+   are ignored. The warm-up count is a first guess until conversions 2 to 5 after reset
+   have been measured on the new control (finding 30).
+
+   After a time-out the auto-zero ends at count 110 instead, because TRIP says nothing
+   about the ramp while the inverter stage is shorted and the ramp needs about 100 ns to
+   slew back. READY then comes T + 1100 ns after the hit, so the hit 1 us later is lost,
+   which READY low marks (finding 31). The logic bench checks the new edges (cases
+   ready_time, no_trip, refresh, warmup_reset and warmup_hits). The whole circuit has not
+   yet been run with this control. READY now comes at the 202nd rising edge after the
+   reset is released, not the eighth, so a deck must place its first hit at least 2.02 us
+   after the release.
+
 Hold and recovery
 -----------------
 

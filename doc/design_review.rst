@@ -75,10 +75,11 @@ First review
      - A missing trip times out at 127 counts, which also loses the next hit.
      - minor
      - Time-out after 88 counts, READY near 980 ns.
-     - Covered: logic bench case no_trip (OVERFLOW, code 127, READY before the next hit),
-       and ``make recovery`` on transistors at the three locked corners. READY comes 981 ns
-       after the hit, and the next conversion reads 2 to 6 LSB off, listed in
-       ``signoff/pending`` as ``recovery_code``.
+     - Covered: logic bench case no_trip (OVERFLOW, code 127, READY T + 1100 ns after the
+       hit after a longer auto-zero, the hit 1 us later ignored and the next one right), and
+       ``make recovery`` on transistors at the three locked corners. With the old eight-cycle
+       auto-zero, READY came 981 ns after the hit and the next conversion read 2 to 6 LSB off,
+       listed in ``signoff/pending`` as ``recovery_code``.
    * - 9
      - With the cascode below the steering switch the cascode drains carry their charge to
        the dump node, and the stretch factor falls to about 39.0.
