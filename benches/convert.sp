@@ -1,63 +1,22 @@
 * Gavrel convert bench: whole circuit with the control in d_cosim, four hits 1 us apart
 .param vdd=1.8
-.include ../circuits/gavrel_stretcher.spice
+.include control_drive.spice
 
-vvdd vdd 0 {vdd}
-iref vdd iref 10u
-xstretcher vdd 0 iref charge discharge az_pre az_inv ramp trip gavrel_stretcher
-
-* clock, reset and hits
-* Clock edges cross half the supply at 5.1 ns + k 10 ns. Each hit stays high for 600 ns,
-* as the switch node does, so it is still high when READY returns after a short interval.
-* Every edge has a corner at half the supply: the bridges see a crossing only at an
-* accepted time point, and the corner puts one there.
-vclock clock_source 0 pwl(0 0 5n 0 5.1n {vdd/2} 5.2n {vdd} 10n {vdd} 10.1n {vdd/2} 10.2n 0 15n 0) r=5n
-vreset reset_source 0 pwl(0 0 20n 0 20.2n {vdd})
+* hits
+* The first hit comes after the warm-up conversion that follows reset. Each hit stays high
+* for 600 ns, as the switch node does, so it is still high when READY returns.
 vhit hit_source 0 pwl(0 0
-+ 304.95n 0 305.05n {vdd/2} 305.15n {vdd} 904.95n {vdd} 905.05n {vdd/2} 905.15n 0
-+ 1304.7n 0 1304.8n {vdd/2} 1304.9n {vdd} 1904.7n {vdd} 1904.8n {vdd/2} 1904.9n 0
-+ 2300n 0 2300.1n {vdd/2} 2300.2n {vdd} 2900n {vdd} 2900.1n {vdd/2} 2900.2n 0
-+ 3295.05n 0 3295.15n {vdd/2} 3295.25n {vdd} 3895.05n {vdd} 3895.15n {vdd/2} 3895.25n 0)
++ 1304.95n 0 1305.05n {vdd/2} 1305.15n {vdd} 1904.95n {vdd} 1905.05n {vdd/2} 1905.15n 0
++ 2304.7n 0 2304.8n {vdd/2} 2304.9n {vdd} 2904.7n {vdd} 2904.8n {vdd/2} 2904.9n 0
++ 3300n 0 3300.1n {vdd/2} 3300.2n {vdd} 3900n {vdd} 3900.1n {vdd/2} 3900.2n 0
++ 4295.05n 0 4295.15n {vdd/2} 4295.25n {vdd} 4895.05n {vdd} 4895.15n {vdd/2} 4895.25n 0)
 vrefresh refresh_source 0 0
-
-rclock clock_source clock_in 50
-rreset reset_source reset_in 50
-rhit hit_source hit_in 50
-rrefresh refresh_source refresh_in 50
-xclock clock_in 0 0 vdd vdd clock sky130_fd_sc_hd__buf_2
-xreset reset_in 0 0 vdd vdd reset_n sky130_fd_sc_hd__buf_1
-xhit hit_in 0 0 vdd vdd hit sky130_fd_sc_hd__buf_2
-xrefresh refresh_in 0 0 vdd vdd refresh sky130_fd_sc_hd__buf_1
-xtrip trip 0 0 vdd vdd trip_read sky130_fd_sc_hd__buf_1
-
-* control in Icarus
-.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
-.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gavrel_control.vvp"]
-* d_cosim maps a bracketed list onto a vector from its top bit down
-* HIT and CLK are read at the sources, whose edges load kit buffers, so that both reach
-* the control at exactly their crossing times.
-ain [refresh trip_read hit_source reset_n clock_source] [d_refresh d_trip d_hit d_reset_n d_clock] to_logic
-acontrol [d_refresh d_trip d_hit d_reset_n d_clock]
-+ [d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_overflow d_ready d_valid d_az_inv_n d_az_pre_n d_discharge d_charge] control
-aout [d_charge d_discharge d_az_pre_n d_az_inv_n] [charge_logic discharge_logic az_pre_n az_inv_n] to_analog
-aflags [d_valid d_ready d_overflow] [valid ready overflow] to_analog
-acode [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6] [code0 code1 code2 code3 code4 code5 code6] to_analog
-
-* drivers into the analog blocks
-* Clock inverters in pairs, because into the core's inputs their rise and fall delays agree
-* within a few ps at every corner, so the charge interval reaches the core as the control made it.
-xcharge1 charge_logic 0 0 vdd vdd charge_bar sky130_fd_sc_hd__clkinv_1
-xcharge2 charge_bar 0 0 vdd vdd charge sky130_fd_sc_hd__clkinv_4
-xdischarge1 discharge_logic 0 0 vdd vdd discharge_bar sky130_fd_sc_hd__clkinv_1
-xdischarge2 discharge_bar 0 0 vdd vdd discharge sky130_fd_sc_hd__clkinv_4
-xazpre az_pre_n 0 0 vdd vdd az_pre sky130_fd_sc_hd__clkinv_2
-xazinv az_inv_n 0 0 vdd vdd az_inv sky130_fd_sc_hd__clkinv_2
+xtrip trip 0 0 vdd vdd trip_control sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
 save hit_source clock_source charge discharge valid ready overflow code0 code1 code2 code3 code4 code5 code6 ramp trip
-tran 20p 4.3u 0 1n
+tran 20p 5.3u 0 1n
 wrdata convert.txt v(hit_source) v(clock_source) v(charge) v(discharge) v(valid) v(ready) v(overflow)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 wrdata convert_ramp.txt v(ramp) v(trip)

@@ -22,6 +22,8 @@ SLOT_NS = 1000.0
 SECOND_EDGE_NS = 15.1
 HIT_HIGH_NS = 600.0
 REFRESH_HIGH_NS = 30.0
+# READY after reset comes about 235 ns before the first slot.
+REFRESH_LEAD_NS = 150.0
 # From the last hit to the trip of a 15 ns conversion, with margin
 TAIL_NS = 700.0
 
@@ -48,16 +50,18 @@ def pulses(times_ns, width_ns):
 
 
 def cases(warmups):
-    """Hits (slot, T in ns), refresh slots and the slot of the first hit after the reset's warm-ups.
+    """Hits as (slot, T in ns) and refresh pulses in ns, for each case.
 
-    A refresh starts its own warm-ups, so the hit after it waits one slot for each.
+    Each warm-up takes about 970 ns, so the first hit after reset waits one slot for each.
+    The refresh comes soon after READY, and the hit after its warm-ups in the slot that
+    follows them.
     """
     first = warmups
     return {
         "reference": {"hits": [(first, 15.0), (first + 1, 15.0)], "refresh": []},
         "short": {"hits": [(first, 10.05), (first + 1, 15.0)], "refresh": []},
         "long": {"hits": [(first, 19.95), (first + 1, 15.0)], "refresh": []},
-        "refresh": {"hits": [(2 * first + 1, 15.0)], "refresh": [first]},
+        "refresh": {"hits": [(first + warmups, 15.0)], "refresh": [slot_start(first) - REFRESH_LEAD_NS]},
         "sequence": {"hits": [(first + index, 15.0) for index in range(6)], "refresh": []},
     }
 
@@ -68,7 +72,7 @@ def slot_start(slot):
 
 def memory_deck(env, folder, name, case, vvp):
     hits = [slot_start(slot) + SECOND_EDGE_NS - interval for slot, interval in case["hits"]]
-    refreshes = [slot_start(slot) for slot in case["refresh"]]
+    refreshes = case["refresh"]
     stop = max(hits) + TAIL_NS
     drive = without_includes(ROOT / "benches/control_drive.spice").replace("$ROOT/build/rtl/gavrel_control.vvp", str(vvp))
     return (deck_head(f"Gavrel memory bench: case {name}", env, folder) + drive + f"""

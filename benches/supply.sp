@@ -17,8 +17,8 @@ vbench bench 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 5n 200p 200p 4.8n 10n)
 vreset reset_source 0 pwl(0 0 20n 0 20.2n {vdd})
 vhit hit_source 0 pwl(0 0
-+ 1204.95n 0 1205.15n {vdd} 1804.95n {vdd} 1805.15n 0
-+ 2205.05n 0 2205.25n {vdd} 2805.05n {vdd} 2805.25n 0)
++ 2204.95n 0 2205.15n {vdd} 2804.95n {vdd} 2805.15n 0
++ 3205.05n 0 3205.25n {vdd} 3805.05n {vdd} 3805.25n 0)
 rclock clock_source clock_in 50
 rreset reset_source reset_in 50
 rhit hit_source hit_in 50
@@ -34,14 +34,15 @@ xdischarge discharge_logic 0 0 vdd vdd discharge sky130_fd_sc_hd__buf_2
 xazpre az_pre_logic 0 0 vdd vdd az_pre sky130_fd_sc_hd__buf_2
 xazinv az_inv_logic 0 0 vdd vdd az_inv sky130_fd_sc_hd__buf_2
 
-* Windows of 1 us: armed with no hit, then one conversion at T = 10.05 ns and one at 19.95 ns.
+* Windows of 1 us after the warm-up that follows reset: armed with no hit, then one
+* conversion at T = 10.05 ns and one at 19.95 ns.
 .control
 set num_threads=1
 save i(vvdd) charge valid ready
-tran 20p 3.21u 0 1n
+tran 20p 4.21u 0 1n
 wrdata supply.txt i(vvdd) v(valid)
-echo "armed 200e-9 1200e-9 idle" > windows.txt
-echo "short 1205.05e-9 2205.05e-9 conversion" >> windows.txt
-echo "long 2205.15e-9 3205.15e-9 conversion" >> windows.txt
+echo "armed 1200e-9 2200e-9 idle" > windows.txt
+echo "short 2205.05e-9 3205.05e-9 conversion" >> windows.txt
+echo "long 3205.15e-9 4205.15e-9 conversion" >> windows.txt
 .endc
 .end

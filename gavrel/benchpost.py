@@ -90,10 +90,14 @@ CONVERT_WAVES = ["hit_source", "clock_source", "charge", "discharge", "valid", "
                  *[f"code{bit}" for bit in range(CODE_BITS)]]
 
 
-def conversions(waves, level):
-    """One record for each hit: source interval, interval at the core, code, valid and ready times."""
+def conversions(waves, level, hits=None):
+    """One record for each hit: source interval, interval at the core, code, valid and ready times.
+
+    hits, where given, are the hit times to read; by default every rising edge of the hit source.
+    """
     time = waves["time"]
-    hits = measure.crossings(time, waves["hit_source"], level, 1)
+    if hits is None:
+        hits = measure.crossings(time, waves["hit_source"], level, 1)
     if not len(hits):
         raise MeasureError("the hit source never rises")
     clock = measure.crossings(time, waves["clock_source"], level, 1)
@@ -228,32 +232,33 @@ HOLD_LIMIT_PS = 125.0
 NOMINAL_FACTOR = 40.0
 
 
-def discharges(path, level):
-    """Discharge start to TRIP of both conversions in a hold run."""
+def discharges(path, level, count=2):
+    """Discharge start to TRIP of every conversion in a hold run."""
     waves = measure.read_waveform(path, ["charge", "discharge", "trip", "ramp"])
     time = waves["time"]
     starts = measure.crossings(time, waves["discharge"], level, 1)
-    if len(starts) != 2:
-        raise MeasureError(f"{path.name} should hold two discharges, found {len(starts)}")
+    if len(starts) != count:
+        raise MeasureError(f"{path.name} should hold {count} discharges, found {len(starts)}")
     trips = measure.crossings(time, waves["trip"], level, 1)
     return [measure.first_after(trips, start + TRIP_BLANK, f"TRIP rise in {path.name}") - start for start in starts]
 
 
-def second_discharge(path, level):
-    return discharges(path, level)[1]
+# Discharges of each hold run: the refresh adds its warm-up
+HOLD_DISCHARGES = {"reference": 2, "limit": 2, "refresh": 3}
 
 
 def hold(folder):
-    """Errors of a hit at the hold limit, with and without a refresh, against a hit 20 ns after the auto-zero.
+    """Errors of a hit at the hold limit, with and without a refresh and its warm-up, against a hit
+    20 ns after the auto-zero.
 
     The first conversion of the reference run starts from the operating point, and its error
     against the second is printed too, with no limit.
     """
     level = supply() / 2
-    first, reference = discharges(folder / "hold_reference.txt", level)
+    first, reference = discharges(folder / "hold_reference.txt", level, HOLD_DISCHARGES["reference"])
     figures = {}
     for case in ("limit", "refresh"):
-        error = (second_discharge(folder / f"hold_{case}.txt", level) - reference) / NOMINAL_FACTOR
+        error = (discharges(folder / f"hold_{case}.txt", level, HOLD_DISCHARGES[case])[-1] - reference) / NOMINAL_FACTOR
         figures[f"{case}_error_ps"] = error * 1e12
     for name, value in figures.items():
         print(f"{name}: {value:+.1f} ps against a hit 20 ns after the auto-zero")
@@ -376,20 +381,30 @@ def pending_rows(path=Path("signoff/pending")):
 
 
 def recovery(folder):
-    """A conversion with no trip, then two hits of the same interval 1 us and 2 us after it."""
+    """A conversion with no trip, a hit 1 us later that must be ignored, then two hits of the
+    same interval 2 us and 3 us after the first."""
     level = supply() / 2
     waves = measure.read_waveform(folder / "recovery.txt", CONVERT_WAVES)
-    records = conversions(waves, level)
-    if len(records) != 3:
-        raise MeasureError(f"the recovery bench gives three hits, found {len(records)}")
+    time = waves["time"]
+    hits = measure.crossings(time, waves["hit_source"], level, 1)
+    if len(hits) != 4:
+        raise MeasureError(f"the recovery bench gives four hits, found {len(hits)}")
+    ignored = hits[1]
+    if np.interp(ignored, time, waves["ready"]) > level:
+        raise MeasureError(f"READY is high at the hit {ignored * 1e9:.3f} ns after the time-out")
+    late = measure.crossings(time, waves["charge"], level, 1)
+    if any(ignored <= rise < ignored + HIT_TO_CHARGE for rise in late):
+        raise MeasureError(f"the hit at {ignored * 1e9:.3f} ns, before READY, raised CHARGE")
+    records = conversions(waves, level, [hits[0], hits[2], hits[3]])
     timeout, after, reference = records
     for name, record in zip(("time-out", "after", "reference"), records):
         print(f"{name}: hit at {record['hit'] * 1e9:.3f} ns, T {record['interval'] * 1e9:.3f} ns, code {record['code']}"
               + " OVERFLOW" * record["overflow"] + f", READY {record['ready'] * 1e9:.1f} ns after the hit")
+    print(f"ignored: hit at {ignored * 1e9:.3f} ns with READY low")
     if not timeout["overflow"] or timeout["code"] != 2 ** CODE_BITS - 1:
         raise MeasureError("the conversion with no trip did not end in OVERFLOW with code 127")
     if timeout["hit"] + timeout["ready"] >= after["hit"]:
-        raise MeasureError("READY came after the next hit")
+        raise MeasureError("READY came after the hit that follows the ignored one")
     if after["overflow"] or reference["overflow"]:
         raise MeasureError("a conversion after the time-out overflowed")
     if abs(after["code"] - reference["code"]) > CODE_TOLERANCE_LSB:

@@ -14,7 +14,7 @@ module gavrel_control #(
     parameter int AutozeroCycles = 8,
     parameter int AutozeroEnd = 95,
     parameter int TimeoutAutozeroEnd = 110,
-    parameter int WarmupConversions = 2
+    parameter int WarmupConversions = 1
 ) (
     input  logic                clk,
     input  logic                rst_n,

@@ -147,23 +147,28 @@ def test_aperture_sweep_fails_on_a_count_it_cannot_place(run, shifts, message):
 REFERENCE = 600e-9
 
 
-def write_hold(path, duration, discharges=2):
-    second = 830e-9
-    trips = [(587e-9, 700e-9), (second + 17e-9 + duration, 1550e-9)]
-    write_waves(path, 1.6e-6, digital((70e-9, 85e-9), (second, second + 15e-9)),
-                digital(*[(87e-9, 700e-9), (second + 17e-9, second + 717e-9)][:discharges]),
-                digital(*trips), [(0.0, V0)], step=10e-9)
+def write_hold(path, duration, discharges=2, warmup=False):
+    second = 10.4e-6
+    spans = [(70e-9, 85e-9), (second - 1015e-9, second - 1000e-9), (second, second + 15e-9)]
+    discharge_spans = [(87e-9, 700e-9), (second - 998e-9, second - 385e-9), (second + 17e-9, second + 717e-9)]
+    trips = [(587e-9, 700e-9), (second - 400e-9, second - 350e-9), (second + 17e-9 + duration, second + 750e-9)]
+    keep = [0, 1, 2] if warmup else [0, 2]
+    write_waves(path, 11.2e-6, digital(*[spans[index] for index in keep]),
+                digital(*[discharge_spans[index] for index in keep][:discharges + warmup]),
+                digital(*[trips[index] for index in keep]), [(0.0, V0)], step=10e-9)
 
 
 def write_hold_run(folder, limit_ps, refresh_ps):
     write_hold(folder / "hold_reference.txt", REFERENCE)
     write_hold(folder / "hold_limit.txt", REFERENCE + 40 * limit_ps * 1e-12)
-    write_hold(folder / "hold_refresh.txt", REFERENCE + 40 * refresh_ps * 1e-12)
+    write_hold(folder / "hold_refresh.txt", REFERENCE + 40 * refresh_ps * 1e-12, warmup=True)
 
 
-def test_second_discharge_is_read_from_its_own_start(tmp_path):
-    write_hold(tmp_path / "hold.txt", 612.3e-9)
-    assert benchpost.second_discharge(tmp_path / "hold.txt", VDD / 2) == pytest.approx(612.3e-9, abs=1e-15)
+def test_last_discharge_is_read_from_its_own_start(tmp_path):
+    write_hold(tmp_path / "hold.txt", 612.3e-9, warmup=True)
+    durations = benchpost.discharges(tmp_path / "hold.txt", VDD / 2, 3)
+    assert durations[-1] == pytest.approx(612.3e-9, abs=1e-15)
+    assert durations[1] == pytest.approx(598e-9, abs=1e-15)
 
 
 @pytest.mark.parametrize("limit_ps, refresh_ps", [(100.0, -120.0), (-120.0, 100.0)])
@@ -181,11 +186,14 @@ def test_hold_worst_error_is_taken_by_magnitude(run, limit_ps, refresh_ps):
         benchpost.hold(run)
 
 
-@pytest.mark.parametrize("damage, message", [("one discharge", "two discharges, found 1"), ("missing", "no waveform")])
+@pytest.mark.parametrize("damage, message", [("one discharge", "2 discharges, found 1"),
+                                             ("no warm-up", "3 discharges, found 2"), ("missing", "no waveform")])
 def test_hold_without_two_discharges_in_every_run_fails(run, damage, message):
     write_hold_run(run, 0.0, 0.0)
     if damage == "missing":
         (run / "hold_refresh.txt").unlink()
+    elif damage == "no warm-up":
+        write_hold(run / "hold_refresh.txt", REFERENCE)
     else:
         write_hold(run / "hold_limit.txt", REFERENCE, discharges=1)
     with pytest.raises(MeasureError, match=message):
@@ -216,19 +224,22 @@ def test_pending_rows_keeps_only_the_project_keys(tmp_path):
 
 # Recovery after a time-out
 
-RECOVERY_HITS = (305.05e-9, 1305.05e-9, 2305.05e-9)
+RECOVERY_HITS = (2305.05e-9, 3305.05e-9, 4305.05e-9, 5305.05e-9)
 
 
-def write_recovery(folder, codes=(127, 41, 42), overflow=(True, False, False), timeout_ready=980e-9):
-    valid = [hit + delay for hit, delay in zip(RECOVERY_HITS, (900e-9, 850e-9, 850e-9))]
-    ready = [hit + delay for hit, delay in zip(RECOVERY_HITS, (timeout_ready, 930e-9, 930e-9))]
+def write_recovery(folder, codes=(127, 41, 42), overflow=(True, False, False), timeout_ready=1110e-9,
+                   ignored_taken=False):
+    taken = [RECOVERY_HITS[0], RECOVERY_HITS[2], RECOVERY_HITS[3]]
+    valid = [hit + delay for hit, delay in zip(taken, (890e-9, 850e-9, 850e-9))]
+    ready = [hit + delay for hit, delay in zip(taken, (timeout_ready, 960e-9, 960e-9))]
     held = [(at - 5e-9, at + 40e-9) for at in valid]
     bits = [digital(*[span for span, code in zip(held, codes) if code >> bit & 1]) for bit in range(7)]
-    write_waves(folder / "recovery.txt", 3.3e-6,
+    charged = taken + [RECOVERY_HITS[1]] * ignored_taken
+    write_waves(folder / "recovery.txt", 6.3e-6,
                 digital(*[(hit, hit + 600e-9) for hit in RECOVERY_HITS]),
-                digital(*[(5.1e-9 + 10e-9 * k, 10.1e-9 + 10e-9 * k) for k in range(330)]),
-                digital(*[(hit + 0.5e-9, hit + 10.55e-9) for hit in RECOVERY_HITS]),
-                digital(*[(hit + 12e-9, hit + 820e-9) for hit in RECOVERY_HITS]),
+                digital(*[(5.1e-9 + 10e-9 * k, 10.1e-9 + 10e-9 * k) for k in range(630)]),
+                digital(*sorted((hit + 0.5e-9, hit + 10.55e-9) for hit in charged)),
+                digital(*[(hit + 12e-9, hit + 820e-9) for hit in taken]),
                 digital(*[(at, at + 20e-9) for at in valid]),
                 digital(*[(at, at + 20e-9) for at in ready]),
                 digital(*[span for span, flag in zip(held, overflow) if flag]),
@@ -238,18 +249,29 @@ def write_recovery(folder, codes=(127, 41, 42), overflow=(True, False, False), t
 def test_recovery_returns_the_codes_after_a_time_out(run):
     write_recovery(run)
     figures = benchpost.recovery(run)
-    assert figures["timeout_ready_ns"] == pytest.approx(980.0, abs=1e-6)
+    assert figures["timeout_ready_ns"] == pytest.approx(1110.0, abs=1e-6)
     assert (figures["code_after"], figures["code_reference"]) == (41, 42)
 
 
 @pytest.mark.parametrize("change, message", [
     ({"codes": (127, 43, 41)}, "code after the time-out is 43"),
-    ({"timeout_ready": 1010e-9}, "READY came after the next hit"),
+    ({"codes": (127, 41, 43)}, "code after the time-out is 41"),
+    ({"timeout_ready": 990e-9}, "READY is high at the hit"),
+    ({"timeout_ready": 2010e-9}, "READY came after the hit that follows"),
+    ({"ignored_taken": True}, "before READY, raised CHARGE"),
     ({"overflow": (False, False, False)}, "OVERFLOW with code 127"),
 ])
 def test_recovery_failures(run, change, message):
     write_recovery(run, **change)
     with pytest.raises(MeasureError, match=message):
+        benchpost.recovery(run)
+
+
+def test_recovery_without_four_hits_fails(run):
+    write_recovery(run)
+    path = run / "recovery.txt"
+    path.write_text("\n".join(path.read_text().splitlines()[:-2000]) + "\n")
+    with pytest.raises(MeasureError, match="four hits, found 3"):
         benchpost.recovery(run)
 
 

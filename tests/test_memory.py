@@ -154,7 +154,8 @@ def test_hits_wait_for_the_warmups():
         cases = memory_bench.cases(warmups)
         assert min(slot for case in cases.values() for slot, _ in case["hits"]) == warmups
         refresh = cases["refresh"]
-        assert refresh["hits"][0][0] == refresh["refresh"][0] + warmups + 1
+        assert refresh["hits"][0][0] == 2 * warmups
+        assert refresh["refresh"] == [memory_bench.slot_start(warmups) - memory_bench.REFRESH_LEAD_NS]
 
 
 def test_warmup_count_is_read_from_the_control(tmp_path):

@@ -17,7 +17,7 @@ module gavrel_control_tb #(
   localparam int AutozeroCycles = 8;
   localparam int AutozeroEnd = 95;
   localparam int TimeoutAutozeroEnd = 110;
-  localparam int WarmupConversions = 2;
+  localparam int WarmupConversions = 1;
   localparam real WarmupChargeNs = 15.0;
   localparam real EdgeGuardNs = 0.05;
   localparam real ValidLimitNs = 900.0;
