@@ -274,6 +274,33 @@ def hold(folder):
     return figures
 
 
+def memory_run(path, level):
+    """(previous interval, interval, discharge start to TRIP) of a memory run's two conversions.
+
+    The first discharge must end after its own trip, as the control ends it, so that the
+    auto-zero in between starts from a comparator that has tripped.
+    """
+    waves = measure.read_waveform(path, ["charge", "discharge", "trip", "ramp"])
+    time = waves["time"]
+    rises = measure.crossings(time, waves["charge"], level, 1)
+    falls = measure.crossings(time, waves["charge"], level, -1)
+    starts = measure.crossings(time, waves["discharge"], level, 1)
+    ends = measure.crossings(time, waves["discharge"], level, -1)
+    if len(rises) != 2 or len(falls) != 2 or len(starts) != 2:
+        raise MeasureError(f"{path.name} should hold two charges and two discharges, found "
+                           f"{len(rises)}, {len(falls)} and {len(starts)} edges")
+    trips = measure.crossings(time, waves["trip"], level, 1)
+    first_trip = measure.first_after(trips, starts[0] + TRIP_BLANK, f"first TRIP rise in {path.name}")
+    first_end = measure.first_after(ends, starts[0], f"end of the first discharge in {path.name}")
+    if first_trip >= first_end:
+        raise MeasureError(f"the first discharge in {path.name} ended at {first_end * 1e9:.1f} ns, "
+                           f"before its trip")
+    if first_end >= rises[1]:
+        raise MeasureError(f"the first discharge in {path.name} runs into the second charge")
+    second = measure.first_after(trips, starts[1] + TRIP_BLANK, f"second TRIP rise in {path.name}")
+    return falls[0] - rises[0], falls[1] - rises[1], second - starts[1]
+
+
 def pending_rows(path=Path("signoff/pending")):
     """The project's own rows of the pending list, those with no colon in their key."""
     if not path.is_file():

@@ -99,6 +99,23 @@ def offset_input_ps(intervals, durations):
     return float(intercept / factor * 1e12)
 
 
+def memory_ps_per_ns(previous, durations, factor=40.0):
+    """Shift of a conversion per ns of the interval before it, input-referred, in ps per ns.
+
+    previous holds the two previous intervals and durations the discharge-to-trip times of
+    the conversion after each. The output shift is referred to the input through the
+    nominal factor, not a fitted one, so that the model can undo it exactly.
+    """
+    previous, durations = np.asarray(previous, float), np.asarray(durations, float)
+    if previous.shape != (2,) or durations.shape != (2,):
+        raise MeasureError("a memory term needs two previous intervals, each with the duration after it")
+    if not (np.all(np.isfinite(previous)) and np.all(np.isfinite(durations))):
+        raise MeasureError("a memory term needs finite intervals and durations")
+    if previous[1] == previous[0]:
+        raise MeasureError("a memory term needs previous intervals that differ")
+    return float((durations[1] - durations[0]) / factor / (previous[1] - previous[0]) * 1e3)
+
+
 # Conversion codes
 
 CODES_PER_NS = 4.0

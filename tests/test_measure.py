@@ -163,6 +163,31 @@ def test_code_error_rejects_bad_input():
         measure.code_error_lsb([10e-9, 20e-9], [40, float("nan")])
 
 
+# Conversion memory
+
+def test_memory_term_is_input_referred_per_ns():
+    # 2.9304 ns shorter after 19.95 ns than after 10.05 ns is -7.4 ps per ns
+    assert measure.memory_ps_per_ns([10.05e-9, 19.95e-9], [600e-9, 597.0696e-9]) == pytest.approx(-7.4, rel=1e-6)
+    assert measure.memory_ps_per_ns([10.05e-9, 19.95e-9], [600e-9, 602.9304e-9]) == pytest.approx(7.4, rel=1e-6)
+
+
+def test_memory_term_is_the_same_in_either_order():
+    forward = measure.memory_ps_per_ns([10e-9, 20e-9], [600e-9, 599e-9])
+    backward = measure.memory_ps_per_ns([20e-9, 10e-9], [599e-9, 600e-9])
+    assert forward == backward == pytest.approx(-2.5)
+
+
+@pytest.mark.parametrize("previous, durations", [
+    ([10e-9, 10e-9], [600e-9, 599e-9]),
+    ([10e-9], [600e-9]),
+    ([10e-9, 20e-9, 15e-9], [600e-9, 599e-9, 599.5e-9]),
+    ([10e-9, 20e-9], [600e-9, float("nan")]),
+])
+def test_memory_term_rejects_bad_input(previous, durations):
+    with pytest.raises(MeasureError):
+        measure.memory_ps_per_ns(previous, durations)
+
+
 def test_code_from_bits_is_lsb_first():
     assert measure.code_from_bits([1.8, 0, 0, 0, 0, 0, 1.8], 0.9) == 65
     assert measure.code_from_bits([0, 1.8, 0, 0, 0, 0, 0], 0.9) == 2
