@@ -13,21 +13,30 @@ MIN_HITS = 1_000_000
 EDGE_SIGMAS = 5
 
 
-def draw_codes(p, hits, seed):
-    """Codes of hits uniform over (T_MIN, T_MAX], each with its own jitter draw."""
+def draw_sequence(hits, seed):
+    """Intervals uniform over (T_MIN, T_MAX] in sequence, and a jitter draw for each hit.
+
+    One extra interval is drawn ahead of the first hit to be its previous one, so the
+    intervals hold hits + 1 values.
+    """
     rng = np.random.default_rng(seed)
-    intervals = T_MAX - (T_MAX - T_MIN) * rng.random(hits)
-    noise = rng.standard_normal(hits)
-    codes, overflow = code(p, intervals, noise)
+    intervals = T_MAX - (T_MAX - T_MIN) * rng.random(hits + 1)
+    return intervals, rng.standard_normal(hits)
+
+
+def draw_codes(p, hits, seed):
+    """Codes of a sequence of random hits, each following the one before through the memory term."""
+    intervals, noise = draw_sequence(hits, seed)
+    codes, overflow = code(p, intervals[1:], noise, t_previous=intervals[:-1])
     if np.any(overflow):
         raise ModelError(f"{p.corner}: {int(np.sum(overflow))} of {hits} hits overflow")
     return codes
 
 
 def inner_codes(p):
-    """First and last code that the input range covers wholly, jitter included."""
-    first, _ = code(p, T_MIN, EDGE_SIGMAS)
-    last, _ = code(p, T_MAX, -EDGE_SIGMAS)
+    """First and last code that the input range covers wholly, jitter and memory included."""
+    first = max(code(p, T_MIN, EDGE_SIGMAS, t_previous=previous)[0] for previous in (T_MIN, T_MAX))
+    last = min(code(p, T_MAX, -EDGE_SIGMAS, t_previous=previous)[0] for previous in (T_MIN, T_MAX))
     return first + 1, last - 1
 
 

@@ -24,13 +24,22 @@ T_ARMED, T_GAP = 20e-9, 0.0
 CROSSING_LIMIT = 2e-6
 BISECTIONS = 52
 
+# Memory: the block run refers its shift to the input through the nominal factor, and a
+# previous interval of T_REFERENCE leaves a conversion where the other terms put it.
+NOMINAL_FACTOR = 40.0
+T_REFERENCE = 15e-9
+
 POSITIVE = {"c_ramp", "i_charge", "i_discharge", "comparator_delay"}
 NON_NEGATIVE = {"g_charge", "g_discharge", "jitter_comparator", "jitter_ktc", "jitter_source"}
 
 
 @dataclass(frozen=True)
 class Parameters:
-    """Block-run parameters in SI units."""
+    """Block-run parameters in SI units.
+
+    memory is the input-referred shift of a conversion per second of the previous interval,
+    so -7.4e-3 is -7.4 ps per ns.
+    """
 
     c_ramp: float
     i_charge: float
@@ -45,6 +54,7 @@ class Parameters:
     jitter_comparator: float
     jitter_ktc: float
     jitter_source: float
+    memory: float
     corner: str = "ideal"
 
     def __post_init__(self):
@@ -65,7 +75,7 @@ def ideal(**values):
     """60 uA into 4 pF, 1.5 uA out and a 10 ns comparator, with nothing else unless given."""
     base = dict(c_ramp=4e-12, i_charge=60e-6, g_charge=0.0, i_discharge=1.5e-6, g_discharge=0.0,
                 i_leak=0.0, q_charge=0.0, q_discharge=0.0, drift_trip=0.0, comparator_delay=10e-9,
-                jitter_comparator=0.0, jitter_ktc=0.0, jitter_source=0.0)
+                jitter_comparator=0.0, jitter_ktc=0.0, jitter_source=0.0, memory=0.0)
     base.update(values)
     return Parameters(**base)
 
@@ -186,9 +196,10 @@ def _never_crosses(p):
     return ModelError(f"{p.corner}: the ramp never crosses the trip level within {CROSSING_LIMIT * 1e6:g} us")
 
 
-def t_out(p, T, t_armed=T_ARMED, t_gap=T_GAP):
+def t_out(p, T, t_armed=T_ARMED, t_gap=T_GAP, t_previous=T_REFERENCE):
     """Discharge start to TRIP: the stretched interval compared with the transistors."""
-    return _plain(crossing_time(p, T, t_armed, t_gap) + p.comparator_delay)
+    shift = NOMINAL_FACTOR * p.memory * (np.asarray(t_previous, float) - T_REFERENCE)
+    return _plain(crossing_time(p, T, t_armed, t_gap) + p.comparator_delay + shift)
 
 
 # Figures
@@ -215,13 +226,14 @@ def output_jitter(p, **settings):
 
 # Quantisation
 
-def edge_count(p, T, noise_draw=0.0, t_armed=T_ARMED, t_gap=T_GAP):
+def edge_count(p, T, noise_draw=0.0, t_armed=T_ARMED, t_gap=T_GAP, t_previous=T_REFERENCE):
     """Count m of the first clock edge after TRIP, with edge 0 ending the charge.
 
     noise_draw is a standard normal draw, scaled by the output jitter.
     """
     settings = dict(t_armed=t_armed, t_gap=t_gap)
-    trip = t_gap + t_out(p, T, **settings) + np.asarray(noise_draw, float) * output_jitter(p, **settings)
+    trip = (t_gap + t_out(p, T, t_previous=t_previous, **settings)
+            + np.asarray(noise_draw, float) * output_jitter(p, **settings))
     return np.floor(trip / CLOCK_PERIOD).astype(int) + 1
 
 

@@ -86,6 +86,39 @@ def test_a_rising_ramp_never_crosses():
         t_out(ideal(i_leak=-2e-6, drift_trip=1.0), 15e-9)
 
 
+# Memory
+
+@pytest.mark.parametrize("memory", [-7.4e-3, 7.4e-3])
+def test_memory_shifts_by_its_term_per_ns_of_the_previous_interval(memory):
+    p = ideal(memory=memory)
+    for previous in (10e-9, 20e-9):
+        shift = (t_out(p, 15e-9, t_previous=previous) - t_out(p, 15e-9)) / 40
+        assert shift == pytest.approx(memory * (previous - 15e-9), rel=1e-6)
+    assert t_out(p, 15e-9) == pytest.approx(t_out(ideal(), 15e-9), rel=1e-12)
+    assert stretch_factor(p, t_previous=10e-9) == pytest.approx(40.0, rel=1e-9)
+
+
+def test_memory_moves_the_code_the_way_of_its_sign():
+    # 50 ps per ns and 5 ns of previous interval move the input by one LSB
+    assert code(ideal(memory=50e-3), 15.1e-9, t_previous=20e-9) == (63, False)
+    assert code(ideal(memory=50e-3), 15.1e-9, t_previous=10e-9) == (61, False)
+    assert code(ideal(memory=-50e-3), 15.1e-9, t_previous=20e-9) == (61, False)
+
+
+def test_density_follows_the_previous_interval():
+    p, hits = ideal(memory=-50e-3), 1_000_000
+    intervals, _ = density.draw_sequence(hits, seed=3)
+    codes = density.draw_codes(p, hits, seed=3)
+    residual = codes - 4 * intervals[1:] * 1e9
+    slope = np.polyfit(intervals[:-1] * 1e9, residual, 1)[0]
+    assert slope == pytest.approx(-0.2, abs=0.01)
+    assert abs(np.polyfit(intervals[2:] * 1e9, residual[:-1], 1)[0]) < 0.01
+
+    _, counts, dnl, _ = density.code_density(codes, *density.inner_codes(p))
+    assert counts.size == 37
+    assert np.max(np.abs(dnl)) < 4 / np.sqrt(counts.mean())
+
+
 # Control latency
 
 def test_valid_follows_the_count_by_one_edge():
@@ -115,7 +148,7 @@ def test_jitter_adds_in_quadrature_and_scales_by_the_factor():
 def test_good_file_is_read():
     p = read_block_runs(CASES / "good.txt")
     assert p.corner == "tt_27C_1v80"
-    assert p.c_ramp == 4.12e-12 and p.q_discharge == -3e-15
+    assert p.c_ramp == 4.12e-12 and p.q_discharge == -3e-15 and p.memory == -0.4e-3
     assert 39.2 < stretch_factor(p) < 40.8
 
 
@@ -127,6 +160,8 @@ def test_good_file_is_read():
     ("duplicate.txt", "g_charge is given twice"),
     ("unknown.txt", "i_bias"),
     ("absent.txt", "cannot read"),
+    ("no_memory.txt", "missing memory"),
+    ("memory_unit.txt", r"line 17: memory = '-0.4ps/ns' is not a number"),
 ])
 def test_broken_file_raises(name, message):
     with pytest.raises(ModelError, match=message):
@@ -138,6 +173,7 @@ def test_broken_file_raises(name, message):
     ({"g_charge": -1e-9}, "g_charge"),
     ({"comparator_delay": 0.0}, "comparator_delay"),
     ({"jitter_ktc": float("inf")}, "jitter_ktc"),
+    ({"memory": float("nan")}, "memory"),
 ])
 def test_wrong_value_raises(values, name):
     with pytest.raises(ModelError, match=name):
