@@ -5,6 +5,9 @@ import os
 import re
 import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from gavrel import measure  # noqa: E402
-from gavrel.benchpost import stretch_runs  # noqa: E402
+from gavrel.benchpost import memory_run, stretch_runs  # noqa: E402
 from gavrel.measure import MeasureError  # noqa: E402
 from model import gavrel_model  # noqa: E402
 from model.gavrel_model import ModelError  # noqa: E402
@@ -23,6 +26,19 @@ CELLS_USED = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"]
 
 # Two-point run, as the mismatch bench
 INTERVALS = ("11n", "19n")
+
+# Memory runs: a 15 ns conversion after each previous interval. The auto-zero ends a fixed
+# time after the first charge ends, as the control does, and the first discharge is cut at
+# its nominal trip plus TRIP_MARGIN, which must cover the corner's offset.
+PREVIOUS_NS = (10.05, 19.95)
+MEMORY_NS = 15.0
+HIT_NS, GAP_NS, EDGE_NS = 70.0, 2.0, 0.2
+AZ_PRE_END_NS, AZ_INV_END_NS = 940.0, 950.0
+ARMED_NS = 20.0
+TRIP_MARGIN_NS = 30.0
+
+# At most two ngspice runs at once, each on one thread
+WORKERS = 2
 
 # Hold estimate: half an LSB of input, and the armed time at which the drift is read
 HALF_LSB = 125e-12
@@ -127,6 +143,71 @@ wrdata armed_{interval}.txt v(az_inv) v(charge)
 .endc
 .end
 """)
+
+
+# Memory run: two conversions with the new control's auto-zero timing
+
+def levels(edges, high_first):
+    """PWL text of a control line that toggles at each edge time (ns), with 200 ps edges."""
+    low, high = "0", "{vdd}"
+    level = high if high_first else low
+    points = [f"0 {level}"]
+    for edge in edges:
+        following = low if level == high else high
+        points.append(f"{edge:.4f}n {level} {edge + EDGE_NS:.4f}n {following}")
+        level = following
+    return "pwl(" + " ".join(points) + ")"
+
+
+def memory_timing(previous):
+    """Edge times in ns of the memory run after a previous interval (ns), and its stop time."""
+    end = HIT_NS + previous
+    cut = end + GAP_NS + gavrel_model.NOMINAL_FACTOR * previous + TRIP_MARGIN_NS
+    hit = end + AZ_INV_END_NS + ARMED_NS
+    stop = hit + MEMORY_NS + GAP_NS + gavrel_model.NOMINAL_FACTOR * MEMORY_NS + 2 * TRIP_MARGIN_NS
+    return {
+        "az_pre": [40.0, cut, end + AZ_PRE_END_NS],
+        "az_inv": [50.0, cut, end + AZ_INV_END_NS],
+        "charge": [HIT_NS, end, hit, hit + MEMORY_NS],
+        "discharge": [end + GAP_NS, cut, hit + MEMORY_NS + GAP_NS],
+    }, stop
+
+
+def memory_deck(env, folder, previous):
+    edges, stop = memory_timing(previous)
+    return deck_head(f"Gavrel model bench: 15 ns conversion after {previous} ns", env, folder) + f"""
+vvdd vdd 0 {{vdd}}
+iref vdd iref 10u
+xstretcher vdd 0 iref charge discharge az_pre az_inv ramp trip gavrel_stretcher
+
+* auto-zero from the operating point, charge, discharge past the trip, auto-zero to its fixed end, second charge
+vazpre azpre_src 0 {levels(edges["az_pre"], True)}
+vazinv azinv_src 0 {levels(edges["az_inv"], True)}
+vcharge charge_src 0 {levels(edges["charge"], False)}
+vdischarge discharge_src 0 {levels(edges["discharge"], False)}
+
+rs1 azpre_src azpre_in 50
+rs2 azinv_src azinv_in 50
+rs3 charge_src charge_in 50
+rs4 discharge_src discharge_in 50
+xb1 azpre_in 0 0 vdd vdd az_pre sky130_fd_sc_hd__buf_2
+xb2 azinv_in 0 0 vdd vdd az_inv sky130_fd_sc_hd__buf_2
+xb3 charge_in 0 0 vdd vdd charge sky130_fd_sc_hd__buf_2
+xb4 discharge_in 0 0 vdd vdd discharge sky130_fd_sc_hd__buf_2
+xb5 trip 0 0 vdd vdd trip_read sky130_fd_sc_hd__buf_1
+
+.control
+set num_threads=1
+save charge discharge trip ramp
+tran 20p {stop:.1f}n 0 1n
+wrdata {memory_name(previous)}.txt v(charge) v(discharge) v(trip) v(ramp)
+.endc
+.end
+"""
+
+
+def memory_name(previous):
+    return f"memory_{previous:g}n"
 
 
 # Core: auto-zero level, currents against the ramp level, leakage, ramp capacitance
@@ -323,6 +404,9 @@ def block_runs(env, folder):
     x = sweep[:, 0] - v0
     i_charge_dc, slope_charge = linear_fit(x, sweep[:, 1], FIT_SPAN)
     i_discharge_dc, slope_discharge = linear_fit(x, sweep[:, 3], FIT_SPAN)
+    if not x[0] < 0 < x[-1]:
+        raise BenchError("the DC sweep does not hold V0")
+    i_hi, i_lo = np.interp(0.0, x, sweep[:, 1]), np.interp(0.0, x, sweep[:, 3])
 
     run(folder, "ramp", ramp_deck(env, folder, v0))
     short, long = ramp_figures(folder, vdd)
@@ -349,6 +433,7 @@ def block_runs(env, folder):
     jitter_log = run(folder, "jitter", jitter_deck(env, folder))
 
     extra = {"v0": v0, "c_core": c_core, "i_charge_dc": i_charge_dc, "i_discharge_dc": i_discharge_dc,
+             "i_hi": i_hi, "i_lo": i_lo, "core_leak": core_leak,
              "i_discharge_at_v0": c_core * long["slope"]}
     return {
         "c_ramp": c_ramp,
@@ -385,42 +470,127 @@ def transistor_run(folder, vdd):
     return intervals, durations, float(np.mean(armed)), float(np.mean(gaps))
 
 
+# Stretch factor from the DC currents, with the corrections that lead to the fitted one
+
+def dc_factor(model, extra, intervals, settings):
+    """I_hi / I_lo at V0, and the corrections in % of it that lead to the fitted factor.
+
+    Each correction puts one more of the fitted terms into the model, in the order of the
+    table. The DC currents hold the core's own leakage, so the leakage step adds the
+    comparator's. The charge and discharge currents of the fit are the mean currents of the
+    ramp runs, so the charge shared at the steering edges and the settling of the sink
+    after its edge show up there and nowhere else.
+    """
+    def factor(p):
+        return gavrel_model.stretch_factor(p, intervals[0], intervals[1], **settings)
+
+    core_leak = extra["core_leak"]
+    p = replace(model, i_charge=extra["i_hi"], i_discharge=extra["i_lo"], g_charge=0.0, g_discharge=0.0,
+                i_leak=0.0, q_charge=0.0, q_discharge=0.0, drift_trip=0.0, memory=0.0)
+    stages = {
+        "conductance": dict(g_charge=model.g_charge, g_discharge=model.g_discharge),
+        "leakage": dict(i_charge=extra["i_hi"] + core_leak, i_discharge=extra["i_lo"] - core_leak,
+                        i_leak=model.i_leak),
+        "sharing": dict(i_charge=model.i_charge),
+        "settling": dict(i_discharge=model.i_discharge),
+        "drift": dict(drift_trip=model.drift_trip),
+        "edges": dict(q_charge=model.q_charge, q_discharge=model.q_discharge),
+    }
+    start = previous = factor(p)
+    corrections = {}
+    for name, change in stages.items():
+        p = replace(p, **change)
+        value = factor(p)
+        corrections[name] = 100 * (value - previous) / start
+        previous = value
+    return start, corrections, previous
+
+
+# Memory term from the two memory runs
+
+def memory_term(folder, vdd):
+    previous, durations = [], []
+    for interval in PREVIOUS_NS:
+        before, now, duration = memory_run(folder / f"{memory_name(interval)}.txt", vdd / 2)
+        print(f"memory run after {before * 1e9:.4f} ns: interval {now * 1e9:.4f} ns, discharge to trip {duration * 1e9:.3f} ns")
+        previous.append(before)
+        durations.append(duration)
+    return measure.memory_ps_per_ns(previous, durations, gavrel_model.NOMINAL_FACTOR)
+
+
+def simulate(env, folder):
+    """Every run of the bench, on at most WORKERS ngspice processes at once."""
+    pool = ThreadPoolExecutor(WORKERS)
+    try:
+        jobs = [pool.submit(run, folder, memory_name(previous), memory_deck(env, folder, previous))
+                for previous in PREVIOUS_NS]
+        blocks = pool.submit(block_runs, env, folder)
+        jobs += [pool.submit(run, folder, f"stretch_{interval}", stretch_deck(env, folder, interval))
+                 for interval in INTERVALS]
+        for job in jobs:
+            job.result()
+        return blocks.result()
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
 def main():
+    began = time.monotonic()
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
     (folder / ".spiceinit").write_text(SPICEINIT)
     kit_cells(folder)
 
-    stretchers = {interval: start(folder, f"stretch_{interval}", stretch_deck(env, folder, interval))
-                  for interval in INTERVALS}
-    parameters, extra = block_runs(env, folder)
-    for interval, process in stretchers.items():
-        finish(folder, f"stretch_{interval}", process)
+    parameters, extra = simulate(env, folder)
+    memory = memory_term(folder, vdd)
+    parameters["memory"] = memory * 1e-3
 
     runs_file = folder / "block_runs.txt"
     runs_file.write_text(f"corner = {env['SIGNOFF_CORNER']}\n"
                          + "".join(f"{name} = {value:.9g}\n" for name, value in parameters.items()))
     model = gavrel_model.read_block_runs(runs_file)
 
-    intervals, durations, t_armed, t_gap = transistor_run(folder, float(env["SIGNOFF_VDD"]))
+    intervals, durations, t_armed, t_gap = transistor_run(folder, vdd)
+    settings = dict(t_armed=t_armed, t_gap=t_gap)
     factor = (durations[1] - durations[0]) / (intervals[1] - intervals[0])
-    model_factor = gavrel_model.stretch_factor(model, intervals[0], intervals[1], t_armed=t_armed, t_gap=t_gap)
-    model_durations = [gavrel_model.t_out(model, interval, t_armed=t_armed, t_gap=t_gap) for interval in intervals]
+    model_factor = gavrel_model.stretch_factor(model, intervals[0], intervals[1], **settings)
+    model_durations = [gavrel_model.t_out(model, interval, **settings) for interval in intervals]
 
     for interval, duration, modelled in zip(intervals, durations, model_durations):
         print(f"interval {interval * 1e9:.4f} ns: discharge to trip {duration * 1e9:.3f} ns, model {modelled * 1e9:.3f} ns")
     for name, value in {**extra, **parameters}.items():
         print(f"block run {name}: {value:.6g}")
+
+    # DC currents against the fit
+    start, corrections, corrected = dc_factor(model, extra, intervals, settings)
+    print(f"stretch factor from DC currents: I_hi / I_lo = {extra['i_hi'] * 1e6:.4f} / {extra['i_lo'] * 1e6:.5f} uA"
+          f" = {start:.4f}")
+    labels = {"conductance": "output conductance", "leakage": "comparator leakage",
+              "sharing": "charge sharing at switching", "settling": "sink settling", "drift": "trip level drift",
+              "edges": "edge charges"}
+    for name, value in corrections.items():
+        print(f"  {labels[name]:<28s} {value:+.4f} %")
+    print(f"  corrected                    {corrected:.4f}, fitted {model_factor:.4f}, transistors {factor:.4f}")
+    print(f"dc_factor = {start:.5f}")
+    for name, value in corrections.items():
+        print(f"dc_{name}_pct = {value:.4f}")
+    print(f"dc_corrected_factor = {corrected:.5f}")
+    print(f"dc_fit_gap_pct = {100 * (model_factor - start) / start:.4f}")
+    print(f"dc_error_pct = {100 * (start - factor) / factor:.4f}")
+
     print(f"transistor_factor = {factor:.5f}")
     print(f"model_factor = {model_factor:.5f}")
     print(f"factor_error_pct = {100 * abs(model_factor - factor) / factor:.4f}")
     print(f"model_offset_ns = {1e9 * (model_durations[0] - model_factor * intervals[0]):.4f}")
     print(f"transistor_offset_ns = {1e9 * (durations[0] - factor * intervals[0]):.4f}")
+    print(f"memory_ps_per_ns = {memory:.4f}")
 
     # Armed time after which leakage moves a 15 ns conversion by half an LSB
     drift = (gavrel_model.input_offset(model, 15e-9, t_armed=HOLD_PROBE) -
              gavrel_model.input_offset(model, 15e-9, t_armed=t_armed)) / (HOLD_PROBE - t_armed)
     print(f"model_hold_us = {1e6 * HALF_LSB / abs(drift):.3f}")
+    print(f"model bench wall time {time.monotonic() - began:.0f} s")
 
 
 if __name__ == "__main__":
