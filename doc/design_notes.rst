@@ -532,6 +532,91 @@ The model bench (benches/model.py) runs the bias, core and comparator as blocks 
 corner and compares the model's stretch factor with a two-point run of the whole stretcher
 at T = 11 and 19 ns. The row is model_factor, at most 0.5 %.
 
+The bench also gives the model its memory term from two runs of the stretcher that follow
+the control's new auto-zero timing. Each run auto-zeroes from the operating point, charges
+for T_prev (10.05 or 19.95 ns), discharges until 30 ns after the nominal trip, and then
+auto-zeroes until AZ_PRE opens 940 ns and AZ_INV 950 ns after the charge end. A 15 ns
+conversion follows 20 ns later. The term (memory_ps_per_ns) is the difference of the
+second discharge-to-trip time between the two runs, divided by 40 and by the difference of
+T_prev, so it is input-referred. The model moves a conversion by the term times
+(T_prev - 15 ns), which leaves the stretch factor alone, and ``make density`` draws its
+hits in sequence so that each one sees the interval before it. The bench keeps at most
+two ngspice runs going at once, and the two memory runs go first, side by side.
+
+The bench prints the stretch factor from the core's DC currents at V0 (I_hi / I_lo from
+the DC sweep) beside the fitted one, with the step that each fitted term adds, in the
+order of the table below. The charge sharing row is the fitted charge current (from the
+peaks of 10 and 20 ns charges on the core's own C_R) against I_hi, and the sink settling
+row is the fitted discharge current (the mean between the two crossings of V0) against
+I_lo. An error in c_core moves these two rows by the same amount in opposite directions,
+so only their sum is firm. The leakage row holds the comparator's leakage alone, because
+the DC currents already hold the core's.
+
+.. list-table:: Model bench, one corner at a time with ``signoff sim signoff/gavrel.toml model --corner CORNER`` on commit 98b6390 (two cores)
+   :header-rows: 1
+   :widths: 34 16 16 16
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_n40C_1v62
+     - ff_125C_1v98
+   * - I_hi / I_lo at V0
+     - 40.002
+     - 40.007
+     - 40.022
+   * - output conductance
+     - -0.022 %
+     - -0.027 %
+     - -0.028 %
+   * - comparator leakage
+     - 0.000 %
+     - 0.000 %
+     - -0.000 %
+   * - charge sharing at switching
+     - -0.448 %
+     - -1.244 %
+     - -0.306 %
+   * - sink settling
+     - +0.688 %
+     - +0.850 %
+     - +0.769 %
+   * - trip level drift
+     - +0.001 %
+     - -0.006 %
+     - +0.006 %
+   * - fitted stretch factor
+     - 40.090
+     - 39.837
+     - 40.199
+   * - transistors, two-point run
+     - 40.103
+     - 39.889
+     - 40.221
+   * - factor_error_pct (row model_factor)
+     - 0.033 %
+     - 0.132 %
+     - 0.055 %
+   * - memory_ps_per_ns
+     - -3.88
+     - -8.58
+     - -5.39
+   * - bench wall time
+     - 153 s
+     - 694 s
+     - 121 s
+
+The edge charges add less than 0.001 % at every corner. The wall times are the bench's
+own, and ``signoff sim`` adds about 10 to 15 s. At ss_n40C_1v62 the core run alone takes
+about 11 minutes, because its DC sweep of the extracted core needs gmin stepping at every
+point.
+
+With these block runs, ``make density`` (10^6 hits in sequence, seed 1) gives a largest
+DNL of -0.018, -0.013 and -0.014 LSB and a largest INL of -0.021, -0.025 and +0.022 LSB at
+tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98, against a record bound of 0.0063 LSB. Over
+random intervals the memory term acts as a dither that does not follow T, so it leaves
+the code density flat. The inner codes are those that every previous interval keeps
+inside the range.
+
 Model stretch factor 0.36 to 0.77 % above the transistors (row model_factor)
    Each attempt ran the model bench on the extracted core.
 
@@ -553,6 +638,26 @@ Model stretch factor 0.36 to 0.77 % above the transistors (row model_factor)
    The model's offset still differs from the transistors' by about 20 to 40 ps of input
    (model bench at tt_27C_1v80: -5.70 against -6.49 ns of output), because the comparator
    runs drive RAMP from a source. No row holds the offset.
+
+Charge sharing of -1.6 % from straight lines through the ramp (model bench, tt_27C_1v80)
+   The first cut of the DC-current rows read the charge shared at the edges as the jump
+   from a straight line through the charge to one through the first 25 ns of the
+   discharge, compared between the 10 and 20 ns ramp runs. It gave -1.60 %, which put the
+   corrected DC factor at 39.35 against 40.09 fitted. The ramp runs keep only the accepted
+   time points (seven within a 10 ns charge), the charge current is still rising in the
+   first nanoseconds, and the ramp goes on rising by about 30 mV for 30 ns after CHARGE
+   falls, so neither line stands for its edge. The rows now take the fitted mean currents,
+   which come from the peaks and the crossings and need no line through a few points.
+
+Memory of -3.9 to -8.6 ps per ns of T_prev with the auto-zero ending at a fixed time after the charge
+   The model bench gives -3.88 ps/ns at tt_27C_1v80 and -8.58 ps/ns at ss_n40C_1v62, so a
+   previous interval of 10 or 20 ns moves a 15 ns conversion by 19 to 43 ps, against the
+   10 ps aimed at in the architecture. In the two memory runs at tt_27C_1v80 the
+   discharge currents of the second conversion agree within 0.1 % over its first 550 ns,
+   while after T_prev = 19.95 ns the ramp stands 0.68 mV lower at the hit and rises
+   0.22 mV less in the 15 ns charge. The memory that is left therefore sits in the
+   auto-zero level and the charge, not in the sink. No fix is built, and the model
+   carries the term.
 
 Control
 -------

@@ -66,7 +66,7 @@ stay in as listed misses.
 | `make aperture` | the routed hit and clock front end on transistors, with hits 0.05 and 0.9 ns before and after a clock edge, at the three locked corners, failing on a wrong count |
 | `make aperture-sweep` | the same front end with hits in 10 ps steps from 40 ps before to 40 ps after an edge, printing where the first counted edge is decided |
 | `make hold` | a hit after the 9.4 us hold limit while armed, with and without a refresh, at ff_125C_1v98, failing past half an LSB unless the case is a listed miss |
-| `make density` | the model bench at the three locked corners, then code-density DNL and INL of the model over 10^6 seeded random hits each, into build/density |
+| `make density` | the model bench at the three locked corners, then code-density DNL and INL of the model over 10^6 seeded random hits each, every hit following the one before through the memory term, into build/density |
 | `make recovery` | a conversion with no trip and the hits 1 us and 2 us after it, at the three locked corners, into build/recovery |
 | `make plots` | the datasheet curves in `doc/figures`, from the last `signoff run`, `make corners` and `make density` |
 | `make layout-caps` | prints the extracted capacitance of the charge nets, after `signoff extract signoff/core.toml gavrel_core` |
