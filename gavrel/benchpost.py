@@ -315,13 +315,9 @@ def hit_conversions(path, level, count=None):
 
 
 def input_shift(record, reference):
-    """Input-referred shift of a conversion against the reference, from the stretched times.
-
-    A charge interval that differs from the reference's is a different input, not memory, so
-    its difference is taken out.
-    """
-    return ((record["stretched"] - reference["stretched"]) / NOMINAL_FACTOR
-            - (record["charge"] - reference["charge"]))
+    """Input-referred shift of a conversion against the reference: the difference of their
+    stretched times over the nominal factor."""
+    return (record["stretched"] - reference["stretched"]) / NOMINAL_FACTOR
 
 
 def memory(folder):
@@ -337,6 +333,10 @@ def memory(folder):
     figures = {f"{case}_ps": input_shift(runs[run][index], reference) * 1e12 for case, run, index in MEMORY_CASES}
     worst_case = max(figures, key=lambda name: abs(figures[name]))
     figures["worst_ps"] = figures[worst_case]
+    # The charge interval at the core is part of the result, so it stays in the shift and its
+    # own difference is printed beside it.
+    for case, run, index in MEMORY_CASES:
+        figures[f"{case}_charge_ps"] = (runs[run][index]["charge"] - reference["charge"]) * 1e12
     return figures
 
 

@@ -2,7 +2,8 @@
 // A hit sets CHARGE at once through a flip-flop clocked by the hit itself, and the second
 // following clock edge moves the ramp from charge to discharge. The discharge edges are
 // counted from that edge until the synchronised comparator trip, which gives the code and
-// VALID and starts the auto-zero. The auto-zero ends at a fixed count from the charge end,
+// VALID and starts the auto-zero, while the sink itself stops at the comparator's own edge.
+// The auto-zero ends at a fixed count from the charge end,
 // whatever the trip time, and after reset or a refresh a few warm-up conversions of 15 ns
 // run before READY, so that every conversion follows the same history.
 
@@ -12,7 +13,7 @@ module gavrel_control #(
     parameter int IgnoreEdges = 4,
     parameter int TimeoutCount = 88,
     parameter int AutozeroCycles = 8,
-    parameter int AutozeroEnd = 95,
+    parameter int AutozeroEnd = 97,
     parameter int TimeoutAutozeroEnd = 110,
     parameter int WarmupConversions = 1
 ) (
@@ -54,6 +55,7 @@ module gavrel_control #(
   logic warmup, timed_out;
   logic warmup_window, warmup_late;
   logic hit_clear_n;
+  logic sinking, trip_enabled, trip_seen, trip_clear_n;
   logic stop;
 
   // Hit flip-flop
@@ -113,6 +115,23 @@ module gavrel_control #(
   // time-out the auto-zero runs long enough for the ramp to slew back from its undershoot.
   assign settle_end = timed_out ? CountBits'(TimeoutAutozeroEnd) : CountBits'(AutozeroEnd);
 
+  // Trip stop
+  // The sink stops at the comparator's own edge, so the ramp runs past its start level only
+  // by the comparator delay. The code still comes from the synchronised trip.
+  assign trip_clear_n = rst_n && trip_enabled;
+
+  always_ff @(posedge trip or negedge trip_clear_n) begin
+    if (!trip_clear_n) trip_seen <= 1'b0;
+    else trip_seen <= 1'b1;
+  end
+
+  assign discharge = sinking && !trip_seen;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) trip_enabled <= 1'b0;
+    else trip_enabled <= sinking && count >= CountBits'(IgnoreEdges - 1);
+  end
+
   // Sequence
   // count runs from the charge-end edge through the discharge and the auto-zero, so READY
   // comes at the same edge for every interval.
@@ -128,7 +147,7 @@ module gavrel_control #(
       code <= '0;
       valid <= 1'b0;
       overflow <= 1'b0;
-      discharge <= 1'b0;
+      sinking <= 1'b0;
       az_pre <= 1'b1;
       az_inv <= 1'b1;
       ready <= 1'b0;
@@ -160,7 +179,7 @@ module gavrel_control #(
           // such a hit is ignored whole until it falls and rises again.
           if (first_edge && hit_seen) begin
             armed <= 1'b0;
-            discharge <= 1'b1;
+            sinking <= 1'b1;
             ready <= 1'b0;
             valid <= 1'b0;
             overflow <= 1'b0;
@@ -190,7 +209,7 @@ module gavrel_control #(
           count <= count + 1'b1;
           if (count == CountBits'(1)) begin
             warmup_window <= 1'b0;
-            discharge <= 1'b1;
+            sinking <= 1'b1;
             count <= '0;
             state <= Discharging;
           end
@@ -205,7 +224,7 @@ module gavrel_control #(
               valid <= 1'b1;
             end
             timed_out <= !stop;
-            discharge <= 1'b0;
+            sinking <= 1'b0;
             az_pre <= 1'b1;
             az_inv <= 1'b1;
             state <= Settling;

@@ -15,7 +15,7 @@ module gavrel_control_tb #(
   localparam int IgnoreEdges = 4;
   localparam int TimeoutCount = 88;
   localparam int AutozeroCycles = 8;
-  localparam int AutozeroEnd = 95;
+  localparam int AutozeroEnd = 97;
   localparam int TimeoutAutozeroEnd = 110;
   localparam int WarmupConversions = 1;
   localparam real WarmupChargeNs = 15.0;
@@ -228,8 +228,8 @@ module gavrel_control_tb #(
   // j = floor(t_trip / 10 ns) + 1, and the synchroniser sees its rising edge at D(j + 1),
   // where the count is j, so code = j and VALID rises at D(j + 1). With no stop the count
   // reaches 88 at D(89), which gives OVERFLOW and code 127. A trip seen before count 4 is
-  // taken as stale, so it also ends in OVERFLOW. Whatever the trip, AZ_PRE falls at D(94)
-  // and READY rises at D(95), or at D(109) and D(110) after a time-out.
+  // taken as stale, so it also ends in OVERFLOW. Whatever the trip, AZ_PRE falls at D(96)
+  // and READY rises at D(97), or at D(109) and D(110) after a time-out.
   function automatic int expected_code(input real interval_ns);
     return int'($floor((stretch_factor * interval_ns + offset_ns) / PeriodNs)) + 1;
   endfunction
