@@ -12,7 +12,7 @@ export PDK_ROOT
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/gavrel_control.sv rtl/gavrel_control_cosim.sv
 
-.PHONY: all build convert test pytest signoff flow front-end aperture aperture-sweep hold density recovery plots tables corners layout layout-caps offset-budget clean
+.PHONY: all build convert test pytest checks signoff flow front-end aperture aperture-sweep hold memory density recovery plots tables corners layout layout-caps offset-budget clean
 
 all: convert
 
@@ -32,7 +32,11 @@ build/flow/gavrel_control_cells.spice: rtl/gavrel_control.sv flow/synth.tcl flow
 convert: build
 	$(SIGNOFF) sim signoff/gavrel.toml convert --corner $(CORNER)
 
-test: build pytest signoff aperture hold
+# The benches outside the rows run beside the sign-off, each in its own folder.
+test: build pytest
+	$(MAKE) --no-print-directory -j4 --output-sync=target checks
+
+checks: signoff aperture hold memory-tt_27C_1v80
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -75,6 +79,13 @@ aperture-sweep: build/flow/front_end.spice
 # a hit after the longest hold while armed, with and without a refresh, at ff_125C_1v98
 hold: build layout
 	$(SIGNOFF) sim signoff/gavrel.toml hold --corner ff_125C_1v98 --out build/hold
+
+# a 15 ns conversion after reset, after 10.05 and 19.95 ns and after a refresh, one corner a target
+memory-%: build layout
+	$(SIGNOFF) sim signoff/gavrel.toml memory --corner $* --out build/memory/$*
+
+memory:
+	$(MAKE) --no-print-directory -j3 --output-sync=target -k $(addprefix memory-,$(LOCKED_CORNERS))
 
 # code density of the model over 10^6 random hits, from the model bench at each locked corner
 density: build layout

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block runs of the bias, core and comparator set the model, checked on a two-point stretcher run."""
 
-import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -17,23 +15,29 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from gavrel import measure  # noqa: E402
 from gavrel.benchpost import memory_run, stretch_runs  # noqa: E402
 from gavrel.measure import MeasureError  # noqa: E402
+from gavrel.spicedeck import DeckError, deck_head, environment, finish, prepare, start, without_includes  # noqa: E402
 from model import gavrel_model  # noqa: E402
 from model.gavrel_model import ModelError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-CELLS_USED = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"]
+CELLS_USED = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfrtp_1",
+              "sky130_fd_sc_hd__and2b_1"]
 
 # Two-point run, as the mismatch bench
 INTERVALS = ("11n", "19n")
 
 # Memory runs: a 15 ns conversion after each previous interval. The auto-zero ends a fixed
-# time after the first charge ends, as the control does, and the first discharge is cut at
-# its nominal trip plus TRIP_MARGIN, which must cover the corner's offset.
+# time after the first charge ends, as the control does. The sink stops at the comparator's
+# edge through a kit flip-flop armed 40 ns into the discharge, as the control's trip stop
+# does, and the auto-zero starts at the nominal trip plus TRIP_MARGIN, which must cover the
+# corner's offset.
 PREVIOUS_NS = (10.05, 19.95)
 MEMORY_NS = 15.0
 HIT_NS, GAP_NS, EDGE_NS = 70.0, 2.0, 0.2
-AZ_PRE_END_NS, AZ_INV_END_NS = 940.0, 950.0
+AZ_PRE_END_NS, AZ_INV_END_NS = 960.0, 970.0
+STOP_ARMED_NS = 40.0
+# The stop clears after the first discharge has ended, so that the gate cannot pass a glitch.
+STOP_CLEAR_NS = 10.0
 ARMED_NS = 20.0
 TRIP_MARGIN_NS = 30.0
 
@@ -51,65 +55,8 @@ RAMP_SETTLE = 30e-9
 # Comparator runs: falls at the discharge slope that cross the auto-zero level 400 and 800 ns after AZ_INV opens
 CROSSINGS_NS = (400.0, 800.0)
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
-
-
 class BenchError(Exception):
     pass
-
-
-def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not set: {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
-
-
-def kit_cells(folder):
-    """Copy the kit cells the decks use into the run folder."""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise BenchError("PDK_ROOT is not set")
-    text = (Path(pdk) / KIT_CELLS).read_text()
-    blocks = []
-    for cell in CELLS_USED:
-        match = re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends", text)
-        if not match:
-            raise BenchError(f"{cell} is not in the kit's cell SPICE")
-        blocks.append(match[0])
-    path = folder / "kit_cells.spice"
-    path.write_text("\n\n".join(blocks) + "\n")
-    return path
-
-
-def without_includes(path):
-    return "".join(line for line in path.open() if not line.lower().startswith(".include"))
-
-
-def deck_head(title, env, folder):
-    return (f"{title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
-            f".include {folder / 'kit_cells.spice'}\n"
-            f"{without_includes(ROOT / 'circuits/gavrel_stretcher.spice')}\n")
-
-
-def start(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    log = (folder / f"{name}.log").open("w")
-    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-
-
-def finish(folder, name, process):
-    code = process.wait()
-    log = (folder / f"{name}.log").read_text()
-    if code != 0 or re.search(r"(?im)^\s*(error|.*\bfailed\b|.*aborted)", log):
-        raise BenchError(f"{name}.sp failed (exit {code}); see {folder / (name + '.log')}")
-    return log
 
 
 def run(folder, name, text):
@@ -170,6 +117,7 @@ def memory_timing(previous):
         "az_inv": [50.0, cut, end + AZ_INV_END_NS],
         "charge": [HIT_NS, end, hit, hit + MEMORY_NS],
         "discharge": [end + GAP_NS, cut, hit + MEMORY_NS + GAP_NS],
+        "stop_armed": [end + GAP_NS + STOP_ARMED_NS, cut + STOP_CLEAR_NS],
     }, stop
 
 
@@ -185,16 +133,23 @@ vazpre azpre_src 0 {levels(edges["az_pre"], True)}
 vazinv azinv_src 0 {levels(edges["az_inv"], True)}
 vcharge charge_src 0 {levels(edges["charge"], False)}
 vdischarge discharge_src 0 {levels(edges["discharge"], False)}
+vstop stop_src 0 {levels(edges["stop_armed"], False)}
 
 rs1 azpre_src azpre_in 50
 rs2 azinv_src azinv_in 50
 rs3 charge_src charge_in 50
 rs4 discharge_src discharge_in 50
+rs5 stop_src stop_in 50
 xb1 azpre_in 0 0 vdd vdd az_pre sky130_fd_sc_hd__buf_2
 xb2 azinv_in 0 0 vdd vdd az_inv sky130_fd_sc_hd__buf_2
 xb3 charge_in 0 0 vdd vdd charge sky130_fd_sc_hd__buf_2
-xb4 discharge_in 0 0 vdd vdd discharge sky130_fd_sc_hd__buf_2
+xb4 discharge_in 0 0 vdd vdd sinking sky130_fd_sc_hd__buf_2
 xb5 trip 0 0 vdd vdd trip_read sky130_fd_sc_hd__buf_1
+xb6 stop_in 0 0 vdd vdd stop_armed sky130_fd_sc_hd__buf_1
+
+* trip stop
+xtrip_seen trip_read vdd stop_armed 0 0 vdd vdd trip_seen sky130_fd_sc_hd__dfrtp_1
+xsink_gate trip_seen sinking 0 0 vdd vdd discharge sky130_fd_sc_hd__and2b_1
 
 .control
 set num_threads=1
@@ -539,8 +494,7 @@ def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    kit_cells(folder)
+    prepare(folder, CELLS_USED)
 
     parameters, extra = simulate(env, folder)
     memory = memory_term(folder, vdd)
@@ -563,21 +517,21 @@ def main():
         print(f"block run {name}: {value:.6g}")
 
     # DC currents against the fit
-    start, corrections, corrected = dc_factor(model, extra, intervals, settings)
+    dc_start, corrections, corrected = dc_factor(model, extra, intervals, settings)
     print(f"stretch factor from DC currents: I_hi / I_lo = {extra['i_hi'] * 1e6:.4f} / {extra['i_lo'] * 1e6:.5f} uA"
-          f" = {start:.4f}")
+          f" = {dc_start:.4f}")
     labels = {"conductance": "output conductance", "leakage": "comparator leakage",
               "sharing": "charge sharing at switching", "settling": "sink settling", "drift": "trip level drift",
               "edges": "edge charges"}
     for name, value in corrections.items():
         print(f"  {labels[name]:<28s} {value:+.4f} %")
     print(f"  corrected                    {corrected:.4f}, fitted {model_factor:.4f}, transistors {factor:.4f}")
-    print(f"dc_factor = {start:.5f}")
+    print(f"dc_factor = {dc_start:.5f}")
     for name, value in corrections.items():
         print(f"dc_{name}_pct = {value:.4f}")
     print(f"dc_corrected_factor = {corrected:.5f}")
-    print(f"dc_fit_gap_pct = {100 * (model_factor - start) / start:.4f}")
-    print(f"dc_error_pct = {100 * (start - factor) / factor:.4f}")
+    print(f"dc_fit_gap_pct = {100 * (model_factor - dc_start) / dc_start:.4f}")
+    print(f"dc_error_pct = {100 * (dc_start - factor) / factor:.4f}")
 
     print(f"transistor_factor = {factor:.5f}")
     print(f"model_factor = {model_factor:.5f}")
@@ -596,6 +550,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasureError, ModelError, OSError, ValueError) as error:
+    except (BenchError, DeckError, MeasureError, ModelError, OSError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -292,3 +292,70 @@ on the hit flip-flop and on ``armed``.
      - None in the logic. The controller issues a refresh only in a cycle with no hit due,
        which it knows from its own switching command, and the datasheet says so.
      - Not covered by a bench. The rule stands in the datasheet, Timing.
+
+Fifth review: conversion memory and the second channel
+-------------------------------------------------------
+
+Whole-circuit runs with hit patterns that no row uses showed that a conversion remembers
+the one before it (finding 26). The plan for removing that memory, and the plan for a
+second channel on the other edge of the switch node, were then read by a reviewer who had
+no part in either. Findings 27 to 29 belong to the second channel, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - A 15 ns conversion moved by +40.5 ps after a 10.05 ns one and by -33.5 ps after a
+       19.95 ns one, and the first conversion after reset read 330 ps low. The auto-zero
+       ended a fixed time after the trip, so ramp_source had drifted for a time that
+       followed the previous interval.
+     - accuracy in use
+     - The auto-zero ends at a fixed count from the charge end, one warm-up conversion
+       follows reset and refresh, and the sink stops at the comparator's own edge.
+     - Covered: the memory bench, at tt_27C_1v80 in ``make test`` and at every locked
+       corner in ``make memory``. The case after a 19.95 ns conversion still misses by
+       about 2.5 ps and stands in ``signoff/pending``. The model carries the rest as its
+       memory term, and ``make density`` draws its hits in sequence.
+   * - 27
+     - A gate ahead of channel B's first-edge register moves its decision about 100 ps
+       at ss_n40C_1v62, so a hit 0.05 ns before an edge reads 40 codes high.
+     - blocks the second channel
+     - Both first-edge registers sample SW itself, and channel B inverts after its
+       register.
+     - Not covered: the second channel is not built yet.
+   * - 28
+     - With SW high for only 10 ns both channels charge together, and a shared VBP held
+       1.4 mV off moves the other channel by about 112 ps.
+     - blocks the second channel
+     - A crosstalk bench that sweeps one hit from 20 ns before the other to its READY, and
+       a bias generator for each channel unless one shared bias passes that sweep.
+     - Not covered: the second channel is not built yet.
+   * - 29
+     - A two-channel supply bench in one deck takes about 26 minutes, past the CI budget.
+     - CI time
+     - The supply windows run as parallel decks, and the two-channel benches are timed on
+       the first cut.
+     - Not covered: the second channel is not built yet.
+   * - 30
+     - One warm-up may not reach 10 ps, since the second conversion after reset was still
+       13 ps off on the old control.
+     - accuracy after reset
+     - Conversions 2 to 5 after reset were measured on the new control with no warm-up
+       (memory bench, case sequence): +1.9, +0.3, 0.0 and 0.0 ps at tt_27C_1v80, +1.0,
+       -0.1, 0.0 and 0.0 ps at ss_n40C_1v62 and +2.0, -0.9, 0.0 and 0.0 ps at
+       ff_125C_1v98, against the sixth. One warm-up is therefore enough.
+     - Covered: the memory bench's first and refresh cases, at every locked corner.
+   * - 31
+     - After a time-out the ramp sits about 167 mV under V0, and the auto-zero, which
+       slews at about 1.7 mV/ns, cannot bring it back within eight cycles, so the next
+       conversion read 2 to 6 LSB off.
+     - minor, a fault case
+     - The auto-zero after a time-out runs to count 110, so READY comes T + 1100 ns after
+       the hit and the hit 1 us later is not taken, which READY low shows.
+     - Covered: the logic bench's case no_trip and ``make recovery``.

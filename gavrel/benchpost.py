@@ -315,9 +315,13 @@ def hit_conversions(path, level, count=None):
 
 
 def input_shift(record, reference):
-    """Input-referred shift of a conversion against the reference: the difference of their
-    stretched times over the nominal factor."""
-    return (record["stretched"] - reference["stretched"]) / NOMINAL_FACTOR
+    """Input-referred shift of a conversion against the reference, from the stretched times.
+
+    The charge interval at the core is the conversion's input, so a difference there is not
+    memory and is taken out. It is printed beside each shift.
+    """
+    return ((record["stretched"] - reference["stretched"]) / NOMINAL_FACTOR
+            - (record["charge"] - reference["charge"]))
 
 
 def memory(folder):
@@ -333,8 +337,6 @@ def memory(folder):
     figures = {f"{case}_ps": input_shift(runs[run][index], reference) * 1e12 for case, run, index in MEMORY_CASES}
     worst_case = max(figures, key=lambda name: abs(figures[name]))
     figures["worst_ps"] = figures[worst_case]
-    # The charge interval at the core is part of the result, so it stays in the shift and its
-    # own difference is printed beside it.
     for case, run, index in MEMORY_CASES:
         figures[f"{case}_charge_ps"] = (runs[run][index]["charge"] - reference["charge"]) * 1e12
     return figures

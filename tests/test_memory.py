@@ -68,13 +68,13 @@ def test_memory_gives_the_known_shifts(run):
     assert figures["worst_ps"] == pytest.approx(-300.0, abs=0.05)
 
 
-def test_memory_keeps_a_longer_charge_at_the_core_and_prints_it(run):
+def test_memory_takes_out_a_longer_charge_at_the_core_and_prints_it(run):
     write_cases(run)
     longer = 15.002e-9
     write_memory(run / "memory_short.txt",
                  [(2305.05e-9, 10.05e-9, 402e-9), (3300.1e-9, longer, STRETCHED + 40 * 2e-12)], (100e-9,))
     figures = benchpost.memory(run)
-    assert figures["prev_short_ps"] == pytest.approx(2.0, abs=0.05)
+    assert figures["prev_short_ps"] == pytest.approx(0.0, abs=0.05)
     assert figures["prev_short_charge_ps"] == pytest.approx(2.0, abs=0.05)
     assert figures["prev_long_charge_ps"] == pytest.approx(0.0, abs=0.05)
 
