@@ -95,11 +95,13 @@ density: build layout
 	$(PYTHON) -m model.density --hits 1000000 --seed 1 --out build/density \
 		--runs $(foreach corner,$(LOCKED_CORNERS),build/model/$(corner)/spec/model/$(corner)/block_runs.txt)
 
-# a conversion with no trip, then hits 1 us and 2 us later, at every locked corner
-recovery: build layout
-	@failed=0; for corner in $(LOCKED_CORNERS); do \
-		$(SIGNOFF) sim signoff/gavrel.toml recovery --corner $$corner --out build/recovery/$$corner || failed=1; \
-	done; exit $$failed
+# a conversion with no trip, an ignored hit 1 us later, then hits 2 us and 3 us after it,
+# one corner a target
+recovery-%: build layout
+	$(SIGNOFF) sim signoff/gavrel.toml recovery --corner $* --out build/recovery/$*
+
+recovery:
+	$(MAKE) --no-print-directory -j3 --output-sync=target -k $(addprefix recovery-,$(LOCKED_CORNERS))
 
 # datasheet curves from the sign-off run, `make corners` and `make density`
 plots:

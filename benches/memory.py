@@ -22,7 +22,7 @@ SLOT_NS = 1000.0
 SECOND_EDGE_NS = 15.1
 HIT_HIGH_NS = 600.0
 REFRESH_HIGH_NS = 30.0
-# READY after reset comes about 235 ns before the first slot.
+# READY after reset comes about 215 ns before the first slot.
 REFRESH_LEAD_NS = 150.0
 # From the last hit to the trip of a 15 ns conversion, with margin
 TAIL_NS = 700.0

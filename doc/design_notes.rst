@@ -692,25 +692,72 @@ Each conversion remembered the previous interval (review finding 26)
    A review run of the whole circuit at tt_27C_1v80 moved a 15 ns conversion by about
    -7.4 ps per ns of the previous interval and read the first conversion after reset
    330 ps low. The auto-zero used to end eight cycles after the trip, and the trip follows
-   the previous interval, so ramp_source had drifted for a different time at every
-   auto-zero end (first_code below). The control now counts on from the charge-end edge
-   through the auto-zero. AZ_PRE falls at count 94 and AZ_INV and READY at count 95 for
-   every trip, so READY comes T + 950 ns after the hit, and a code of up to 86 still gets
-   eight auto-zero cycles. After reset and after an accepted refresh the control runs two
-   warm-up conversions (WarmupConversions) before READY, each a 15 ns internal charge from
-   a falling clock edge to the second rising edge after it, its discharge to the trip and
-   the same auto-zero. A warm-up leaves CODE, VALID and OVERFLOW alone, and hits during it
-   are ignored. The warm-up count is a first guess until conversions 2 to 5 after reset
-   have been measured on the new control (finding 30).
+   the previous interval. The control now counts on from the charge-end edge through the
+   auto-zero, so AZ_PRE falls at count 96 and AZ_INV and READY at count 97 for every trip,
+   and READY comes T + 970 ns after the hit. The sink stops at the comparator's own edge
+   through a flip-flop clocked by TRIP, while the code, VALID and the auto-zero still come
+   from the synchronised trip. After reset and after an accepted refresh the control runs
+   one warm-up conversion before READY, a 15 ns internal charge from a falling clock edge
+   to the second rising edge after it, its discharge and the same auto-zero. A warm-up
+   leaves CODE, VALID and OVERFLOW alone, and hits during it are ignored. The attempts and
+   their figures are under Conversion memory.
 
    After a time-out the auto-zero ends at count 110 instead, because TRIP says nothing
    about the ramp while the inverter stage is shorted and the ramp needs about 100 ns to
    slew back. READY then comes T + 1100 ns after the hit, so the hit 1 us later is lost,
    which READY low marks (finding 31). The logic bench checks the new edges (cases
-   ready_time, no_trip, refresh, warmup_reset and warmup_hits). The whole circuit has not
-   yet been run with this control. READY now comes at the 202nd rising edge after the
-   reset is released, not the eighth, so a deck must place its first hit at least 2.02 us
-   after the release.
+   ready_time, no_trip, refresh, warmup_reset and warmup_hits). Every whole-circuit deck
+   places its first hit after the warm-up, which ends about 1065 ns after the reset is
+   released.
+
+Conversion memory
+-----------------
+
+The memory bench (benches/memory.py, ``make memory``) runs the whole circuit with the
+control in d_cosim four times side by side. Each run starts from reset, and a T = 15 ns
+conversion is read after reset (first), after a 10.05 ns conversion (prev_short), after a
+19.95 ns one (prev_long) and after a refresh (refresh), against the second of two 15 ns
+conversions. A shift is the difference of the stretched times (charge end to TRIP) over
+40, less the difference of the charge intervals at the core. The charge interval at the
+core is taken out because it changes by 7 to 9 ps between about 1.3 and 2.3 us into every
+run, in a row of identical conversions too, which is the simulator's timing of the bridge
+edges rather than the circuit. The bench prints it beside each shift.
+
+A conversion after a 19.95 ns one still reads about 12.5 ps low (prev_long)
+   The first fix ended the auto-zero at count 95 from the charge end and added two, then
+   one, warm-up conversions. At tt_27C_1v80 that gave first +1.1, prev_short +8.3,
+   prev_long -23.0 and refresh +0.1 ps (one warm-up), against +40.5 and -33.5 ps before.
+   With no warm-up, conversions 2 to 5 after reset are within 2 ps of the sixth at every
+   locked corner (case sequence, review finding 30), so one warm-up is kept.
+
+   A run that saved the core's nodes showed what is left. ramp_source follows RAMP down
+   through the 300 um cascode's capacitance while the ramp discharges, so after a longer
+   interval, whose ramp falls further, it ends about 6 mV lower at the next hit, and the
+   next charge must lift it again from the units. The ramp also runs about 10 mV past V0
+   before the synchronised trip stops the sink, and the auto-zero loop settles that with a
+   time constant of about 35 ns, not the 10 ns of the plan. After a 19.95 ns conversion
+   the auto-zero lasts only about 110 ns, and C_R stood 0.44 mV lower when AZ_PRE opened.
+
+   1. A 5 ns CHARGE pulse at count 87, in the auto-zero, to set ramp_source to its charging
+      level at a fixed time: first -0.2, prev_short +0.9, prev_long -15.2 and refresh
+      -0.4 ps at tt_27C_1v80.
+   2. The auto-zero end at count 97 (READY at T + 970 ns), the latest that still leaves
+      READY within 1 us, with the pulse of attempt 1 at count 88: prev_long -7.9 ps at
+      tt_27C_1v80, but +32.5 ps, with first -14.5 ps, at ss_n40C_1v62. The pulse lifts C_R
+      by about 53 mV, and the loop does not settle that within 70 ns at the slow corner,
+      so the pulse was dropped.
+   3. The sink stopped at the comparator's own edge, so the ramp runs past V0 only by the
+      comparator delay. With the pulse this gave +8.7 ps (count 95) and +5.5 ps (count 97)
+      for prev_long at tt_27C_1v80, but +69.6 ps at ss_n40C_1v62. Without the pulse and
+      with the auto-zero end at count 97 it gives, at tt_27C_1v80, ss_n40C_1v62 and
+      ff_125C_1v98, first +1.7, +2.1 and +5.6 ps, prev_short +7.8, +9.1 and +7.0 ps,
+      prev_long -12.6, -12.6 and -12.4 ps and refresh +0.2, +0.9 and +2.1 ps. Kept.
+
+   prev_long misses the 10 ps aim by about 2.5 ps at every locked corner and stands in
+   signoff/pending. What is left is ramp_source's capacitive share of the ramp's fall,
+   which is linear in T_prev (about -2 ps per ns), and the model carries it as its memory
+   term. Resetting ramp_source at a fixed time to a level where the ramp cascode is off
+   would remove it, but that is a change to the drawn core.
 
 Hold and recovery
 -----------------

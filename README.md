@@ -62,12 +62,13 @@ stay in as listed misses.
 | `make` | builds the control and runs one whole-circuit conversion at tt_27C_1v80, printing its codes and figures |
 | `make layout` | draws the core into build/layout/gavrel_core.gds from the kit's generated devices |
 | `make flow` | runs the control through the stock OpenROAD flow on sky130_fd_sc_hd into build/flow/orfs, about 2 minutes |
-| `make test` | runs the pytest tests, `signoff run` on each configuration in `signoff/`, the aperture bench at the three locked corners and the hold bench at ff_125C_1v98 |
+| `make test` | runs the pytest tests, then `signoff run` on each configuration in `signoff/` beside the aperture bench at the three locked corners, the hold bench at ff_125C_1v98 and the memory bench at tt_27C_1v80 |
 | `make aperture` | the routed hit and clock front end on transistors, with hits 0.05 and 0.9 ns before and after a clock edge, at the three locked corners, failing on a wrong count |
 | `make aperture-sweep` | the same front end with hits in 10 ps steps from 40 ps before to 40 ps after an edge, printing where the first counted edge is decided |
 | `make hold` | a hit after the 9.4 us hold limit while armed, with and without a refresh, at ff_125C_1v98, failing past half an LSB unless the case is a listed miss |
 | `make density` | the model bench at the three locked corners, then code-density DNL and INL of the model over 10^6 seeded random hits each, every hit following the one before through the memory term, into build/density |
-| `make recovery` | a conversion with no trip and the hits 1 us and 2 us after it, at the three locked corners, into build/recovery |
+| `make memory` | a 15 ns conversion after reset, after 10.05 and 19.95 ns and after a refresh, against one after another 15 ns, at the three locked corners side by side, into build/memory, failing on a shift over 10 ps unless the case is a listed miss |
+| `make recovery` | a conversion with no trip, a hit 1 us later that must be ignored, and the hits 2 us and 3 us after it, at the three locked corners, into build/recovery |
 | `make plots` | the datasheet curves in `doc/figures`, from the last `signoff run`, `make corners` and `make density` |
 | `make layout-caps` | prints the extracted capacitance of the charge nets, after `signoff extract signoff/core.toml gavrel_core` |
 | `make offset-budget` | the offset sensitivity budget at typical, device by device (`VIEW=extracted` for the drawn core), about 20 and 45 minutes |
