@@ -30,6 +30,7 @@ module gavrel_control_tb #(
     HeldHit,
     IgnoredHits,
     TripArmed,
+    TripStop,
     NoTrip,
     Refresh,
     ResetMidway,
@@ -67,6 +68,7 @@ module gavrel_control_tb #(
       HeldHit: return "held_hit";
       IgnoredHits: return "ignored_hits";
       TripArmed: return "trip_armed";
+      TripStop: return "trip_stop";
       NoTrip: return "no_trip";
       Refresh: return "refresh";
       ResetMidway: return "reset_midway";
@@ -94,11 +96,14 @@ module gavrel_control_tb #(
 
   // Ramp and comparator model
   // TRIP is unknown from reset, through the auto-zero and while armed, low from the discharge
-  // edge and high from SF * T + offset after it, where T is the measured CHARGE pulse.
+  // edge and high from SF * T + offset after it, where T is the measured CHARGE pulse. With
+  // trip_chatter it also drops for 1 ns after the edge that samples it and pulses in the
+  // auto-zero, as a comparator without hysteresis can.
   logic armed_trip = 1'bx;
   bit trip_enabled = 1'b1;
   bit stale_pulse = 1'b0;
   bit stale_level = 1'b0;
+  bit trip_chatter = 1'b0;
   int generation = 0;
   real charge_start = -1.0;
 
@@ -146,12 +151,24 @@ module gavrel_control_tb #(
     if (id == generation) trip = 1'b0;
   endtask
 
+  // TRIP low for a while and back high, or high for a while in the auto-zero and then unknown
+  task automatic trip_dip(input real delay_ns, input real width_ns);
+    #(delay_ns) trip = 1'b0;
+    #(width_ns) trip = 1'b1;
+  endtask
+
+  task automatic trip_pulse(input real delay_ns, input real width_ns);
+    #(delay_ns) trip = 1'b1;
+    #(width_ns) trip = 1'bx;
+  endtask
+
   // Output edges of one slot
-  int charge_rises, charge_falls, discharge_rises, valid_rises, ready_rises, ready_falls;
-  int az_pre_rises;
-  real charge_rose_at, charge_fell_at, discharge_rose_at, valid_rose_at, ready_rose_at;
-  real ready_fell_at, az_pre_fell_at, az_inv_fell_at;
+  int charge_rises, charge_falls, discharge_rises, discharge_falls, valid_rises, ready_rises;
+  int ready_falls, az_pre_rises;
+  real charge_rose_at, charge_fell_at, discharge_rose_at, discharge_fell_at, valid_rose_at;
+  real ready_rose_at, ready_fell_at, az_pre_fell_at, az_inv_fell_at;
   real charge_rise_times[$], charge_fall_times[$], discharge_rise_times[$];
+  real discharge_fall_times[$], trip_rise_times[$];
 
   always @(posedge charge) begin
     charge_rises++;
@@ -168,6 +185,12 @@ module gavrel_control_tb #(
     discharge_rose_at = $realtime;
     discharge_rise_times.push_back($realtime);
   end
+  always @(negedge discharge) begin
+    discharge_falls++;
+    discharge_fell_at = $realtime;
+    discharge_fall_times.push_back($realtime);
+  end
+  always @(posedge trip) if (trip === 1'b1) trip_rise_times.push_back($realtime);
   always @(posedge valid) begin
     valid_rises++;
     valid_rose_at = $realtime;
@@ -188,6 +211,7 @@ module gavrel_control_tb #(
     charge_rises = 0;
     charge_falls = 0;
     discharge_rises = 0;
+    discharge_falls = 0;
     valid_rises = 0;
     ready_rises = 0;
     ready_falls = 0;
@@ -195,6 +219,7 @@ module gavrel_control_tb #(
     charge_rose_at = -1.0;
     charge_fell_at = -1.0;
     discharge_rose_at = -1.0;
+    discharge_fell_at = -1.0;
     valid_rose_at = -1.0;
     ready_rose_at = -1.0;
     ready_fell_at = -1.0;
@@ -203,6 +228,8 @@ module gavrel_control_tb #(
     charge_rise_times.delete();
     charge_fall_times.delete();
     discharge_rise_times.delete();
+    discharge_fall_times.delete();
+    trip_rise_times.delete();
   endtask
 
   // Extra stimulus of a conversion
@@ -234,6 +261,22 @@ module gavrel_control_tb #(
     return int'($floor((stretch_factor * interval_ns + offset_ns) / PeriodNs)) + 1;
   endfunction
 
+  // DISCHARGE falls at the first TRIP rise after D(4), in the same time step since the RTL
+  // has no delays, or else at the edge that ends the count. A TRIP high before D(4) and held
+  // over it, as for code 4, is no rise.
+  function automatic real discharge_end_at(input real discharge_edge_at, input real stop_at);
+    foreach (trip_rise_times[index])
+      if (trip_rise_times[index] > discharge_edge_at + IgnoreEdges * PeriodNs &&
+          trip_rise_times[index] < stop_at)
+        return trip_rise_times[index];
+    return stop_at;
+  endfunction
+
+  function automatic string discharge_end_name(input real end_at, input real stop_at);
+    return end_at < stop_at ? "at the first TRIP rise after the fourth discharge edge" :
+        "at the count's last edge, with no TRIP rise after the fourth discharge edge";
+  endfunction
+
   function automatic real autozero_end_ns(input bit timed_out);
     return PeriodNs * (timed_out ? TimeoutAutozeroEnd : AutozeroEnd);
   endfunction
@@ -262,6 +305,7 @@ module gavrel_control_tb #(
   task automatic convert(input int interval_ps, input real hold_ns = 50.0,
                          input real next_hold_ns = 0.0);
     real interval, slot_at, discharge_at, trip_ns, valid_at, ready_at, end_at, hold;
+    real discharge_end;
     int code_count;
     bit expect_overflow;
     logic [6:0] expect_code;
@@ -308,6 +352,11 @@ module gavrel_control_tb #(
       if (refresh_in_charge) pulse_refresh(discharge_at - $realtime - 13.0, 6.0);
       if (refresh_in_discharge) pulse_refresh(discharge_at - $realtime + 100.0, 10.0);
       if (refresh_in_autozero) pulse_refresh(valid_at - $realtime + 22.0, 10.0);
+      if (trip_chatter && !expect_overflow) trip_dip(valid_at - $realtime - PeriodNs + 1.0, 1.0);
+      if (trip_chatter) begin
+        trip_pulse(valid_at - $realtime + 2.0, 3.0);
+        trip_pulse(valid_at - $realtime + 300.0, 20.0);
+      end
       #(end_at - $realtime);
     join
 
@@ -320,6 +369,11 @@ module gavrel_control_tb #(
     check(discharge_rises == 1 && near(discharge_rose_at, discharge_at), $sformatf(
           "DISCHARGE rose %0d times, last at %.3f ns, expected once at %.3f ns", discharge_rises,
           discharge_rose_at, discharge_at));
+    discharge_end = discharge_end_at(discharge_at, valid_at);
+    check(discharge_falls == 1 && near(discharge_fell_at, discharge_end), $sformatf(
+          "DISCHARGE fell %0d times, last at %.3f ns, expected once at %.3f ns, %s",
+          discharge_falls, discharge_fell_at, discharge_end,
+          discharge_end_name(discharge_end, valid_at)));
     check(valid_rises == 1 && (expect_overflow || valid_rose_at > discharge_at + trip_ns) &&
           valid_rose_at - valid_at <= PeriodNs + 0.0005 &&
           valid_at - valid_rose_at <= PeriodNs + 0.0005, $sformatf(
@@ -362,8 +416,8 @@ module gavrel_control_tb #(
   // must hold the values given.
   task automatic check_warmups(input real start_at, input logic [6:0] code_before,
                                input logic valid_before, input logic overflow_before);
-    real warmup_at, step;
-    bit timing_ok;
+    real warmup_at, step, stop_after, discharge_end;
+    bit timing_ok, timed_out, ends_ok;
 
     step = (warmup_ready_at(start_at) - start_at) / WarmupConversions;
     timing_ok = charge_rise_times.size() == WarmupConversions &&
@@ -381,6 +435,23 @@ module gavrel_control_tb #(
           charge_rise_times.size(), discharge_rise_times.size(),
           charge_rise_times.size() > 0 ? charge_rise_times[0] : -1.0, WarmupConversions,
           start_at + PeriodNs / 2, step));
+
+    // DISCHARGE ends
+    timed_out = !trip_enabled || expected_code(WarmupChargeNs) < IgnoreEdges ||
+        expected_code(WarmupChargeNs) > TimeoutCount;
+    stop_after = PeriodNs * ((timed_out ? TimeoutCount : expected_code(WarmupChargeNs)) + 1);
+    ends_ok = discharge_fall_times.size() == WarmupConversions;
+    warmup_at = start_at;
+    for (int index = 0; ends_ok && index < WarmupConversions; index++) begin
+      discharge_end = discharge_end_at(warmup_at + 2 * PeriodNs,
+                                       warmup_at + 2 * PeriodNs + stop_after);
+      ends_ok = near(discharge_fall_times[index], discharge_end);
+      warmup_at += step;
+    end
+    check(ends_ok, $sformatf(
+          "DISCHARGE fell %0d times, first at %.3f ns, expected once in each of %0d warm-ups, at the trip or the count's last edge",
+          discharge_fall_times.size(),
+          discharge_fall_times.size() > 0 ? discharge_fall_times[0] : -1.0, WarmupConversions));
     check(ready_rises == 1 && near(ready_rose_at, warmup_ready_at(start_at)), $sformatf(
           "READY rose %0d times, last at %.3f ns, expected once at %.3f ns", ready_rises,
           ready_rose_at, warmup_ready_at(start_at)));
@@ -602,6 +673,24 @@ module gavrel_control_tb #(
     convert(19950);
     stale_level = 1'b0;
     armed_trip = 1'bx;
+    convert(15000);
+
+    // TRIP dropping and rising again before the count ends and pulsing in the auto-zero, also
+    // after a time-out, then a stale level over the fourth edge with no trip after it
+    start_case(TripStop);
+    trip_chatter = 1'b1;
+    convert(10050);
+    convert(15000);
+    convert(19950);
+    trip_enabled = 1'b0;
+    convert(15000);
+    trip_enabled = 1'b1;
+    trip_chatter = 1'b0;
+    stale_level = 1'b1;
+    trip_enabled = 1'b0;
+    convert(15000);
+    trip_enabled = 1'b1;
+    stale_level = 1'b0;
     convert(15000);
 
     // Time-outs, each with the hit 1 us later ignored (a pulse, then one held past READY)
