@@ -6,8 +6,12 @@ set period 10.0
 # Clocks
 create_clock -name clk -period $period [get_ports clk]
 create_clock -name hit -period $period [get_ports hit]
+create_clock -name trip -period $period [get_ports trip]
 # hit_sampled takes the hit on purpose, and a transistor-level bench judges its aperture.
-set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks hit]
+# trip_seen is clocked by the comparator at any time in the discharge, and the control only
+# reads trip through its synchroniser, so neither edge has a timing relation to clk.
+set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks hit] \
+  -group [get_clocks trip]
 
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
