@@ -17,13 +17,19 @@ CELLS_USED = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_
               "sky130_fd_sc_hd__clkinv_2", "sky130_fd_sc_hd__clkinv_4"]
 
 # Hits sit in slots of 1 us. The second clock edge after a slot's start crosses at 15.1 ns,
-# so a hit at 15.1 ns - T into its slot has the interval T.
+# so a hit at 15.1 ns - T into its slot has the interval T. A 15 ns hit at the start of a
+# slot comes 15 ns after the READY of a conversion in the slot before, and READY after the
+# reset's warm-up comes at about the same time before slot 1, so every measured hit follows
+# the same armed time.
 SLOT_NS = 1000.0
+SLOT_ORIGIN_NS = 100.0
 SECOND_EDGE_NS = 15.1
 HIT_HIGH_NS = 600.0
 REFRESH_HIGH_NS = 30.0
-# READY after reset comes about 215 ns before the first slot.
-REFRESH_LEAD_NS = 150.0
+# The refresh follows READY by a few ns, and the hit after its warm-up sits in a later
+# slot by the same margin, since the refresh takes an edge or two to act.
+REFRESH_AFTER_READY_NS = 988.0
+AFTER_REFRESH_NS = 10.0
 # From the last hit to the trip of a 15 ns conversion, with margin
 TAIL_NS = 700.0
 
@@ -50,28 +56,33 @@ def pulses(times_ns, width_ns):
 
 
 def cases(warmups):
-    """Hits as (slot, T in ns) and refresh pulses in ns, for each case.
+    """Hits as (hit time, T), both in ns, and refresh pulses in ns, for each case.
 
-    Each warm-up takes about 970 ns, so the first hit after reset waits one slot for each.
-    The refresh comes soon after READY, and the hit after its warm-ups in the slot that
-    follows them.
+    The first hit after reset waits one slot for each warm-up. The refresh comes right
+    after the READY of a 19.95 ns conversion, and the hit after its warm-ups as soon as
+    READY returns.
     """
     first = warmups
+
+    def hit(slot, interval, late=0.0):
+        return slot_start(slot) + late + SECOND_EDGE_NS - interval, interval
+
     return {
-        "reference": {"hits": [(first, 15.0), (first + 1, 15.0)], "refresh": []},
-        "short": {"hits": [(first, 10.05), (first + 1, 15.0)], "refresh": []},
-        "long": {"hits": [(first, 19.95), (first + 1, 15.0)], "refresh": []},
-        "refresh": {"hits": [(first + warmups, 15.0)], "refresh": [slot_start(first) - REFRESH_LEAD_NS]},
-        "sequence": {"hits": [(first + index, 15.0) for index in range(6)], "refresh": []},
+        "reference": {"hits": [hit(first, 15.0), hit(first + 1, 15.0)], "refresh": []},
+        "short": {"hits": [hit(first, 10.05), hit(first + 1, 15.0)], "refresh": []},
+        "long": {"hits": [hit(first, 19.95), hit(first + 1, 15.0)], "refresh": []},
+        "refresh": {"hits": [hit(first, 19.95), hit(first + 1 + warmups, 15.0, AFTER_REFRESH_NS)],
+                    "refresh": [slot_start(first) + REFRESH_AFTER_READY_NS]},
+        "sequence": {"hits": [hit(max(first, 1) + index, 15.0) for index in range(6)], "refresh": []},
     }
 
 
 def slot_start(slot):
-    return 300.0 + SLOT_NS * slot
+    return SLOT_ORIGIN_NS + SLOT_NS * slot
 
 
 def memory_deck(env, folder, name, case, vvp):
-    hits = [slot_start(slot) + SECOND_EDGE_NS - interval for slot, interval in case["hits"]]
+    hits = [time_ns for time_ns, _ in case["hits"]]
     refreshes = case["refresh"]
     stop = max(hits) + TAIL_NS
     drive = without_includes(ROOT / "benches/control_drive.spice").replace("$ROOT/build/rtl/gavrel_control.vvp", str(vvp))

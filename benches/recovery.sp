@@ -14,9 +14,10 @@ vhit hit_source 0 pwl(0 0
 vrefresh refresh_source 0 0
 
 * TRIP is kept from the control through the first conversion only
-* The enable rises 5 ns before the time-out edge, too late for the synchroniser to stop it.
+* The warm-up after reset still sees TRIP. The enable returns 5 ns before the time-out edge,
+* too late for the synchroniser to stop the conversion.
 xtrip trip 0 0 vdd vdd trip_read sky130_fd_sc_hd__buf_1
-venable enable_source 0 pwl(0 0 2200n 0 2200.2n {vdd})
+venable enable_source 0 pwl(0 {vdd} 1290n {vdd} 1290.2n 0 2200n 0 2200.2n {vdd})
 renable enable_source enable_in 50
 xenable enable_in 0 0 vdd vdd enable sky130_fd_sc_hd__buf_1
 xgate trip_read enable 0 0 vdd vdd trip_control sky130_fd_sc_hd__and2_1

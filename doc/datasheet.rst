@@ -66,18 +66,20 @@ inverter stage is shorted, for eight clock cycles. AZ_PRE opens one cycle before
 and the ramp then rests at the comparator's own trip point.
 
 A hit raises CHARGE at once, through a flip-flop clocked by the hit. The second clock edge
-after the hit ends the charge and starts the discharge. The control counts clock edges
-from that edge until the synchronised trip, and one edge later it sets CODE and VALID and
-starts the next auto-zero. The count runs on through the auto-zero, which ends at count 95
-whatever the trip: AZ_PRE opens at count 94, and AZ_INV opens and READY rises at count 95,
-T + 950 ns after the hit. The ramp-side source node therefore drifts for the same time
-before every auto-zero ends, and the result does not depend on the previous interval.
+after the hit ends the charge and starts the discharge. The sink stops at the comparator's
+own TRIP edge, through a flip-flop clocked by TRIP, so the ramp runs past its start level
+only by the comparator delay. The control counts clock edges from the charge end until the
+synchronised trip, and one edge later it sets CODE and VALID and starts the next
+auto-zero. The count runs on through the auto-zero, which ends at count 97 whatever the
+trip: AZ_PRE opens at count 96, and AZ_INV opens and READY rises at count 97, T + 970 ns
+after the hit. The ramp-side source node therefore drifts for the same time before every
+auto-zero ends, whatever the previous interval.
 
-After reset and after an accepted REFRESH, READY waits for two warm-up conversions. Each
-is an internal 15 ns charge, from a falling clock edge to the second rising edge after it,
-then the discharge to the trip and the auto-zero to count 95, 970 ns in all. Warm-ups set
-no VALID and leave CODE and OVERFLOW as they were, and HIT is ignored until READY. READY
-rises at the 202nd rising clock edge after the reset is released, and 1940 ns after the
+After reset and after an accepted REFRESH, READY waits for one warm-up conversion. It is an
+internal 15 ns charge, from a falling clock edge to the second rising edge after it, then
+the discharge to the trip and the auto-zero to count 97, 990 ns in all. The warm-up sets no
+VALID and leaves CODE and OVERFLOW as they were, and HIT is ignored until READY. READY
+rises at the 107th rising clock edge after the reset is released, and 990 ns after the
 edge that takes a refresh. In steady operation the code follows
 
    CODE = floor(4 T / 1 ns + c)

@@ -275,11 +275,11 @@ MEMORY_LIMIT_PS = 10.0
 # A hit that is taken raises CHARGE within a few gate delays.
 HIT_TO_CHARGE = 5e-9
 # Runs of the memory bench, each with the number of hits it holds
-MEMORY_RUNS = {"reference": 2, "short": 2, "long": 2, "refresh": 1}
+MEMORY_RUNS = {"reference": 2, "short": 2, "long": 2, "refresh": 2}
 MEMORY_WAVES = ["hit_source", "charge", "discharge", "trip", "ramp", "ready"]
 # Case, its run and hit, in the order of the figures
 MEMORY_CASES = (("first", "reference", 0), ("prev_short", "short", 1), ("prev_long", "long", 1),
-                ("refresh", "refresh", 0))
+                ("refresh", "refresh", 1))
 
 
 def hit_conversions(path, level, count=None):

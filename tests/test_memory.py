@@ -31,7 +31,8 @@ def write_memory(path, conversions, warmups=(), taken_after=HIT_TO_CHARGE, stop=
     last = max(hit for hit, _, _ in conversions) if conversions else 0.0
     stop = stop or last + 1e-6
     write_waves(path, stop, digital(*[(hit, hit + 600e-9) for hit, _, _ in conversions]),
-                digital(*charges), digital(*discharges), digital(*trips), [(0.0, V0)], digital(),
+                digital(*sorted(charges)), digital(*sorted(discharges)), digital(*sorted(trips)), [(0.0, V0)],
+                digital(),
                 step=10e-9)
 
 
@@ -46,8 +47,9 @@ def write_cases(folder, first_ps=-300.0, short_ps=20.0, long_ps=-15.0, refresh_p
                  [(2305.05e-9, 10.05e-9, 402e-9), (3300.1e-9, charge, stretched(short_ps))], warmups)
     write_memory(folder / "memory_long.txt",
                  [(2295.15e-9, 19.95e-9, 798e-9), (3300.1e-9, charge, stretched(long_ps))], warmups)
-    write_memory(folder / "memory_refresh.txt", [(4600.1e-9, charge, stretched(refresh_ps))],
-                 warmups + (2310e-9, 3310e-9))
+    write_memory(folder / "memory_refresh.txt",
+                 [(2295.15e-9, 19.95e-9, 798e-9), (4610.1e-9, charge, stretched(refresh_ps))],
+                 warmups + (3310e-9,))
 
 
 @pytest.fixture
@@ -112,7 +114,8 @@ def test_memory_with_a_hit_missing_fails(run):
 
 def test_memory_hit_that_was_not_taken_fails(run):
     write_cases(run)
-    write_memory(run / "memory_refresh.txt", [(4600.1e-9, 15e-9, STRETCHED)], (4640e-9,), taken_after=60e-9)
+    write_memory(run / "memory_refresh.txt", [(2295.15e-9, 19.95e-9, 798e-9), (4610.1e-9, 15e-9, STRETCHED)],
+                 (4640e-9,), taken_after=60e-9)
     with pytest.raises(MeasureError, match="was not taken"):
         benchpost.memory(run)
 
@@ -144,21 +147,25 @@ def test_memory_limit_and_listed_misses(monkeypatch, value, listed, outcome):
 
 def test_every_hit_of_the_deck_has_its_interval():
     edges = [5.1 + 10 * index for index in range(1000)]
-    for warmups in (0, 2):
+    for warmups in (0, 1, 2):
         for case in memory_bench.cases(warmups).values():
-            for slot, interval in case["hits"]:
-                hit = memory_bench.slot_start(slot) + memory_bench.SECOND_EDGE_NS - interval
+            for hit, interval in case["hits"]:
                 later = [edge for edge in edges if edge > hit]
                 assert later[1] - hit == pytest.approx(interval, abs=1e-9)
 
 
-def test_hits_wait_for_the_warmups():
-    for warmups in (0, 1, 3):
-        cases = memory_bench.cases(warmups)
-        assert min(slot for case in cases.values() for slot, _ in case["hits"]) == warmups
-        refresh = cases["refresh"]
-        assert refresh["hits"][0][0] == 2 * warmups
-        assert refresh["refresh"] == [memory_bench.slot_start(warmups) - memory_bench.REFRESH_LEAD_NS]
+@pytest.mark.parametrize("warmups", (1, 2))
+def test_hits_follow_ready_by_the_same_armed_time(warmups):
+    ready_after_reset = 25.1 + 10 * (8 + 99 * warmups)
+    cases = memory_bench.cases(warmups)
+    reference = cases["reference"]["hits"]
+    first_hit = reference[0][0]
+    ready_after_first = first_hit + reference[0][1] + 970.0
+    assert first_hit - ready_after_reset == pytest.approx(reference[1][0] - ready_after_first, abs=10.1)
+    refresh_hits, refresh_at = cases["refresh"]["hits"], cases["refresh"]["refresh"][0]
+    ready_before_refresh = refresh_hits[0][0] + refresh_hits[0][1] + 970.0
+    assert 0 < refresh_at - ready_before_refresh < 10
+    assert 0 < refresh_hits[1][0] - (refresh_at + 990.0 * warmups) < 50
 
 
 def test_warmup_count_is_read_from_the_control(tmp_path):
