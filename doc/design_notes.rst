@@ -166,6 +166,179 @@ A node of the T-switch shorted to its HOLD port
 Jitter estimate of 31 ps from bias noise on VREF
    With no capacitor on VREF the bias noise dominated. The bias now holds 1 pF on VREF.
 
+Jitter estimate of 27.5 ps at ff_125C_1v98 (row jitter)
+   The jitter bench gave 22.8, 18.0 and 27.5 ps at tt_27C_1v80, ss_n40C_1v62 and
+   ff_125C_1v98, and at ff_125C_1v98 the comparator term alone was 24.7 ps. To find the
+   source we ran the bench's .noise at ff_125C_1v98 with a summary for each device
+   (``noise v(gain) vinject dec 20 10k 10g 1`` and its ``noise2`` plot). The gain-stage
+   output carries 32.8 mV rms from 10 kHz to 10 GHz, which is 262 uV at the ramp for a gain
+   of 125. That power splits as follows.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Devices
+        - Share of the power
+      * - VREF diode (bias), half of it flicker noise
+        - 23 %
+      * - VBT sink of the reference mirror (bias)
+        - 12 %
+      * - reference diode, VREF source and tail diode (bias)
+        - 10 %
+      * - diode loads and cross-coupled pair (preamplifier)
+        - 42 %
+      * - input pair (preamplifier)
+        - 12 %
+      * - gain stage and the rest
+        - 2 %
+
+   The bias noise reaches the trip through VREF and hardly through the tail. As a check
+   outside the design, a noiseless 1 GOhm and 10 pF in front of the pair's VREF gate took
+   the comparator term to 18.6 ps, while the same filter on the tail's VBT gate gave
+   24.0 ps, because tail noise is common mode at the preamplifier outputs. More capacitance
+   on VREF without a resistor helps less, since the diode's flicker noise lies below its
+   pole: 4 pF more gave 21.5 ps and 20 pF more 19.9 ps.
+
+   Attempts, each at tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98:
+
+   1. A filter at the preamplifier's VREF input, 1 MOhm of res_high_po_0p35 (l=1000) and
+      5 pF of MIM to VSS, so the corner lies at 32 kHz.
+   2. Attempt 1 with 100 fF of MIM on each preamplifier output, to narrow the noise
+      bandwidth of the preamplifier.
+   3. Attempt 1 with the input pair at W=100 in eight fingers instead of W=50 in four. From
+      the gm/ID tables (sizing/lookup.py, pfet_01v8_lvt at L=1) 0.1 uA/um gives a gm/ID of
+      15.9 at tt_27C_1v80 and 13.6 at ff_125C_1v98, against 14.2 and 12.0 at 0.2 uA/um. The
+      load noise is divided by the pair's gm, so its share falls by about a quarter at ff.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Design
+        - Jitter ps (jitter bench)
+        - Comparator term ps at ff (jitter bench)
+        - Trip delay ns (comparator bench)
+        - Preamplifier gain (autozero bench)
+        - Phase margin deg (autozero bench)
+      * - before
+        - 22.8, 18.0, 27.5
+        - 24.7
+        - 10.00, 14.88, 7.40
+        - 3.98, 3.23, 4.35
+        - 101.5, 105.2, 100.8
+      * - attempt 1
+        - 18.3, 15.3, 22.6
+        - 19.0
+        - 9.79, 14.96, 7.02
+        - 3.98, 3.23, 4.35
+        - 102.0, 105.2, 101.3
+      * - attempt 2
+        - 17.1, 15.1, 19.1
+        - 14.8
+        - 18.49, 22.08, 18.16
+        - 3.98, 3.23, 4.35
+        - 100.2, 103.4, 99.6
+      * - attempt 3
+        - 17.3, 14.8, 20.8
+        - 16.8
+        - 10.53, 15.36, 7.88
+        - 4.18, 3.53, 4.62
+        - 100.8, 103.2, 100.1
+
+   Attempt 1 meets the row by itself. The noise left at ff_125C_1v98 is that of the
+   preamplifier, with the current sources' 11.9 ps as a floor that the comparator cannot
+   touch. Attempt 2 was not kept, because 3.4 ps at ff cost 7 to 11 ns of trip delay, which
+   comes straight off the valid-time margin. Attempt 3 is kept. It buys 1.8 ps at ff for
+   0.7 ns of delay, and it raises the preamplifier gain at every corner. The autozero bench
+   at the nine crossings of corners/crossings.toml gives a gain of 3.53 to 4.85 (3.23 to
+   4.57 before) with at least 97.9 degrees of phase margin. The crossed-corner table under
+   Corners is still that of the comparator before this change.
+
+   The poly resistor makes noise in .noise. Its body shows as a thermal term of 3.3 mV of
+   the 25.2 mV at the gain-stage output (attempt 1 at ff_125C_1v98), and the kit has no
+   flicker term for it. The filtered node is not perfectly still over a conversion. When the
+   ramp steps up, the pair's gate charge kicks it by 565 uV, and 63 uV of that has leaked
+   away through the resistor by the trip (comparator bench, tt_27C_1v80, attempt 1). The
+   leak grows with the discharge time, so it shows as a small change of the stretch factor
+   and of the systematic offset rather than as INL. A larger resistor or capacitor shrinks
+   it.
+
+   The kept design against the design before it:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (bench)
+        - tt_27C_1v80
+        - ss_n40C_1v62
+        - ff_125C_1v98
+      * - jitter rms_ps (jitter)
+        - 17.3 (22.8)
+        - 14.8 (18.0)
+        - 20.8 (27.5)
+      * - phase_margin_deg (autozero)
+        - 100.8 (101.5)
+        - 103.2 (105.2)
+        - 100.1 (100.8)
+      * - preamp_gain (autozero)
+        - 4.18 (3.98)
+        - 3.53 (3.23)
+        - 4.62 (4.35)
+      * - trip_delay_ns (comparator)
+        - 10.53 (10.00)
+        - 15.36 (14.88)
+        - 7.88 (7.40)
+      * - armed_ua (comparator)
+        - 42.15 (42.05)
+        - 21.26 (20.08)
+        - 70.92 (70.82)
+      * - factor (stretch)
+        - 40.118 (40.101)
+        - 39.907 (39.890)
+        - 40.234 (40.217)
+      * - inl_ps (stretch)
+        - 2.80 (2.92)
+        - 7.34 (8.0)
+        - 2.37 (2.6)
+
+   Figures in parentheses are those of the design before. The stretch bench's systematic
+   offset moves from -159.9 to -154.5 ps at tt_27C_1v80. The trip delay grows by about
+   0.5 ns at each corner, so the valid time moves from 851 ns to about 851.5 ns at
+   tt_27C_1v80. The comparator draws 0.1 uA more while armed at tt_27C_1v80, within a
+   400 uA row that stands at 179 uA. At ss_n40C_1v62 it draws 1.2 uA more, because the wider
+   pair's lower V_SG leaves the tail, which sits near triode there, more V_SD. No DC current
+   flows in the filter and the bias is unchanged.
+
+   The mismatch bench (30 samples, tt_27C_1v80) gives a factor sigma over mean of 0.545 %
+   (0.543 % before) and an offset sigma of 12.4 ps (10.4 ps before). The samples show that
+   most of the rise comes from the draw and not from the circuit. The kit's MIM and poly
+   models take random numbers of their own, and the two new devices come ahead of the rest
+   of the comparator in the netlist, so every comparator device after them gets a new draw.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run (mismatch bench, tt_27C_1v80)
+        - Offset sigma ps
+        - Change of each sample against the run it is compared with, rms ps
+      * - before
+        - 10.4
+        -
+      * - pair at W=100 alone, against before
+        - 10.3
+        - 1.2
+      * - attempt 1, against before
+        - 12.1
+        - 7.3
+      * - attempt 3 (kept), against attempt 1
+        - 12.4
+        - 1.9
+
+   The wider pair moves each sample by about 1 ps and leaves the sigma where it was. With
+   the filter each sample moves by 7 ps, as a new draw of a comparator share of about 5 ps
+   would. A second draw (``--seed 2``) gave 13.0 ps before and 14.9 ps with the kept
+   design. Over the 60 samples that makes 11.8 against 13.7 ps, about one standard error of
+   their difference apart, and both lie under the 16 ps that the plan aims for.
+
 Whole circuit
 -------------
 
