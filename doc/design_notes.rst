@@ -339,6 +339,27 @@ Jitter estimate of 27.5 ps at ff_125C_1v98 (row jitter)
    design. Over the 60 samples that makes 11.8 against 13.7 ps, about one standard error of
    their difference apart, and both lie under the 16 ps that the plan aims for.
 
+   The model bench gives a model stretch factor error of 0.052, 0.158 and 0.066 % at
+   tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98 (0.033, 0.13 and 0.055 % before). Its hold
+   estimate at ff_125C_1v98 falls from 9.41 to 6.27 us (``model_hold_us``), because the
+   trip-level drift of its comparator run grows from -19.2 to -99.5 uV/us. That run reads
+   the drift from two falling ramps that cross the auto-zero level 400 and 800 ns after
+   AZ_INV opens, so the longer ramp also spends longer above V0, and the filter's leak after
+   the kick grows with that time. In a conversion this leak follows T and lands in the
+   stretch factor, which the transistor runs above include. It is not a drift with armed
+   time. A copy of the comparator bench with the lift 2 us later than usual gives the same
+   trip offset within 0.2 uV at ff_125C_1v98, before and after the change. The hold bench was not run
+   again, and the model's drift term now overstates the armed drift of the kept design.
+
+   A filter with a short time constant avoids the leak. With the W=100 pair, the VREF
+   capacitor of the bias grown from 1 to 4 pF gave 23.3 ps at ff_125C_1v98 and 8 pF gave
+   22.4 ps (jitter bench, no resistor), against 20.8 ps with the kept filter. That design
+   was not carried through the other benches.
+
+   The planted fault preamp_outputs_swapped still applies to the new comparator, and under
+   it the autozero bench finds no crossover at any of the three locked corners, so the row
+   autozero_stability still fails, as it did before.
+
 Whole circuit
 -------------
 
