@@ -48,6 +48,10 @@ xtail_diode VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8
 xvref_source VREF VBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * nfet_01v8 L=1 at 2.5 uA/um: gm/ID 12.6, the density of the preamplifier loads
 xvref_diode VREF VREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 8 pF on the diode's 1/gm (14 to 19 kOhm) filters the bias noise that reaches the input pair,
+* and the time constant stays at 170 ns or less (ff_125C_1v98). A resistor in front of the pair
+* filtered better, but its 5 us node held the gate-charge kick of each conversion into the next.
+xcap_vref VREF VSS sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
 
 * Decoupling
 * 2 fF/um2 on (w + 0.15) x (l + 0.15): 5 pF, 1 pF and 0.5 pF
@@ -55,7 +59,6 @@ xcap_vbp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xcap_vbpc VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcap_vbt VBT VDD sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcap_vbnc VBNC VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcap_vref VREF VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * Wire estimates
 cw_iref IREF VSS 10f

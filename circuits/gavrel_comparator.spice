@@ -8,23 +8,16 @@
 * gm/ID 7 at 1.25 uA/um, mirrors the W=4 VBT diode: 20 uA nominal
 xtail tail VBT VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* VREF filter
-* The VREF diode and the VBT mirror in the bias made the largest noise term at the trip.
-* 1 MOhm of high_po (1 mm of 0.35 um poly) and 5 pF set the corner at 32 kHz, close to the
-* 10 kHz where the jitter estimate starts counting. No DC current flows in the resistor.
-xvref_filter VREF vref_filtered VSS sky130_fd_pr__res_high_po_0p35 l=1000
-xvref_cap vref_filtered VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-
 * input pair
 * gm/ID 16 at 0.1 uA/um (13.6 at ff_125C_1v98). The load noise is divided by the pair's gm,
-* so W=100 rather than 50 took about 2 ps off the jitter at ff. L=1 keeps gm/gds near 43, so
+* so W=100 rather than 50 took about 2 ps off the jitter at ff. L=1 keeps gm/gds near 50, so
 * the pair barely loads the outputs.
-* Bulk at VDD rather than at the tail. Auto-zero holds V_SD equal to V_SG, which falls to 0.20 V
-* at fs_125C_1v62, and there the back bias raises gm/gds from 13 to 39. At ss_n40C_1v62 the tail
-* sits near VDD, so the pair is hardly back-biased.
+* Bulk at VDD rather than at the tail. Auto-zero holds V_SD equal to V_SG, which at fs_125C_1v62
+* is 0.29 V with the back bias and 0.15 V without it, for a gm/gds of 35 against 9. At
+* ss_n40C_1v62 the tail sits near VDD, so the pair is hardly back-biased.
 * eight fingers, drains inside, to halve the junction on the outputs
 xinm OUTM RAMP tail VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=8 ad=14.5 as=18.125 pd=102.32 ps=127.9
-xinp OUTP vref_filtered tail VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=8 ad=14.5 as=18.125 pd=102.32 ps=127.9
+xinp OUTP VREF tail VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=8 ad=14.5 as=18.125 pd=102.32 ps=127.9
 
 * diode loads
 * gm/ID 12.6 at 2.5 uA/um with the cross device, as the VREF diode (W=2 L=1 at 5 uA)

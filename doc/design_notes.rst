@@ -164,7 +164,8 @@ A node of the T-switch shorted to its HOLD port
    The node is now ``shunt``.
 
 Jitter estimate of 31 ps from bias noise on VREF
-   With no capacitor on VREF the bias noise dominated. The bias now holds 1 pF on VREF.
+   With no capacitor on VREF the bias noise dominated. The bias then took 1 pF on VREF, which
+   the next entry grows to 8 pF.
 
 Jitter estimate of 27.5 ps at ff_125C_1v98 (row jitter)
    The jitter bench gave 22.8, 18.0 and 27.5 ps at tt_27C_1v80, ss_n40C_1v62 and
@@ -209,6 +210,9 @@ Jitter estimate of 27.5 ps at ff_125C_1v98 (row jitter)
       the gm/ID tables (sizing/lookup.py, pfet_01v8_lvt at L=1) 0.1 uA/um gives a gm/ID of
       15.9 at tt_27C_1v80 and 13.6 at ff_125C_1v98, against 14.2 and 12.0 at 0.2 uA/um. The
       load noise is divided by the pair's gm, so its share falls by about a quarter at ff.
+   4. Attempt 3 without the resistor. The pair's gate goes back to VREF, and the VREF
+      capacitor in the bias grows from 1 to 8 pF, so the diode's 1/gm sets the time
+      constant instead of 1 MOhm.
 
    .. list-table::
       :header-rows: 1
@@ -243,26 +247,67 @@ Jitter estimate of 27.5 ps at ff_125C_1v98 (row jitter)
         - 10.53, 15.36, 7.88
         - 4.18, 3.53, 4.62
         - 100.8, 103.2, 100.1
+      * - attempt 4
+        - 19.1, 16.3, 22.4
+        - 18.8
+        - 10.68, 15.24, 8.26
+        - 4.18, 3.53, 4.62
+        - 100.7, 103.0, 100.0
 
    Attempt 1 meets the row by itself. The noise left at ff_125C_1v98 is that of the
    preamplifier, with the current sources' 11.9 ps as a floor that the comparator cannot
    touch. Attempt 2 was not kept, because 3.4 ps at ff cost 7 to 11 ns of trip delay, which
-   comes straight off the valid-time margin. Attempt 3 is kept. It buys 1.8 ps at ff for
-   0.7 ns of delay, and it raises the preamplifier gain at every corner. The autozero bench
-   at the nine crossings of corners/crossings.toml gives a gain of 3.53 to 4.85 (3.23 to
-   4.57 before) with at least 97.9 degrees of phase margin. The crossed-corner table under
+   comes straight off the valid-time margin. Attempt 3 buys 1.8 ps at ff for 0.7 ns of
+   delay, and it raises the preamplifier gain at every corner. The autozero bench at the
+   nine crossings of corners/crossings.toml gives a gain of 3.53 to 4.85 (3.23 to 4.57
+   before) with at least 97.9 degrees of phase margin. The crossed-corner table under
    Corners is still that of the comparator before this change.
 
-   The poly resistor makes noise in .noise. Its body shows as a thermal term of 3.3 mV of
-   the 25.2 mV at the gain-stage output (attempt 1 at ff_125C_1v98), and the kit has no
-   flicker term for it. The filtered node is not perfectly still over a conversion. When the
-   ramp steps up, the pair's gate charge kicks it by 565 uV, and 63 uV of that has leaked
-   away through the resistor by the trip (comparator bench, tt_27C_1v80, attempt 1). The
-   leak grows with the discharge time, so it shows as a small change of the stretch factor
-   and of the systematic offset rather than as INL. A larger resistor or capacitor shrinks
-   it.
+   Attempt 3 was kept for a while, and attempt 4 replaced it because of the filter's 5 us
+   time constant. When the ramp steps up, the pair's gate charge kicks the filtered node by
+   565 uV, and 63 uV of that has leaked away through the resistor by the trip (comparator
+   bench, tt_27C_1v80, attempt 1). The leak grows with the discharge time, and with
+   conversions every 1 us the node also carries part of each kick into the conversions
+   that follow, which ties one conversion to the ones before it. The model bench's hold
+   estimate at ff_125C_1v98 fell from 9.41 to 6.27 us with attempt 3 (see below). The poly
+   resistor also makes noise of its own, a thermal term of 3.3 mV of the 25.2 mV at the
+   gain-stage output (attempt 1 at ff_125C_1v98), and the kit has no flicker term for it.
 
-   The kept design against the design before it:
+   In attempt 4 the VREF diode's 1/gm and the VREF capacitor set the time constant. The
+   impedance at VREF falls by 3 dB at a time constant of 131, 102 and 168 ns at
+   tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98, and 155 ns at fs_125C_1v62, with the kit's
+   capacitor corner and the pair's gate included, so a kick decays to under 0.3 % within
+   the 1 us of a conversion. The jitter bench at ff_125C_1v98 against the VREF capacitor,
+   with the W=100 pair:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - VREF capacitor pF
+        - 1
+        - 4
+        - 6
+        - 8
+        - 10
+        - 12
+        - 16
+      * - Jitter ps at ff_125C_1v98
+        - 25.8
+        - 23.3
+        - 22.8
+        - 22.4
+        - 22.2
+        - 22.0
+        - 21.8
+
+   The return falls quickly above 8 pF, because the diode's flicker noise lies below its
+   pole, and 10 pF would put the time constant above 200 ns at ff_125C_1v98. The bias
+   holds 8 pF (63.1 um square, 4000 um2 of MIM). Attempt 4 gives up 1.6 ps at ff against
+   attempt 3 and keeps 2.6 ps of margin to the row. At power-up the VREF source's 5 uA
+   takes about 1.2 us to charge the 8 pF, against 0.14 us for 1 pF. No bench covers this,
+   because every bench starts from the operating point.
+
+   The kept design (attempt 4) against the design before attempt 1:
 
    .. list-table::
       :header-rows: 1
@@ -272,47 +317,48 @@ Jitter estimate of 27.5 ps at ff_125C_1v98 (row jitter)
         - ss_n40C_1v62
         - ff_125C_1v98
       * - jitter rms_ps (jitter)
-        - 17.3 (22.8)
-        - 14.8 (18.0)
-        - 20.8 (27.5)
+        - 19.1 (22.8)
+        - 16.3 (18.0)
+        - 22.4 (27.5)
       * - phase_margin_deg (autozero)
-        - 100.8 (101.5)
-        - 103.2 (105.2)
-        - 100.1 (100.8)
+        - 100.7 (101.5)
+        - 103.0 (105.2)
+        - 100.0 (100.8)
       * - preamp_gain (autozero)
         - 4.18 (3.98)
         - 3.53 (3.23)
         - 4.62 (4.35)
       * - trip_delay_ns (comparator)
-        - 10.53 (10.00)
-        - 15.36 (14.88)
-        - 7.88 (7.40)
+        - 10.68 (10.00)
+        - 15.24 (14.88)
+        - 8.26 (7.40)
       * - armed_ua (comparator)
         - 42.15 (42.05)
         - 21.26 (20.08)
-        - 70.92 (70.82)
+        - 70.91 (70.82)
       * - factor (stretch)
-        - 40.118 (40.101)
-        - 39.907 (39.890)
+        - 40.110 (40.101)
+        - 39.900 (39.890)
         - 40.234 (40.217)
       * - inl_ps (stretch)
-        - 2.80 (2.92)
-        - 7.34 (8.0)
-        - 2.37 (2.6)
+        - 3.09 (2.92)
+        - 7.14 (8.0)
+        - 2.93 (2.6)
 
-   Figures in parentheses are those of the design before. The stretch bench's systematic
-   offset moves from -159.9 to -154.5 ps at tt_27C_1v80. The trip delay grows by about
-   0.5 ns at each corner, so the valid time moves from 851 ns to about 851.5 ns at
-   tt_27C_1v80. The comparator draws 0.1 uA more while armed at tt_27C_1v80, within a
-   400 uA row that stands at 179 uA. At ss_n40C_1v62 it draws 1.2 uA more, because the wider
-   pair's lower V_SG leaves the tail, which sits near triode there, more V_SD. No DC current
-   flows in the filter and the bias is unchanged.
+   Figures in parentheses are those of the design before attempt 1. The stretch bench's
+   systematic offset is -146.0 ps at tt_27C_1v80 (-159.9 ps before, -154.5 ps with attempt
+   3). The trip delay grows by 0.4 to 0.9 ns, so the valid time moves from 851 ns to about
+   851.7 ns at tt_27C_1v80. The comparator draws 0.1 uA more while armed at tt_27C_1v80,
+   within a 400 uA row that stands at 179 uA. At ss_n40C_1v62 it draws 1.2 uA more, because
+   the wider pair's lower V_SG leaves the tail, which sits near triode there, more V_SD. The
+   bias draws the same current as before, since only its VREF capacitor changed.
 
-   The mismatch bench (30 samples, tt_27C_1v80) gives a factor sigma over mean of 0.545 %
-   (0.543 % before) and an offset sigma of 12.4 ps (10.4 ps before). The samples show that
-   most of the rise comes from the draw and not from the circuit. The kit's MIM and poly
-   models take random numbers of their own, and the two new devices come ahead of the rest
-   of the comparator in the netlist, so every comparator device after them gets a new draw.
+   The mismatch bench (30 samples, tt_27C_1v80) gives a factor sigma over mean of 0.543 %
+   and an offset sigma of 10.5 ps with attempt 4. The kit's MIM and poly models take random
+   numbers of their own, and the filter of attempts 1 to 3 put two devices ahead of the rest
+   of the comparator in the netlist, so every comparator device after them got a new draw.
+   Attempt 4 adds no device to the comparator, and its 10.5 ps lies close to the 10.3 ps of
+   the W=100 pair alone.
 
    .. list-table::
       :header-rows: 1
@@ -329,36 +375,41 @@ Jitter estimate of 27.5 ps at ff_125C_1v98 (row jitter)
       * - attempt 1, against before
         - 12.1
         - 7.3
-      * - attempt 3 (kept), against attempt 1
+      * - attempt 3, against attempt 1
         - 12.4
         - 1.9
+      * - attempt 4 (kept)
+        - 10.5
+        -
 
    The wider pair moves each sample by about 1 ps and leaves the sigma where it was. With
-   the filter each sample moves by 7 ps, as a new draw of a comparator share of about 5 ps
-   would. A second draw (``--seed 2``) gave 13.0 ps before and 14.9 ps with the kept
-   design. Over the 60 samples that makes 11.8 against 13.7 ps, about one standard error of
-   their difference apart, and both lie under the 16 ps that the plan aims for.
+   the filter each sample moved by 7 ps, as a new draw of a comparator share of about 5 ps
+   would. A second draw (``--seed 2``) gave 13.0 ps before and 14.9 ps with attempt 3. Over
+   the 60 samples that makes 11.8 against 13.7 ps, about one standard error of their
+   difference apart, and both lie under the 16 ps that the plan aims for.
 
-   The model bench gives a model stretch factor error of 0.052, 0.158 and 0.066 % at
-   tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98 (0.033, 0.13 and 0.055 % before). Its hold
-   estimate at ff_125C_1v98 falls from 9.41 to 6.27 us (``model_hold_us``), because the
-   trip-level drift of its comparator run grows from -19.2 to -99.5 uV/us. That run reads
-   the drift from two falling ramps that cross the auto-zero level 400 and 800 ns after
-   AZ_INV opens, so the longer ramp also spends longer above V0, and the filter's leak after
-   the kick grows with that time. In a conversion this leak follows T and lands in the
-   stretch factor, which the transistor runs above include. It is not a drift with armed
-   time. A copy of the comparator bench with the lift 2 us later than usual gives the same
-   trip offset within 0.2 uV at ff_125C_1v98, before and after the change. The hold bench was not run
-   again, and the model's drift term now overstates the armed drift of the kept design.
+   The model bench at ff_125C_1v98 gives a model stretch factor of 40.214 against 40.236
+   from the transistors, an error of 0.056 % (0.055 % before, 0.066 % with attempt 3). With
+   attempt 3 it gave 0.052 and 0.158 % at tt_27C_1v80 and ss_n40C_1v62 (0.033 and 0.13 %
+   before). Its hold estimate at ff_125C_1v98 (``model_hold_us``) is 9.41 us before, 6.27 us
+   with attempt 3 and 5.58 us with attempt 4, because the trip-level drift of its
+   comparator run grows from -19.2 to -99.5 and -129.7 uV/us. That run reads the drift from
+   two falling ramps that cross the auto-zero level 400 and 800 ns after AZ_INV opens, and
+   the longer ramp is also lifted higher. VREF follows the ramp's swing through the pair's
+   gate, and with attempt 4 it settles with a time constant of 168 ns at ff. In the
+   comparator bench at ff_125C_1v98 the lift kicks VREF up by 551 uV, and at the trip it
+   sits 191 uV below its armed level. The two ramps leave VREF different errors at their
+   crossings, and the bench reads the difference as drift. In a conversion this error
+   follows T and lands in the stretch factor and INL, which the stretch bench includes. It
+   is not a drift with armed time. A copy of the comparator bench with the lift 2 us later
+   than usual gives the same trip offset within 0.1 uV at ff_125C_1v98 with attempt 4, as
+   it did within 0.2 uV before and with attempt 3. The model's drift term therefore
+   overstates the armed drift.
 
-   A filter with a short time constant avoids the leak. With the W=100 pair, the VREF
-   capacitor of the bias grown from 1 to 4 pF gave 23.3 ps at ff_125C_1v98 and 8 pF gave
-   22.4 ps (jitter bench, no resistor), against 20.8 ps with the kept filter. That design
-   was not carried through the other benches.
-
-   The planted fault preamp_outputs_swapped still applies to the new comparator, and under
-   it the autozero bench finds no crossover at any of the three locked corners, so the row
-   autozero_stability still fails, as it did before.
+   The planted fault preamp_outputs_swapped still applies to the comparator of attempt 4
+   (``patch -p1 --dry-run``). Under it with attempt 3 the autozero bench found no crossover
+   at any of the three locked corners, so the row autozero_stability still fails, as it did
+   before.
 
 Whole circuit
 -------------
