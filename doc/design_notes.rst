@@ -404,12 +404,13 @@ Jitter estimate of 27.5 ps at ff_125C_1v98 (row jitter)
    is not a drift with armed time. A copy of the comparator bench with the lift 2 us later
    than usual gives the same trip offset within 0.1 uV at ff_125C_1v98 with attempt 4, as
    it did within 0.2 uV before and with attempt 3. The model's drift term therefore
-   overstates the armed drift.
+   overstates the armed drift. The hold bench at ff_125C_1v98 agrees. With attempt 4 it
+   gives +108.9 ps at the 9.4 us hold limit without a refresh, -172.3 ps with one and
+   -253.2 ps for the first conversion, against +109.0, -172.6 and -253.4 ps before.
 
    The planted fault preamp_outputs_swapped still applies to the comparator of attempt 4
-   (``patch -p1 --dry-run``). Under it with attempt 3 the autozero bench found no crossover
-   at any of the three locked corners, so the row autozero_stability still fails, as it did
-   before.
+   (``patch -p1 --dry-run``). Under it the autozero bench finds no crossover at any of the
+   three locked corners, so the row autozero_stability still fails, as it did before.
 
 Whole circuit
 -------------
