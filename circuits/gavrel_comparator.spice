@@ -9,13 +9,15 @@
 xtail tail VBT VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * input pair
-* gm/ID 14 at 0.2 uA/um; L=1 keeps gm/gds near 45 so the pair barely loads the outputs
-* Bulk at VDD rather than at the tail. Auto-zero holds V_SD equal to V_SG, which falls to 0.20 V
-* at fs_125C_1v62, and there the back bias raises gm/gds from 13 to 39. At ss_n40C_1v62 the tail
-* sits near VDD, so the pair is hardly back-biased.
-* four fingers, drains inside, to halve the junction on the outputs
-xinm OUTM RAMP tail VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=4 ad=7.25 as=10.875 pd=51.16 ps=76.74
-xinp OUTP VREF tail VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=4 ad=7.25 as=10.875 pd=51.16 ps=76.74
+* gm/ID 16 at 0.1 uA/um (13.6 at ff_125C_1v98). The load noise is divided by the pair's gm,
+* so W=100 rather than 50 took about 2 ps off the jitter at ff. L=1 keeps gm/gds near 50, so
+* the pair barely loads the outputs.
+* Bulk at VDD rather than at the tail. Auto-zero holds V_SD equal to V_SG, which at fs_125C_1v62
+* is 0.29 V with the back bias and 0.15 V without it, for a gm/gds of 35 against 9. At
+* ss_n40C_1v62 the tail sits near VDD, so the pair is hardly back-biased.
+* eight fingers, drains inside, to halve the junction on the outputs
+xinm OUTM RAMP tail VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=8 ad=14.5 as=18.125 pd=102.32 ps=127.9
+xinp OUTP VREF tail VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=8 ad=14.5 as=18.125 pd=102.32 ps=127.9
 
 * diode loads
 * gm/ID 12.6 at 2.5 uA/um with the cross device, as the VREF diode (W=2 L=1 at 5 uA)
