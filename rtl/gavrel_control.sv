@@ -5,7 +5,9 @@
 // VALID and starts the auto-zero, while the sink itself stops at the comparator's own edge.
 // The auto-zero ends at a fixed count from the charge end,
 // whatever the trip time, and after reset or a refresh a few warm-up conversions of 15 ns
-// run before READY, so that every conversion follows the same history.
+// run before READY, so that every conversion follows the same history. A refresh is taken
+// by one register while armed and acted on one edge later, so that all registers agree
+// on a hit that races it.
 
 `timescale 1ns / 1ps
 module gavrel_control #(
@@ -14,7 +16,7 @@ module gavrel_control #(
     parameter int TimeoutCount = 88,
     parameter int AutozeroCycles = 8,
     parameter int AutozeroEnd = 97,
-    parameter int TimeoutAutozeroEnd = 110,
+    parameter int TimeoutAutozeroEnd = 170,
     parameter int WarmupConversions = 1
 ) (
     input  logic                clk,
@@ -57,6 +59,7 @@ module gavrel_control #(
   logic hit_clear_n;
   logic sinking, trip_enabled, trip_seen, trip_clear_n;
   logic stop;
+  logic ready_register, refresh_taken;
 
   // Hit flip-flop
   // Clocked by the hit so that the start of the charge is never quantised. Its clear comes
@@ -132,6 +135,18 @@ module gavrel_control #(
     else trip_enabled <= sinking && count >= CountBits'(IgnoreEdges - 1);
   end
 
+  // Refresh decision
+  // refresh_taken is the only register that reads refresh against the hit flip-flop, which a
+  // hit sets at any time, so a hit near the refresh edge cannot split the decision between
+  // registers. It holds until the edge after ready_register has fallen, so that only one
+  // input of the AND moves at any edge and READY cannot glitch.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) refresh_taken <= 1'b0;
+    else refresh_taken <= ready_register && (refresh_taken || (refresh && !hit_seen));
+  end
+
+  assign ready = ready_register && !refresh_taken;
+
   // Sequence
   // count runs from the charge-end edge through the discharge and the auto-zero, so READY
   // comes at the same edge for every interval.
@@ -150,7 +165,7 @@ module gavrel_control #(
       sinking <= 1'b0;
       az_pre <= 1'b1;
       az_inv <= 1'b1;
-      ready <= 1'b0;
+      ready_register <= 1'b0;
     end else begin
       case (state)
         Autozero: begin
@@ -165,7 +180,7 @@ module gavrel_control #(
               warmup_window <= 1'b1;
               state <= WarmupCharge;
             end else begin
-              ready <= 1'b1;
+              ready_register <= 1'b1;
               armed <= 1'b1;
               state <= Armed;
             end
@@ -180,16 +195,17 @@ module gavrel_control #(
           if (first_edge && hit_seen) begin
             armed <= 1'b0;
             sinking <= 1'b1;
-            ready <= 1'b0;
+            ready_register <= 1'b0;
             valid <= 1'b0;
             overflow <= 1'b0;
             warmup <= 1'b0;
             count <= '0;
             state <= Discharging;
-          end else if (refresh && !hit_seen) begin
-            // The warm-ups' own auto-zero is the refresh.
+          end else if (refresh_taken) begin
+            // A conversion wins over a refresh taken at the edge before, because its hit was
+            // sampled while READY was high. The warm-ups' own auto-zero is the refresh.
             armed <= 1'b0;
-            ready <= 1'b0;
+            ready_register <= 1'b0;
             count <= '0;
             if (WarmupConversions > 0) begin
               warmups_left <= WarmupBits'(WarmupConversions - 1);
@@ -245,7 +261,7 @@ module gavrel_control #(
               state <= WarmupCharge;
             end else begin
               warmup <= 1'b0;
-              ready <= 1'b1;
+              ready_register <= 1'b1;
               armed <= 1'b1;
               state <= Armed;
             end

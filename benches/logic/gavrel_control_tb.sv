@@ -16,12 +16,15 @@ module gavrel_control_tb #(
   localparam int TimeoutCount = 88;
   localparam int AutozeroCycles = 8;
   localparam int AutozeroEnd = 97;
-  localparam int TimeoutAutozeroEnd = 110;
+  localparam int TimeoutAutozeroEnd = 170;
   localparam int WarmupConversions = 1;
   localparam real WarmupChargeNs = 15.0;
   localparam real EdgeGuardNs = 0.05;
   localparam real ValidLimitNs = 900.0;
   localparam real ReadyLimitNs = 1000.0;
+  localparam real ChargeLimitNs = 25.0;
+  localparam real ReadyLowLimitNs = 1800.0;
+  localparam real RefreshRaceStepNs = 0.25;
 
   typedef enum int {
     Sweep,
@@ -33,6 +36,7 @@ module gavrel_control_tb #(
     TripStop,
     NoTrip,
     Refresh,
+    RefreshRace,
     ResetMidway,
     ReadyEdge,
     WarmupReset,
@@ -71,6 +75,7 @@ module gavrel_control_tb #(
       TripStop: return "trip_stop";
       NoTrip: return "no_trip";
       Refresh: return "refresh";
+      RefreshRace: return "refresh_race";
       ResetMidway: return "reset_midway";
       ReadyEdge: return "ready_edge";
       WarmupReset: return "warmup_reset";
@@ -207,6 +212,60 @@ module gavrel_control_tb #(
   always @(negedge az_pre) az_pre_fell_at = $realtime;
   always @(negedge az_inv) az_inv_fell_at = $realtime;
 
+  // Whole-run limits
+  // CHARGE may never stay high past the longest interval, and READY may stay low outside
+  // reset only for a time-out and its long auto-zero, after a refresh's warm-up at most.
+  real charge_high_since = -1.0, ready_low_since = -1.0;
+  real longest_charge_ns = 0.0, longest_ready_low_ns = 0.0;
+  bit charge_reported, ready_reported;
+
+  always @(posedge charge) begin
+    charge_high_since = $realtime;
+    charge_reported = 1'b0;
+  end
+  always @(negedge charge) begin
+    if (charge_high_since >= 0.0 && !charge_reported) begin
+      check($realtime - charge_high_since <= ChargeLimitNs, $sformatf(
+            "CHARGE high for %.3f ns, expected at most 25 ns", $realtime - charge_high_since));
+      if ($realtime - charge_high_since > longest_charge_ns)
+        longest_charge_ns = $realtime - charge_high_since;
+    end
+    charge_high_since = -1.0;
+  end
+
+  always @(negedge ready) begin
+    ready_low_since = rst_n === 1'b1 ? $realtime : -1.0;
+    ready_reported = 1'b0;
+  end
+  always @(negedge rst_n) ready_low_since = -1.0;
+  always @(posedge ready) begin
+    if (ready_low_since >= 0.0 && !ready_reported) begin
+      check($realtime - ready_low_since <= ReadyLowLimitNs, $sformatf(
+            "READY low for %.3f ns outside reset, expected at most 1800 ns",
+            $realtime - ready_low_since));
+      if ($realtime - ready_low_since > longest_ready_low_ns)
+        longest_ready_low_ns = $realtime - ready_low_since;
+    end
+    ready_low_since = -1.0;
+  end
+
+  // A stuck line never gives the edge that ends it, so it is also reported as it passes
+  // its limit.
+  always @(posedge clk) begin
+    if (charge === 1'b1 && charge_high_since >= 0.0 && !charge_reported &&
+        $realtime - charge_high_since > ChargeLimitNs) begin
+      charge_reported = 1'b1;
+      check(1'b0, $sformatf("CHARGE high since %.3f ns, expected at most 25 ns",
+                            charge_high_since));
+    end
+    if (ready_low_since >= 0.0 && !ready_reported &&
+        $realtime - ready_low_since > ReadyLowLimitNs) begin
+      ready_reported = 1'b1;
+      check(1'b0, $sformatf("READY low since %.3f ns outside reset, expected at most 1800 ns",
+                            ready_low_since));
+    end
+  end
+
   task automatic clear_record();
     charge_rises = 0;
     charge_falls = 0;
@@ -236,7 +295,8 @@ module gavrel_control_tb #(
   real hold_past_ready = 0.0;
   bit valid_limit = 1'b1;
   bit hit_in_charge, hit_in_discharge, hit_in_autozero, hit_over_ready;
-  bit refresh_in_charge, refresh_in_discharge, refresh_in_autozero;
+  bit refresh_in_charge, refresh_in_discharge, refresh_in_autozero, refresh_at_first_edge;
+  int refreshes_taken;
 
   task automatic pulse_hit(input real delay_ns, input real width_ns);
     if (delay_ns > 0.0) #(delay_ns) hit = 1'b1;
@@ -256,7 +316,7 @@ module gavrel_control_tb #(
   // where the count is j, so code = j and VALID rises at D(j + 1). With no stop the count
   // reaches 88 at D(89), which gives OVERFLOW and code 127. A trip seen before count 4 is
   // taken as stale, so it also ends in OVERFLOW. Whatever the trip, AZ_PRE falls at D(96)
-  // and READY rises at D(97), or at D(109) and D(110) after a time-out.
+  // and READY rises at D(97), or at D(169) and D(170) after a time-out.
   function automatic int expected_code(input real interval_ns);
     return int'($floor((stretch_factor * interval_ns + offset_ns) / PeriodNs)) + 1;
   endfunction
@@ -352,6 +412,11 @@ module gavrel_control_tb #(
       if (refresh_in_charge) pulse_refresh(discharge_at - $realtime - 13.0, 6.0);
       if (refresh_in_discharge) pulse_refresh(discharge_at - $realtime + 100.0, 10.0);
       if (refresh_in_autozero) pulse_refresh(valid_at - $realtime + 22.0, 10.0);
+      if (refresh_at_first_edge) pulse_refresh(discharge_at - $realtime - 2 * PeriodNs + 3.0, PeriodNs);
+      if (refresh_at_first_edge) begin
+        #(hit_at - $realtime - 0.001);
+        check(ready === 1'b1, $sformatf("READY %b just before the hit, expected 1", ready));
+      end
       if (trip_chatter && !expect_overflow) trip_dip(valid_at - $realtime - PeriodNs + 1.0, 1.0);
       if (trip_chatter) begin
         trip_pulse(valid_at - $realtime + 2.0, 3.0);
@@ -383,6 +448,7 @@ module gavrel_control_tb #(
                                           expect_code, interval));
     check(overflow === expect_overflow, $sformatf("OVERFLOW %b, expected %b", overflow,
                                                   expect_overflow));
+    if (refresh_at_first_edge && near(ready_fell_at, discharge_at - PeriodNs)) refreshes_taken++;
     check(ready_falls == 1 && ready_rises == 1 && near(ready_rose_at, ready_at) &&
           near(az_inv_fell_at, ready_at) && near(az_pre_fell_at, ready_at - PeriodNs), $sformatf(
           "READY fell %0d and rose %0d times, last rise at %.3f ns, AZ_PRE fell at %.3f ns and AZ_INV at %.3f ns, expected READY once at %.3f ns",
@@ -501,9 +567,9 @@ module gavrel_control_tb #(
   endtask
 
   // Refresh while armed
-  // The accepted refresh drops READY at its edge, which starts the first warm-up.
+  // The edge that takes the refresh drops READY, and the next edge starts the first warm-up.
   task automatic refresh_armed(input bit with_hits);
-    real start_at;
+    real start_at, taken_at;
     logic [6:0] code_before;
     logic valid_before, overflow_before;
 
@@ -514,13 +580,14 @@ module gavrel_control_tb #(
     valid_before = valid;
     overflow_before = overflow;
     check(ready === 1'b1, "READY low before the refresh, expected high");
-    start_at = $realtime + PeriodNs;
+    taken_at = $realtime + PeriodNs;
+    start_at = taken_at + PeriodNs;
     if (with_hits) hits_in_warmups(start_at);
     pulse_refresh(3.0, 10.0);
     #(warmup_ready_at(start_at) - $realtime - 1.0);
-    check(ready_falls == 1 && near(ready_fell_at, start_at) && ready === 1'b0, $sformatf(
+    check(ready_falls == 1 && near(ready_fell_at, taken_at) && ready === 1'b0, $sformatf(
           "READY fell %0d times, last at %.3f ns, READY %b 1 ns before the end of the warm-ups, expected to fall once at %.3f ns",
-          ready_falls, ready_fell_at, ready, start_at));
+          ready_falls, ready_fell_at, ready, taken_at));
     #(PeriodNs + 1.0);
     check_warmups(start_at, code_before, valid_before, overflow_before);
     wait (hit === 1'b0);
@@ -725,6 +792,22 @@ module gavrel_control_tb #(
     refresh_in_autozero = 1'b0;
     convert(15000);
 
+    // Hits from 5 ns before the edge that samples a refresh up to that edge, which is their
+    // first counted edge. Each must be converted whether or not the refresh is taken.
+    // The RTL has no clock-to-output delay, so only the hit in the time step of the edge can
+    // race the refresh. Icarus applies it ahead of the clock, so hit_sampled takes it while
+    // refresh_taken still reads hit_seen low, and the case checks that this happened.
+    start_case(RefreshRace);
+    refresh_at_first_edge = 1'b1;
+    refreshes_taken = 0;
+    for (int step = int'(5.0 / RefreshRaceStepNs); step >= 0; step--) begin
+      interval_ps = 10000 + int'(step * RefreshRaceStepNs * 1000.0);
+      if (clear_of_edges(interval_ps)) convert(interval_ps);
+    end
+    refresh_at_first_edge = 1'b0;
+    check(refreshes_taken > 0, "the refresh was taken with none of the hits, expected with the hit at the edge");
+    convert(15000);
+
     // Reset during the charge, the discharge and the auto-zero
     start_case(ResetMidway);
     reset_midway(10.0);
@@ -752,6 +835,8 @@ module gavrel_control_tb #(
                case_checks[index], case_failures[index]);
     $display("longest hit to VALID %.3f ns and hit to READY %.3f ns of a conversion in range",
              worst_valid_ns, worst_ready_ns);
+    $display("longest CHARGE pulse %.3f ns and READY low %.3f ns outside reset",
+             longest_charge_ns, longest_ready_low_ns);
     $display("logic_summary checks=%0d failures=%0d", checks, failures);
     $finish;
   end
