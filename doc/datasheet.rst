@@ -68,17 +68,26 @@ and the ramp then rests at the comparator's own trip point.
 A hit raises CHARGE at once, through a flip-flop clocked by the hit. The second clock edge
 after the hit ends the charge and starts the discharge. The control counts clock edges
 from that edge until the synchronised trip, and one edge later it sets CODE and VALID and
-starts the next auto-zero. The count runs on through the auto-zero, which ends at count 95
-whatever the trip: AZ_PRE opens at count 94, and AZ_INV opens and READY rises at count 95,
-T + 950 ns after the hit. The ramp-side source node therefore drifts for the same time
+starts the next auto-zero. The count runs on through the auto-zero, which ends at count 97
+whatever the trip: AZ_PRE opens at count 96, and AZ_INV opens and READY rises at count 97,
+T + 970 ns after the hit. The ramp-side source node therefore drifts for the same time
 before every auto-zero ends, and the result does not depend on the previous interval.
 
-After reset and after an accepted REFRESH, READY waits for two warm-up conversions. Each
-is an internal 15 ns charge, from a falling clock edge to the second rising edge after it,
-then the discharge to the trip and the auto-zero to count 95, 970 ns in all. Warm-ups set
-no VALID and leave CODE and OVERFLOW as they were, and HIT is ignored until READY. READY
-rises at the 202nd rising clock edge after the reset is released, and 1940 ns after the
-edge that takes a refresh. In steady operation the code follows
+After reset and after an accepted REFRESH, READY waits for one warm-up conversion. It is
+an internal 15 ns charge, from a falling clock edge to the second rising edge after it,
+then the discharge to the trip and the auto-zero to count 97, 990 ns in all. The warm-up
+sets no VALID and leaves CODE and OVERFLOW as they were, and HIT is ignored until READY.
+READY rises at the 107th rising clock edge after the reset is released.
+
+REFRESH is read only while READY is high. READY falls just after the clock edge that
+takes a refresh, the warm-up starts at the next edge, and READY rises 1000 ns after the
+edge that took it. A hit whose first counted edge is that edge, for example one 0.5 ns
+before it, is converted as usual and the refresh is dropped. A hit after that edge is
+not converted, even while READY is still falling. It raises CHARGE until the next edge,
+and the warm-up then removes that charge, through a time-out if needed, so READY can
+come as late as 1730 ns after the edge.
+
+In steady operation the code follows
 
    CODE = floor(4 T / 1 ns + c)
 
@@ -114,8 +123,8 @@ Timing
      - 9.4 us
      - model bench, checked by the hold bench
    * - READY after a conversion with no trip
-     - 981 ns after the hit
-     - ``make recovery``, three locked corners
+     - T + 1700 ns after the hit
+     - logic bench, case no_trip
 
 By the definition of T, a hit exactly at a clock edge belongs to the interval that ends
 20 ns later. The aperture
@@ -137,10 +146,10 @@ only in a cycle in which no hit is due.
 
 With no trip (a comparator fault) the control times out at 88 counts and sets OVERFLOW
 and CODE = 127. TRIP says nothing about the ramp while the inverter stage is shorted, so
-the auto-zero then runs to count 110, long enough for the ramp to slew back from its
-undershoot. READY returns T + 1100 ns after the hit, and a hit 1 us after the one that
-timed out is not taken, which READY low marks. A hit still high when READY returns is
-ignored until it falls and rises again.
+the auto-zero then runs to count 170, long enough for the ramp to settle back from its
+undershoot. READY returns T + 1700 ns after the hit, so a hit 1 us after the one that
+timed out is not taken, which READY low marks, and a hit 2 us after it is. A hit still
+high when READY returns is ignored until it falls and rises again.
 
 Specification
 -------------

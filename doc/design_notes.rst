@@ -702,13 +702,38 @@ Each conversion remembered the previous interval (review finding 26)
    leaves CODE, VALID and OVERFLOW alone, and hits during it are ignored. The attempts and
    their figures are under Conversion memory.
 
-   After a time-out the auto-zero ends at count 110 instead, because TRIP says nothing
-   about the ramp while the inverter stage is shorted and the ramp needs about 100 ns to
-   slew back. READY then comes T + 1100 ns after the hit, so the hit 1 us later is lost,
-   which READY low marks (finding 31). The logic bench checks the new edges (cases
-   ready_time, no_trip, refresh, warmup_reset and warmup_hits). Every whole-circuit deck
-   places its first hit after the warm-up, which ends about 1065 ns after the reset is
-   released.
+   After a time-out the auto-zero ends at count 170 instead, because TRIP says nothing
+   about the ramp while the inverter stage is shorted and the ramp must slew back from its
+   undershoot (finding 31). READY then comes T + 1700 ns after the hit, so the hit 1 us
+   later is lost, which READY low marks, and the hit 2 us later is taken. The logic bench
+   checks the new edges (cases ready_time, no_trip, refresh, warmup_reset and
+   warmup_hits). Every whole-circuit deck places its first hit after the warm-up, which
+   ends about 1065 ns after the reset is released.
+
+The first auto-zero end after a time-out left the ramp 26 mV short (recovery bench)
+   At ss_n40C_1v62 the ramp was still 26 mV under its start level at count 110, and the
+   conversion after a time-out read code 40 against 43, because in this large-signal
+   recovery the ramp settles with a time constant of about 115 ns. The auto-zero after a
+   time-out now ends at count 170, so READY comes T + 1700 ns after the hit.
+
+A hit a few ns before a refresh edge could leave CHARGE stuck high (review R6)
+   Every register that the refresh moves (state, armed and READY, count, warmup_window and
+   the auto-zero lines) decoded ``refresh && !hit_seen`` through paths of 2.45 to 4.37 ns
+   at the slow corner, while the hit sets hit_seen at any time, so for a hit 2.9 to 4.4 ns
+   before the edge they disagreed. The state could stay Armed while warmup_window took the
+   refresh, which held CHARGE high until another refresh or reset. Now one register,
+   refresh_taken, samples the refresh, and the sequence acts on it one edge later, so the
+   warm-up starts one edge later than before and READY rises 1000 ns after the refresh edge.
+
+A hit just before a refresh edge was lost although READY was high (review R5)
+   For a hit from about 0.9 ns before the refresh edge, hit_seen was still low there, so
+   the edge dropped armed and cleared the hit flip-flop although the hit's first edge had
+   been sampled. READY now falls from refresh_taken (READY = ready_register &&
+   !refresh_taken, with refresh_taken cleared only after ready_register, so it cannot
+   glitch), armed stays high to the next edge, and there a conversion whose first edge was
+   sampled wins over the refresh. The logic bench sweeps hits up to 5 ns before the refresh
+   edge (case refresh_race), but its RTL has no clock-to-output delay, so only the hit in
+   the time step of the edge races the refresh.
 
 Conversion memory
 -----------------

@@ -356,6 +356,6 @@ no part in either. Findings 27 to 29 belong to the second channel, which is not 
        slews at about 1.7 mV/ns, cannot bring it back within eight cycles, so the next
        conversion read 2 to 6 LSB off.
      - minor, a fault case
-     - The auto-zero after a time-out runs to count 110, so READY comes T + 1100 ns after
+     - The auto-zero after a time-out runs to count 170, so READY comes T + 1700 ns after
        the hit and the hit 1 us later is not taken, which READY low shows.
      - Covered: the logic bench's case no_trip and ``make recovery``.
