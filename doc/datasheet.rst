@@ -79,13 +79,14 @@ then the discharge to the trip and the auto-zero to count 97, 990 ns in all. The
 sets no VALID and leaves CODE and OVERFLOW as they were, and HIT is ignored until READY.
 READY rises at the 107th rising clock edge after the reset is released.
 
-REFRESH is read only while READY is high. READY falls just after the clock edge that
-takes a refresh, the warm-up starts at the next edge, and READY rises 1000 ns after the
-edge that took it. A hit whose first counted edge is that edge, for example one 0.5 ns
-before it, is converted as usual and the refresh is dropped. A hit after that edge is
-not converted, even while READY is still falling. It raises CHARGE until the next edge,
-and the warm-up then removes that charge, through a time-out if needed, so READY can
-come as late as 1730 ns after the edge.
+REFRESH is read only while READY is high. READY falls at most 2.4 ns after the clock edge
+that takes a refresh (OpenSTA on the routed netlist at ss_n40C_1v60), the warm-up starts
+at the next edge, and READY rises 1000 ns after the edge that took the refresh. A hit
+whose first counted edge is that edge, for example one 0.5 ns before it, is converted as
+usual and the refresh is dropped. A hit after that edge is not converted, even while
+READY is still falling. It raises CHARGE until the next edge, and the warm-up then
+removes that charge, through a time-out if needed, so READY can come as late as 1730 ns
+after the edge.
 
 In steady operation the code follows
 
