@@ -111,48 +111,87 @@ Timing
      - Value
      - Source
    * - hit to VALID, T up to 19.95 ns
-     - 851 ns at most
+     - @VALID@ ns at most
      - convert bench, three locked corners
    * - hit to READY
-     - 931 ns at most
+     - T + 970 ns, @READY@ ns at most
      - convert bench, three locked corners
+   * - reset released to READY
+     - 107 clock periods
+     - logic bench, case warmup_reset
+   * - refresh edge to READY
+     - 1000 ns
+     - logic bench, case refresh
+   * - READY after a conversion with no trip
+     - T + 1700 ns after the hit
+     - ``make recovery``, three locked corners (1711 ns at T = 10.05 ns)
    * - decision point of the first counted edge
-     - 10 to 40 ps after the clock edge at the ports
+     - @SWEEP@
      - ``make aperture-sweep``, routed front end
    * - low time of HIT before each hit
      - at least 10 ns (one clock edge)
      - design review finding 24
    * - hold while armed for half an LSB, ff_125C_1v98
-     - 9.4 us
-     - model bench, checked by the hold bench
-   * - READY after a conversion with no trip
-     - T + 1700 ns after the hit
-     - logic bench, case no_trip
+     - @HOLD@ us
+     - model bench; the hold bench checks 9.4 us
 
 By the definition of T, a hit exactly at a clock edge belongs to the interval that ends
-20 ns later. The aperture
-bench counts the right edges for hits 0.05 and 0.9 ns before and after an edge at the
-three locked corners. ``make aperture-sweep`` places the decision 10 to 20 ps after the
-edge at tt_27C_1v80 and ff_125C_1v98 and 30 to 40 ps after it at ss_n40C_1v62. Every hit
-from the edge up to that point is taken at the edge it follows and reads one clock period
-short.
+20 ns later. The aperture bench counts the right edges for hits 0.05 and 0.9 ns before and
+after an edge at the three locked corners. @SWEEPTEXT@ Every hit from the edge up to that
+point is taken at the edge it follows and reads one clock period short.
 
 While armed, leakage onto C_R and the drift of the comparator's trip level move the
-result. The model bench puts half an LSB at 9.4 us armed at ff_125C_1v98, and the hold
-bench gives +109.0 ps for a hit at that limit. A refresh does not extend that time in this
-design. With a refresh 50 ns before the hit the result reads 172.6 ps short, because the
-auto-zero removes the charge that the idle ramp-side source node has released since the
-last charge. For the same reason the first conversion after reset, like any conversion
-whose auto-zero follows a long idle, reads about 1.37 LSB low at tt_27C_1v80 (hold bench,
--342.3 ps). Both cases stand in ``signoff/pending``. The controller should issue REFRESH
-only in a cycle in which no hit is due.
+result. @HOLDTEXT@ A refresh restarts the auto-zero through a warm-up, and with a refresh
+whose warm-up ends 50 ns before a hit at 9.4 us the result moves by -3.5 ps (hold bench,
+ff_125C_1v98). The controller should issue REFRESH only in a cycle in which no hit is due.
 
 With no trip (a comparator fault) the control times out at 88 counts and sets OVERFLOW
 and CODE = 127. TRIP says nothing about the ramp while the inverter stage is shorted, so
 the auto-zero then runs to count 170, long enough for the ramp to settle back from its
 undershoot. READY returns T + 1700 ns after the hit, so a hit 1 us after the one that
-timed out is not taken, which READY low marks, and a hit 2 us after it is. A hit still
-high when READY returns is ignored until it falls and rises again.
+timed out is not taken, which READY low marks, and a hit 2 us after it is. ``make
+recovery`` reads codes 42, 43 and 42 for the hit 2 us after a time-out at tt_27C_1v80,
+ss_n40C_1v62 and ff_125C_1v98, the same as for the hit 1 us after that. A hit still high
+when READY returns is ignored until it falls and rises again.
+
+Conversion memory
+-----------------
+
+Every conversion follows the same history: the auto-zero ends at the same count after the
+charge end, and a warm-up conversion follows reset and refresh. What a conversion still
+carries from the one before is the table below, from ``make memory``: the input-referred
+shift of a T = 15 ns conversion against one that follows another 15 ns conversion, each
+hit 15 ns after its READY.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Case
+     - tt_27C_1v80
+     - ss_n40C_1v62
+     - ff_125C_1v98
+   * - first conversion after reset
+     - -1.0 ps
+     - +0.5 ps
+     - +0.8 ps
+   * - after a 10.05 ns conversion
+     - +8.4 ps
+     - +7.5 ps
+     - +8.3 ps
+   * - after a 19.95 ns conversion
+     - -13.4 ps
+     - -10.3 ps
+     - -15.8 ps
+   * - after a refresh
+     - -2.0 ps
+     - 0.0 ps
+     - 0.0 ps
+
+The shift after a long interval misses the 10 ps that the design aims at, and stands in
+``signoff/pending``. It is about -2 ps per ns of the previous interval, so over random
+intervals from 10 to 20 ns it adds about 6 ps rms. The model carries it as its memory term
+(model bench, @MEMTERM@ ps per ns at tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98).
 
 Specification
 -------------

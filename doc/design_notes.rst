@@ -1024,7 +1024,14 @@ A conversion after a 19.95 ns one still reads about 12.5 ps low (prev_long)
       ff_125C_1v98, first +1.7, +2.1 and +5.6 ps, prev_short +7.8, +9.1 and +7.0 ps,
       prev_long -12.6, -12.6 and -12.4 ps and refresh +0.2, +0.9 and +2.1 ps. Kept.
 
-   prev_long misses the 10 ps aim by about 2.5 ps at every locked corner and stands in
+   The final design adds the comparator's W=100 input pair and 8 pF VREF capacitor
+   (Comparator above) and the refresh taken by one register, and the bench now places
+   every measured hit 15 ns after its READY (review R7). On it ``make memory`` gives, at
+   tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98, first -1.0, +0.5 and +0.8 ps, prev_short
+   +8.4, +7.5 and +8.3 ps, prev_long -13.4, -10.3 and -15.8 ps and refresh -2.0, 0.0 and
+   0.0 ps.
+
+   prev_long misses the 10 ps aim by 0.3 to 5.8 ps at every locked corner and stands in
    signoff/pending. What is left is ramp_source's capacitive share of the ramp's fall,
    which is linear in T_prev (about -2 ps per ns), and the model carries it as its memory
    term. Resetting ramp_source at a fixed time to a level where the ramp cascode is off
@@ -1049,8 +1056,8 @@ First conversion after reset about 1.37 LSB low (first_code)
    low-impedance clamp of ramp_source while it is idle would leak into RAMP through the
    300 um cascode, which has a V_SG of 0.24 V at a ramp peak of 1.0 V. A precharge pulse in
    the auto-zero puts several hundred fC on C_R, and the preamplifier loop slews at about
-   1.7 mV/ns, too slowly to remove it within the eight auto-zero cycles. No fix is built,
-   and the case stays in signoff/pending.
+   1.7 mV/ns, too slowly to remove it within the eight auto-zero cycles. The case is now
+   met by the warm-up after reset and the fixed auto-zero end (Conversion memory above).
 
 Hold limit while armed at ff_125C_1v98, and the refresh (hold_refresh)
    The model bench's leakage terms (leakage onto C_R and the drift of the trip level) move
@@ -1058,8 +1065,14 @@ Hold limit while armed at ff_125C_1v98, and the refresh (hold_refresh)
    half an LSB (``model_hold_us``). The hold bench at that limit gives +109.0 ps without a
    refresh. With a refresh 50 ns before the hit it gives -172.6 ps (-175.5 ps at
    tt_27C_1v80), because the refresh's auto-zero removes what ramp_source has released
-   since the last charge (first_code above). A refresh therefore does not extend the hold
-   in this design, and the case stands in signoff/pending.
+   since the last charge (first_code above).
+
+   With the fixed auto-zero end, the warm-up after a refresh and the comparator's W=100
+   pair and 8 pF VREF capacitor, the hold bench (``make hold``) gives +112.7 ps at 9.4 us
+   without a refresh and -3.5 ps with a refresh whose warm-up ends 50 ns before the hit, at
+   ff_125C_1v98. The case is met. The first conversion from the operating point, with no
+   warm-up, reads -268.0 ps there, which is what the warm-up takes away. The bench's
+   sources keep the control's timing (auto-zero end 960 and 970 ns after the charge end).
 
    The first hold benches gave 123.7 ps at 6.5 us and 154.5 ps at 9 us. The refresh pulses
    then shared a PWL source with the first auto-zero, and for the 20 ns reference run their

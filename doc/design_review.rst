@@ -359,3 +359,51 @@ no part in either. Findings 27 to 29 belong to the second channel, which is not 
      - The auto-zero after a time-out runs to count 170, so READY comes T + 1700 ns after
        the hit and the hit 1 us later is not taken, which READY low shows.
      - Covered: the logic bench's case no_trip and ``make recovery``.
+
+Sixth review: the control after the memory fix
+----------------------------------------------
+
+The memory fix changed the control beyond the plan: the auto-zero ends at count 97, one
+warm-up follows reset and refresh, and the sink stops at the comparator's own edge through
+a flip-flop clocked by TRIP. The changed control was read by a reviewer who had no part in
+it, with Icarus probes that give every flip-flop 0.6 ns of clock-to-output delay and the
+hit flip-flop 0.86 ns, and with OpenSTA on a fresh routing of the control.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5
+     - A hit about 0.5 ns before the edge that takes a refresh was lost while READY was
+       still high, because the hit flip-flop had not yet risen at that edge.
+     - minor
+     - The refresh is taken by one register, READY falls from it, and a conversion whose
+       first counted edge is that edge wins over the refresh at the next edge. A hit after
+       the first-edge decision and before READY has fallen, at most 2.4 ns at the slow
+       corner, is still lost, and the datasheet says so.
+     - Covered: the logic bench's case refresh_race, hits from 5 ns before the refresh edge
+       up to it in 0.25 ns steps.
+   * - R6
+     - Several registers read ``refresh && !hit_seen`` through paths of 2.45 to 4.37 ns at
+       the slow corner. For a hit 2.9 to 4.4 ns before a refresh edge they decided
+       differently, and CHARGE stayed high for 1 us or the control locked out hits until
+       the next refresh or reset.
+     - blocks function in use
+     - As R5: only refresh_taken reads the racing signal, and every other register acts on
+       registered values one edge later.
+     - Covered in part. The zero-delay logic bench cannot show the skew between registers,
+       so the case refresh_race checks the decision, and the bench limits CHARGE to 25 ns
+       and READY low to 1.8 us over every run.
+   * - R7
+     - The memory bench's first and refresh hits followed READY by 215 and 155 ns, against
+       15 ns for the reference, and the refresh came right after the reset's warm-up, so it
+       never followed a real conversion.
+     - margin
+     - Every measured hit comes 15 ns after its READY, and the refresh follows a 19.95 ns
+       conversion.
+     - Covered: the memory bench at every locked corner.
