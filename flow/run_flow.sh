@@ -15,6 +15,9 @@ rm -rf "$work"
 mkdir -p "$work"
 
 # Make runs inside the work folder, so nothing the tools drop lands in the project.
+# The stock flow's steps are not safe to run in parallel, so a parent make's -j and
+# jobserver must not reach it.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 start=$SECONDS
 make -C "$work" -f "$FLOW_HOME/Makefile" \
   DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 \
