@@ -126,7 +126,7 @@ Timing
      - T + 1700 ns after the hit
      - ``make recovery``, three locked corners (1711 ns at T = 10.05 ns)
    * - decision point of the first counted edge
-     - @SWEEP@
+     - 20 to 50 ps after the clock edge at the ports
      - ``make aperture-sweep``, routed front end
    * - low time of HIT before each hit
      - at least 10 ns (one clock edge)
@@ -137,8 +137,9 @@ Timing
 
 By the definition of T, a hit exactly at a clock edge belongs to the interval that ends
 20 ns later. The aperture bench counts the right edges for hits 0.05 and 0.9 ns before and
-after an edge at the three locked corners. @SWEEPTEXT@ Every hit from the edge up to that
-point is taken at the edge it follows and reads one clock period short.
+after an edge at the three locked corners. ``make aperture-sweep`` places the decision 20 to
+30 ps after the edge at tt_27C_1v80 and ff_125C_1v98 and 40 to 50 ps after it at
+ss_n40C_1v62. Every hit from the edge up to that point is taken at the edge it follows and reads one clock period short.
 
 While armed, leakage onto C_R and the drift of the comparator's trip level move the
 result. @HOLDTEXT@ A refresh restarts the auto-zero through a warm-up, and with a refresh

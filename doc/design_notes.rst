@@ -921,7 +921,10 @@ A hit 50 ps before a clock edge was counted one edge late (aperture bench)
    clock at the slow corner, and ``make aperture-sweep`` (hits in 10 ps steps from 40 ps
    before to 40 ps after an edge) puts the decision 10 to 20 ps after the edge at the ports
    at tt_27C_1v80 and ff_125C_1v98 and 30 to 40 ps after it at ss_n40C_1v62. Every count of
-   the aperture bench is right at the three corners.
+   the aperture bench is right at the three corners. On the control routed after the
+   memory fix the sweep, now from 20 ps before to 60 ps after the edge, puts it 20 to 30 ps
+   after the edge at tt_27C_1v80 and ff_125C_1v98 and 40 to 50 ps after it at
+   ss_n40C_1v62, where the old sweep ended too early to find it.
 
 A hit in the same instant as the edge that raises READY started a conversion with no charge
    The hit flip-flop still saw its clear when the hit rose, but the direct path had already

@@ -204,7 +204,7 @@ def aperture(folder):
 
 
 # Hits of the aperture sweep, in ns from the clock edge
-SWEEP_OFFSETS_NS = (-0.04, -0.03, -0.02, -0.01, 0.01, 0.02, 0.03, 0.04)
+SWEEP_OFFSETS_NS = (-0.02, -0.01, 0.01, 0.02, 0.03, 0.04, 0.05, 0.06)
 
 
 def aperture_sweep(folder):

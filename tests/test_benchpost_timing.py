@@ -120,9 +120,10 @@ def write_sweep(folder, shifts):
 
 
 @pytest.mark.parametrize("shifts, low, high", [
-    ([0, 0, 0, 0, 0, 0, 1, 1], 20, 30),
-    ([0, 0, 0, 0, 1, 1, 1, 1], 0, 10),
-    ([0, 0, 0, 0, 0, 0, 0, 1], 30, 40),
+    ([0, 0, 0, 0, 0, 0, 1, 1], 40, 50),
+    ([0, 0, 0, 0, 1, 1, 1, 1], 20, 30),
+    ([0, 0, 1, 1, 1, 1, 1, 1], 0, 10),
+    ([0, 0, 0, 0, 0, 0, 0, 1], 50, 60),
 ])
 def test_aperture_sweep_brackets_the_decision(run, shifts, low, high):
     write_sweep(run, shifts)
@@ -132,7 +133,7 @@ def test_aperture_sweep_brackets_the_decision(run, shifts, low, high):
 
 
 @pytest.mark.parametrize("shifts, message", [
-    ([0, 0, 0, 1, 1, 1, 1, 1], "one edge late"),
+    ([0, 1, 1, 1, 1, 1, 1, 1], "one edge late"),
     ([0, 0, 0, 0, 0, 1, 0, 1], "one run"),
     ([0, 0, 0, 0, 0, 0, 0, 0], "does not reach"),
 ])
