@@ -12,7 +12,7 @@ export PDK_ROOT
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/gavrel_control.sv rtl/gavrel_control_cosim.sv
 
-.PHONY: all build convert test pytest checks signoff flow front-end aperture aperture-sweep hold memory density recovery plots tables corners layout layout-caps offset-budget clean
+.PHONY: all build convert test pytest checks signoff signoff-core flow front-end aperture aperture-sweep hold memory density recovery plots tables corners layout layout-caps offset-budget clean
 
 all: convert
 
@@ -41,12 +41,17 @@ checks: signoff aperture hold memory-tt_27C_1v80
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build layout flow
+# Each configuration runs whole. The drawn core's does not need the flow, so it runs beside it.
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+
+signoff: $(SIGNOFF_RUNS)
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+
+signoff-core: build layout
+	$(SIGNOFF) run signoff/core.toml
+
+signoff-%: build layout flow
+	$(SIGNOFF) run signoff/$*.toml
 
 # control through the stock ORFS flow on sky130hd, into build/flow/orfs
 FLOW_REPORT := build/flow/orfs/logs/sky130hd/gavrel_control/base/6_report.json

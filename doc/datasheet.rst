@@ -111,10 +111,10 @@ Timing
      - Value
      - Source
    * - hit to VALID, T up to 19.95 ns
-     - @VALID@ ns at most
+     - 851 ns at most
      - convert bench, three locked corners
    * - hit to READY
-     - T + 970 ns, @READY@ ns at most
+     - T + 970 ns, 991 ns at most
      - convert bench, three locked corners
    * - reset released to READY
      - 107 clock periods
@@ -132,17 +132,23 @@ Timing
      - at least 10 ns (one clock edge)
      - design review finding 24
    * - hold while armed for half an LSB, ff_125C_1v98
-     - @HOLD@ us
+     - 5.6 us
      - model bench; the hold bench checks 9.4 us
 
 By the definition of T, a hit exactly at a clock edge belongs to the interval that ends
 20 ns later. The aperture bench counts the right edges for hits 0.05 and 0.9 ns before and
 after an edge at the three locked corners. ``make aperture-sweep`` places the decision 20 to
 30 ps after the edge at tt_27C_1v80 and ff_125C_1v98 and 40 to 50 ps after it at
-ss_n40C_1v62. Every hit from the edge up to that point is taken at the edge it follows and reads one clock period short.
+ss_n40C_1v62. Every hit from the edge up to that point is taken at the edge it follows
+and reads one clock period short.
 
 While armed, leakage onto C_R and the drift of the comparator's trip level move the
-result. @HOLDTEXT@ A refresh restarts the auto-zero through a warm-up, and with a refresh
+result. The model bench puts half an LSB at 5.6 us armed at ff_125C_1v98 (16.1 us at
+tt_27C_1v80 and 40.5 us at ss_n40C_1v62). That estimate reads the drift of the trip level
+from two comparator runs whose ramps rise by different heights, and the 8 pF capacitor on
+VREF, which follows the ramp's swing through the input pair's gate, makes it pessimistic:
+the hold bench gives +112.7 ps, under half an LSB, for a hit after 9.4 us armed at
+ff_125C_1v98. A refresh restarts the auto-zero through a warm-up, and with a refresh
 whose warm-up ends 50 ns before a hit at 9.4 us the result moves by -3.5 ps (hold bench,
 ff_125C_1v98). The controller should issue REFRESH only in a cycle in which no hit is due.
 
@@ -192,7 +198,8 @@ hit 15 ns after its READY.
 The shift after a long interval misses the 10 ps that the design aims at, and stands in
 ``signoff/pending``. It is about -2 ps per ns of the previous interval, so over random
 intervals from 10 to 20 ns it adds about 6 ps rms. The model carries it as its memory term
-(model bench, @MEMTERM@ ps per ns at tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98).
+(model bench, -2.21, -2.54 and -2.45 ps per ns at tt_27C_1v80, ss_n40C_1v62 and
+ff_125C_1v98).
 
 Specification
 -------------
@@ -216,23 +223,23 @@ junction areas and estimated wire loads.
      - View
    * - Stretch factor
      - 39.2 to 40.8
-     - 40.101
-     - 39.890
-     - 40.217
+     - 40.110
+     - 39.900
+     - 40.234
      - stretch
      - extracted core
    * - Stretch factor of the core alone
      - 39.2 to 40.8
-     - 40.071
+     - 40.073
      - 39.854
-     - 40.201
+     - 40.203
      - core
      - extracted core
    * - Analog INL, input-referred
      - 60 ps
+     - 3.1 ps
+     - 7.1 ps
      - 2.9 ps
-     - 8.0 ps
-     - 2.6 ps
      - stretch
      - extracted core
    * - Stretch-factor mismatch, sigma/mean
@@ -244,15 +251,15 @@ junction areas and estimated wire loads.
      - extracted core
    * - Offset sigma after auto-zero
      - 20 ps
-     - 10.4 ps
+     - 10.5 ps
      -
      -
      - mismatch, 30 samples
      - extracted core
    * - Code span error, 10.05 to 19.95 ns
      - 2 LSB
-     - 1.4 LSB
      - 0.4 LSB
+     - 0.6 LSB
      - 0.4 LSB
      - convert
      - extracted core
@@ -260,14 +267,14 @@ junction areas and estimated wire loads.
      - 900 ns
      - 851 ns
      - 851 ns
-     - 841 ns
+     - 851 ns
      - convert
      - extracted core
    * - Hit to READY
      - 1000 ns
-     - 931 ns
-     - 931 ns
-     - 921 ns
+     - 991 ns
+     - 991 ns
+     - 991 ns
      - convert
      - extracted core
    * - Supply current, largest 1 us mean
@@ -279,23 +286,23 @@ junction areas and estimated wire loads.
      - extracted core
    * - Auto-zero loop phase margin
      - 60 deg
-     - 101.5 deg
-     - 105.2 deg
-     - 100.8 deg
+     - 100.7 deg
+     - 103.0 deg
+     - 100.0 deg
      - autozero
      - schematic
    * - Model stretch factor against the transistors
      - 0.5 %
-     - 0.033 %
-     - 0.13 %
-     - 0.055 %
+     - 0.036 %
+     - 0.17 %
+     - 0.056 %
      - model
      - model and extracted core
    * - Jitter, an estimate from .noise (stretch row)
      - 25 ps
-     - 22.8 ps
-     - 18.0 ps
-     - 27.5 ps
+     - 19.1 ps
+     - 16.3 ps
+     - 22.4 ps
      - jitter
      - schematic
    * - Control bench failures
@@ -307,14 +314,14 @@ junction areas and estimated wire loads.
      - RTL in Icarus
    * - Worst setup slack, slow and fast, 5 % derate
      - 0 ns
-     - 4.05 ns
+     - 2.45 ns
      -
      -
      - flow
      - routed
    * - Worst hold slack, slow and fast, 5 % derate
      - 0 ns
-     - 0.177 ns
+     - 0.166 ns
      -
      -
      - flow
@@ -327,14 +334,16 @@ junction areas and estimated wire loads.
      - flow
      - routed
 
-The figures come from ``.ci/run`` on a clean clone of commit c70917e with an empty HOME
-(16.4 minutes on 8 cores), which ended SIGNOFF PASS on both configurations. Every row is
-met but the jitter estimate at ff_125C_1v98. The core row is judged in
+The figures come from ``.ci/run`` on a clean clone of commit @CICOMMIT@ with an empty HOME
+(@CIMINUTES@ minutes on 8 cores), which ended SIGNOFF PASS on both configurations. Every row is
+met, the jitter estimate at every corner too. The core row is judged in
 ``signoff/core.toml``. The flow's slacks are the worst over its slow (ss_n40C_1v60) and
 fast (ff_n40C_1v95) Liberty corners in one run. The jitter estimate splits into the
-comparator with its held sample (19.5, 14.0 and 24.7 ps), the coupling node's kT/C (2.6,
-3.1 and 2.5 ps) and the current sources (11.4, 11.0 and 11.9 ps), and the autozero bench
-gives a preamplifier gain of 3.98, 3.23 and 4.35.
+comparator with its held sample (15.1, 11.7 and 18.8 ps), the coupling node's kT/C (2.5,
+2.8 and 2.3 ps) and the current sources (11.4, 11.0 and 11.9 ps), and the autozero bench
+gives a preamplifier gain of 4.18, 3.53 and 4.62. The convert bench reads codes 42, 43, 62
+and 82 for T = 10.05, 10.3, 15 and 19.95 ns at tt_27C_1v80 and ff_125C_1v98, and 43, 44,
+62 and 82 at ss_n40C_1v62.
 
 The jitter row is a stretch row, printed and gating nothing. Its estimate adds the
 comparator's noise at the trip point with the held auto-zero sample, the coupling node's
@@ -352,12 +361,60 @@ stretch factor agrees with a two-point run of the whole stretcher within the row
 Under the planted fault that doubles the sink mirror's output device, the model bench gives
 a model stretch factor of 18.655 against 18.671 for the transistors at tt_27C_1v80 (one run
 outside CI, on a copy with the fault's patch applied and the layout drawn again). The
-model's offset is that of a first conversion after reset, 1 to 2 codes under the steady
-codes of the convert bench.
+model's offset is that of a conversion from the operating point with no warm-up, 1 to 2
+codes under the codes of the convert bench.
+
+The model also carries the memory of the previous interval as a term, taken from two block
+runs of the stretcher that follow the control's timing after a 10.05 and a 19.95 ns
+conversion: -2.21, -2.54 and -2.45 ps per ns at tt_27C_1v80, ss_n40C_1v62 and
+ff_125C_1v98. Beside the fitted stretch factor the model bench prints the one from the
+core's DC currents with its named corrections, so the gap between them is shown:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_n40C_1v62
+     - ff_125C_1v98
+   * - I_hi / I_lo from DC currents at V0
+     - 40.002
+     - 40.007
+     - 40.022
+   * - output conductance
+     - -0.021 %
+     - -0.027 %
+     - -0.027 %
+   * - charge sharing at switching
+     - -0.449 %
+     - -1.262 %
+     - -0.306 %
+   * - sink settling
+     - +0.689 %
+     - +0.860 %
+     - +0.769 %
+   * - trip level drift, leakage and edge charges
+     - +0.022 %
+     - +0.004 %
+     - +0.045 %
+   * - fitted model stretch factor
+     - 40.098
+     - 39.837
+     - 40.214
+   * - transistors, two-point run
+     - 40.112
+     - 39.906
+     - 40.236
+
+The charge-sharing and sink-settling rows compare the fitted currents with the DC ones, so
+only their sum is firm: an error in the core's ramp capacitance moves them in opposite
+directions.
 
 ``make density`` runs the model over 10^6 hits drawn uniformly over 10 to 20 ns with seed 1
-at each corner and gives the code-density DNL and INL of the codes inside the range. The
-statistical bound of the record is 0.0063 LSB (one sigma for each code).
+at each corner, each conversion with the previous hit's interval as its T_prev, and gives
+the code-density DNL and INL of the codes inside the range. The statistical bound of the
+record is 0.0063 LSB (one sigma for each code).
 
 .. list-table::
    :header-rows: 1
@@ -368,16 +425,17 @@ statistical bound of the record is 0.0063 LSB (one sigma for each code).
      - ss_n40C_1v62
      - ff_125C_1v98
    * - DNL, largest magnitude
-     - 0.019 LSB
-     - 0.012 LSB
-     - -0.017 LSB
+     - -0.016 LSB
+     - -0.013 LSB
+     - +0.015 LSB
    * - INL, largest magnitude
-     - -0.028 LSB
-     - -0.023 LSB
-     - -0.018 LSB
+     - -0.021 LSB
+     - -0.024 LSB
+     - -0.019 LSB
 
-These figures come from a run of ``make density`` with the circuits and the model of the CI
-run's commit. The largest DNL is about three times the record's bound for one code, and
+These figures come from the density step of ``make density`` (``python3 -m model.density``)
+on the model bench's block runs of the CI run of commit b537819, whose circuits and model
+are those of the run above. The largest DNL is about three times the record's bound for one code, and
 the INL, a sum over codes, about four times. The record's own noise sets both, so the
 model's nonlinearity (an analog INL of a few ps, about 0.01 LSB) is not resolved by a
 record of this length.

@@ -447,6 +447,12 @@ Supply bench did not finish in 18 minutes
    now runs with KLU and a relative tolerance of 1e-3, which changed the mean current by
    0.3 % and takes about 10 minutes for 3.2 us.
 
+Supply bench of 25 minutes after the memory fix
+   The warm-up after reset added 1 us to the run, and the control grew to 39 flip-flops,
+   so the one deck of 4.2 us ran for more than 25 minutes on one core in the clean-clone CI
+   run, which put CI past 30 minutes. Each 1 us window is now its own deck (benches/supply.py),
+   from reset through the warm-up to the end of its window, and the three run side by side.
+
 Corners
 -------
 

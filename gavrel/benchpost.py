@@ -443,14 +443,13 @@ def recovery(folder):
 
 
 def supply_current(folder):
-    """Largest mean supply current over the windows the deck names in windows.txt, in uA.
+    """Largest mean supply current over the windows that windows.txt names, in uA.
 
-    A window marked 'conversion' must hold one rising edge of VALID and one marked 'idle'
-    none, so that the current is that of the sequence the window claims.
+    Each line gives a window's name, start and stop in s, its kind and the waveform file of
+    its run. A window marked 'conversion' must hold one rising edge of VALID and one marked
+    'idle' none, so that the current is that of the sequence the window claims.
     """
     level = supply() / 2
-    waves = measure.read_waveform(folder / "supply.txt", ["current", "valid"])
-    valid_edges = measure.crossings(waves["time"], waves["valid"], level, 1)
     windows_file = folder / "windows.txt"
     if not windows_file.is_file():
         raise MeasureError(f"no {windows_file.name} in {folder}")
@@ -458,16 +457,20 @@ def supply_current(folder):
     for line in windows_file.read_text().splitlines():
         if not line.strip():
             continue
-        match = re.fullmatch(r"\s*(\w+)\s+(\S+)\s+(\S+)\s+(idle|conversion)\s*", line)
+        match = re.fullmatch(r"\s*(\w+)\s+(\S+)\s+(\S+)\s+(idle|conversion)\s+(\S+)\s*", line)
         if not match:
             raise MeasureError(f"unreadable window line: {line!r}")
-        start, stop = float(match[2]), float(match[3])
-        edges = sum(start < edge < stop for edge in valid_edges)
-        if edges != (match[4] == "conversion"):
-            raise MeasureError(f"window {match[1]} is marked {match[4]} and holds {edges} rising edges of VALID")
+        try:
+            start, stop = float(match[2]), float(match[3])
+        except ValueError:
+            raise MeasureError(f"unreadable window times: {line!r}") from None
+        waves = measure.read_waveform(folder / match[5], ["current", "valid"])
         time, current = waves["time"], waves["current"]
         if not time[0] <= start < stop <= time[-1]:
-            raise MeasureError(f"window {match[1]} lies outside the run")
+            raise MeasureError(f"window {match[1]} lies outside its run")
+        edges = sum(start < edge < stop for edge in measure.crossings(time, waves["valid"], level, 1))
+        if edges != (match[4] == "conversion"):
+            raise MeasureError(f"window {match[1]} is marked {match[4]} and holds {edges} rising edges of VALID")
         inside = (time > start) & (time < stop)
         grid = np.concatenate([[start], time[inside], [stop]])
         values = np.interp(grid, time, current)
@@ -479,7 +482,7 @@ def supply_current(folder):
     return {"current_ua": measure.worst(list(means.values()), "max")}
 
 
-BENCHES = {"stretch": stretch, "mismatch": mismatch, "convert": convert, "supply": supply_current,
+BENCHES = {"stretch": stretch, "mismatch": mismatch, "convert": convert,
            "recovery": recovery, "aperture": aperture, "aperture_sweep": aperture_sweep, "hold": hold}
 
 

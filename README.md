@@ -20,27 +20,30 @@ hit, so the ramp starts at the comparator's own trip point.
 ## Results
 
 The datasheet, `doc/datasheet.rst`, holds every row of the specification with its figure at
-each corner, its view and the run that made it, the timing, the code density and the
-curves. In short, from the clean-clone run of `.ci/run` on commit c70917e, where
-`signoff run` ended SIGNOFF PASS on both configurations:
+each corner, its view and the run that made it, the timing, the conversion memory, the code
+density and the curves. In short, from the clean-clone run of `.ci/run` on commit
+@CICOMMIT@, where `signoff run` ended SIGNOFF PASS on both configurations:
 
 | Row | Limit | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | View |
 |---|---|---|---|---|---|
-| Stretch factor | 39.2 to 40.8 | 40.101 | 39.890 | 40.217 | extracted core |
-| Analog INL, input-referred | 60 ps | 2.9 ps | 8.0 ps | 2.6 ps | extracted core |
-| Offset sigma after auto-zero | 20 ps | 10.4 ps | | | extracted core |
-| Hit to VALID / READY | 900 / 1000 ns | 851 / 931 ns | 851 / 931 ns | 841 / 921 ns | extracted core |
-| Supply current | 400 uA | 179 uA | | | extracted core |
-| Model stretch factor against transistors | 0.5 % | 0.033 % | 0.13 % | 0.055 % | model |
+| Stretch factor | 39.2 to 40.8 | 40.110 | 39.900 | 40.234 | extracted core |
+| Analog INL, input-referred | 60 ps | 3.1 ps | 7.1 ps | 2.9 ps | extracted core |
+| Offset sigma after auto-zero | 20 ps | 10.5 ps | | | extracted core |
+| Code span error | 2 LSB | 0.4 LSB | 0.6 LSB | 0.4 LSB | extracted core |
+| Hit to VALID / READY | 900 / 1000 ns | 851 / 991 ns | 851 / 991 ns | 851 / 991 ns | extracted core |
+| Supply current | 400 uA | @SUPPLY@ uA | | | extracted core |
+| Model stretch factor against transistors | 0.5 % | 0.036 % | 0.17 % | 0.056 % | model |
 | Control bench failures | 0 | 0 | | | RTL in Icarus |
-| Worst setup and hold slack, 5 % derate | 0 ns | 4.05 and 0.177 ns over the flow's own ss_n40C_1v60 and ff_n40C_1v95 Liberty corners | | | routed |
+| Worst setup and hold slack, 5 % derate | 0 ns | 2.45 and 0.166 ns over the flow's own ss_n40C_1v60 and ff_n40C_1v95 Liberty corners | | | routed |
 | Routing, slew, capacitance and fanout violations | 0 | 0 | | | routed |
-| Jitter estimate from .noise (stretch row, gates nothing) | 25 ps | 22.8 ps | 18.0 ps | 27.5 ps | schematic |
+| Jitter estimate from .noise (stretch row, gates nothing) | 25 ps | 19.1 ps | 16.3 ps | 22.4 ps | schematic |
 
-The cases of the project's own benches that still fail stand in `signoff/pending`. The
-first conversion after reset reads about 1.37 LSB low, a refresh at the hold limit moves
-the result by 172.6 ps at ff_125C_1v98, and the conversion after a time-out reads 2 to 6
-LSB off. The jitter estimate, a stretch row, misses at ff_125C_1v98.
+A conversion no longer depends on much more than its own interval. The auto-zero ends at
+the same count after every charge end, a warm-up conversion follows reset and refresh, and
+the sink stops at the comparator's own edge. `make memory` reads a 15 ns conversion within
+2 ps of a steady one after reset and after a refresh, and within 8.4 ps after a 10.05 ns
+conversion, at every locked corner. After a 19.95 ns conversion it reads 10.3 to 15.8 ps
+low, which misses the 10 ps aim and stands in `signoff/pending` as a listed miss.
 
 ## Tools
 
@@ -64,7 +67,7 @@ stay in as listed misses.
 | `make flow` | runs the control through the stock OpenROAD flow on sky130_fd_sc_hd into build/flow/orfs, about 2 minutes |
 | `make test` | runs the pytest tests, then `signoff run` on each configuration in `signoff/` beside the aperture bench at the three locked corners, the hold bench at ff_125C_1v98 and the memory bench at tt_27C_1v80 |
 | `make aperture` | the routed hit and clock front end on transistors, with hits 0.05 and 0.9 ns before and after a clock edge, at the three locked corners, failing on a wrong count |
-| `make aperture-sweep` | the same front end with hits in 10 ps steps from 40 ps before to 40 ps after an edge, printing where the first counted edge is decided |
+| `make aperture-sweep` | the same front end with hits in 10 ps steps from 20 ps before to 60 ps after an edge, printing where the first counted edge is decided |
 | `make hold` | a hit after the 9.4 us hold limit while armed, with and without a refresh, at ff_125C_1v98, failing past half an LSB unless the case is a listed miss |
 | `make density` | the model bench at the three locked corners, then code-density DNL and INL of the model over 10^6 seeded random hits each, every hit following the one before through the memory term, into build/density |
 | `make memory` | a 15 ns conversion after reset, after 10.05 and 19.95 ns and after a refresh, against one after another 15 ns, at the three locked corners side by side, into build/memory, failing on a shift over 10 ps unless the case is a listed miss |
@@ -75,7 +78,7 @@ stay in as listed misses.
 | `make corners` | runs the block, stretch and convert benches at the nine crossed corners, outside CI, about 40 minutes |
 | `make tables` | regenerates the gm/ID tables in `sizing/tables` |
 
-`.ci/run` installs the Python packages into `build/venv` and calls `make test`, which took 16.4 minutes on 8 cores on a clean clone. Benches that
+`.ci/run` installs the Python packages into `build/venv` and calls `make test`, which took @CIMINUTES@ minutes on 8 cores on a clean clone. Benches that
 hold no row (the bias, core and comparator blocks of `signoff/gavrel.toml`, and the
 aperture, hold and recovery benches) are skipped by `signoff run`. The block benches are
 run by hand while designing, as `signoff sim signoff/gavrel.toml comparator --corner
