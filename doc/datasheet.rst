@@ -35,7 +35,7 @@ Pins
    * - RST_N
      - input
      - asynchronous reset, active low, after which the control auto-zeroes for eight cycles
-       and runs two warm-up conversions before READY
+       and runs one warm-up conversion before READY
    * - HIT
      - input
      - switch-node edge, whose rising edge starts a conversion while READY is high
@@ -279,7 +279,7 @@ junction areas and estimated wire loads.
      - extracted core
    * - Supply current, largest 1 us mean
      - 400 uA
-     - 179 uA
+     - 192 uA
      -
      -
      - supply
@@ -334,8 +334,9 @@ junction areas and estimated wire loads.
      - flow
      - routed
 
-The figures come from ``.ci/run`` on a clean clone of commit @CICOMMIT@ with an empty HOME
-(@CIMINUTES@ minutes on 8 cores), which ended SIGNOFF PASS on both configurations. Every row is
+The figures come from ``.ci/run`` on a clean clone of commit 94dd93d with an empty HOME
+(35.8 minutes on 8 cores, past the 30 minutes that CI aims at), which ended SIGNOFF PASS
+on both configurations. Every row is
 met, the jitter estimate at every corner too. The core row is judged in
 ``signoff/core.toml``. The flow's slacks are the worst over its slow (ss_n40C_1v60) and
 fast (ff_n40C_1v95) Liberty corners in one run. The jitter estimate splits into the
@@ -434,8 +435,7 @@ record is 0.0063 LSB (one sigma for each code).
      - -0.019 LSB
 
 These figures come from the density step of ``make density`` (``python3 -m model.density``)
-on the model bench's block runs of the CI run of commit b537819, whose circuits and model
-are those of the run above. The largest DNL is about three times the record's bound for one code, and
+on the model bench's block runs of the CI run above. The largest DNL is about three times the record's bound for one code, and
 the INL, a sum over codes, about four times. The record's own noise sets both, so the
 model's nonlinearity (an analog INL of a few ps, about 0.01 LSB) is not resolved by a
 record of this length.
@@ -443,14 +443,16 @@ record of this length.
 Curves
 ------
 
-The curves are drawn by ``make plots`` (doc/plots.py) from the sign-off run folder of the CI
-run above, the crossed-corner stretch runs and the code-density run.
+The curves are drawn by doc/plots.py. The code, INL and DNL curves come from the sign-off
+run folder of the CI run above and from the density run named under Model and code density.
+The stretch factor and offset curve was drawn before the memory fix, from the CI run of
+commit c70917e and the crossed-corner runs of that design, and has not been drawn again.
 
 .. figure:: figures/code_vs_interval.png
 
    Code against T at the three locked corners. Lines are the model, circles the convert
    bench's four conversions. The first circle of each corner is the first conversion after
-   reset.
+   reset and its warm-up.
 
 .. figure:: figures/inl.png
 
@@ -458,16 +460,17 @@ run above, the crossed-corner stretch runs and the code-density run.
 
 .. figure:: figures/factor_offset.png
 
-   Stretch factor and systematic offset at the locked corners (stretch bench in CI) and at
-   the nine crossings (``corners/run.py stretch`` on the same sources). The dashed lines
-   are the limits of the stretch factor. The stretch bench starts each conversion from the
-   operating point, so its offset is that of a first conversion.
+   Stretch factor and systematic offset at the locked corners and at the nine crossings,
+   from the design before the memory fix and the comparator change (CI run of commit
+   c70917e and ``corners/run.py stretch``). The dashed lines are the limits of the stretch
+   factor. The stretch bench starts each conversion from the operating point, so its
+   offset is that of a conversion with no warm-up.
 
 .. figure:: figures/dnl.png
 
-   Code-density DNL of the model, 10^6 random hits a corner. The same seed serves every
-   corner, so the record's own noise, which sets these curves, repeats from corner to
-   corner.
+   Code-density DNL of the model, 10^6 random hits a corner in sequence. The same seed
+   serves every corner, so the record's own noise, which sets these curves, repeats from
+   corner to corner.
 
 .. figure:: gavrel_core_layout.png
 

@@ -461,7 +461,9 @@ autozero, stretch and convert benches once at each crossing that the specificati
 ranges allow (corners/crossings.toml), with the core extracted from its layout, and writes
 build/corners/results.txt. A whole run takes about 40 minutes on 8 cores.
 
-The table below is the final design: the core, stretch and convert columns come from the
+The table below was run before the conversion-memory fix and before the comparator's W=100
+input pair and 8 pF VREF capacitor, and ``make corners`` has not been run since. It is the
+design of that time: the core, stretch and convert columns come from the
 core, stretch and convert benches run one corner at a time with ``signoff sim
 corners/crossings.toml``, after the VBPC diode went to L=5, and the gain, phase margin and
 trip delay columns from the autozero and comparator benches of ``corners/run.py`` after
@@ -908,8 +910,10 @@ Memory of -3.9 to -8.6 ps per ns of T_prev with the auto-zero ending at a fixed 
    discharge currents of the second conversion agree within 0.1 % over its first 550 ns,
    while after T_prev = 19.95 ns the ramp stands 0.68 mV lower at the hit and rises
    0.22 mV less in the 15 ns charge. The memory that is left therefore sits in the
-   auto-zero level and the charge, not in the sink. No fix is built, and the model
-   carries the term.
+   auto-zero level and the charge, not in the sink. The model carries the term. With the
+   fixes under Conversion memory (trip stop, auto-zero end at count 97) and the memory runs
+   following that timing, the model bench of the CI run gives -2.21, -2.54 and -2.45 ps/ns
+   at tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98.
 
 Control
 -------

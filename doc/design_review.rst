@@ -75,11 +75,11 @@ First review
      - A missing trip times out at 127 counts, which also loses the next hit.
      - minor
      - Time-out after 88 counts, READY near 980 ns.
-     - Covered: logic bench case no_trip (OVERFLOW, code 127, READY T + 1100 ns after the
+     - Covered: logic bench case no_trip (OVERFLOW, code 127, READY T + 1700 ns after the
        hit after a longer auto-zero, the hit 1 us later ignored and the next one right), and
-       ``make recovery`` on transistors at the three locked corners. With the old eight-cycle
-       auto-zero, READY came 981 ns after the hit and the next conversion read 2 to 6 LSB off,
-       listed in ``signoff/pending`` as ``recovery_code``.
+       ``make recovery`` on transistors at the three locked corners, which reads the same
+       code after the time-out as a microsecond later. With the old eight-cycle auto-zero,
+       READY came 981 ns after the hit and the next conversion read 2 to 6 LSB off.
    * - 9
      - With the cascode below the steering switch the cascode drains carry their charge to
        the dump node, and the stretch factor falls to about 39.0.
@@ -133,11 +133,10 @@ Second review
        microsecond, so a hit after a long idle reads wrong.
      - blocks rows at low switching rates
      - The control has a ``refresh`` input that repeats the auto-zero while armed.
-     - Covered: the model bench gives the hold limit from the leakage (9.4 us at
-       ff_125C_1v98), and ``make hold`` (in ``make test``) gives +109.0 ps at that limit.
-       With a refresh just before the hit it gives -172.6 ps, past half an LSB, because of
-       the ramp-side source drift of ``first_code``. That case is listed in
-       ``signoff/pending`` as ``hold_refresh``.
+     - Covered: the model bench gives the hold limit from the leakage (5.6 us at
+       ff_125C_1v98, a pessimistic reading, see the datasheet), and ``make hold`` (in
+       ``make test``) gives +112.7 ps at 9.4 us. With a refresh, whose warm-up ends 50 ns
+       before the hit, it gives -3.5 ps.
    * - R3
      - The aperture bench tried hits only before a clock edge, so a routed clock tree that
        delays the edge flip-flop can count an edge that has already passed.
@@ -341,7 +340,9 @@ no part in either. Findings 27 to 29 belong to the second channel, which is not 
      - CI time
      - The supply windows run as parallel decks, and the two-channel benches are timed on
        the first cut.
-     - Not covered: the second channel is not built yet.
+     - Covered in part. The one-channel supply bench already runs its three windows as
+       parallel decks (benches/supply.py), because its one deck took 29 minutes after the
+       memory fix. The second channel is not built yet.
    * - 30
      - One warm-up may not reach 10 ps, since the second conversion after reset was still
        13 ps off on the old control.

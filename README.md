@@ -22,7 +22,7 @@ hit, so the ramp starts at the comparator's own trip point.
 The datasheet, `doc/datasheet.rst`, holds every row of the specification with its figure at
 each corner, its view and the run that made it, the timing, the conversion memory, the code
 density and the curves. In short, from the clean-clone run of `.ci/run` on commit
-@CICOMMIT@, where `signoff run` ended SIGNOFF PASS on both configurations:
+94dd93d, where `signoff run` ended SIGNOFF PASS on both configurations:
 
 | Row | Limit | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | View |
 |---|---|---|---|---|---|
@@ -31,7 +31,7 @@ density and the curves. In short, from the clean-clone run of `.ci/run` on commi
 | Offset sigma after auto-zero | 20 ps | 10.5 ps | | | extracted core |
 | Code span error | 2 LSB | 0.4 LSB | 0.6 LSB | 0.4 LSB | extracted core |
 | Hit to VALID / READY | 900 / 1000 ns | 851 / 991 ns | 851 / 991 ns | 851 / 991 ns | extracted core |
-| Supply current | 400 uA | @SUPPLY@ uA | | | extracted core |
+| Supply current | 400 uA | 192 uA | | | extracted core |
 | Model stretch factor against transistors | 0.5 % | 0.036 % | 0.17 % | 0.056 % | model |
 | Control bench failures | 0 | 0 | | | RTL in Icarus |
 | Worst setup and hold slack, 5 % derate | 0 ns | 2.45 and 0.166 ns over the flow's own ss_n40C_1v60 and ff_n40C_1v95 Liberty corners | | | routed |
@@ -78,7 +78,7 @@ stay in as listed misses.
 | `make corners` | runs the block, stretch and convert benches at the nine crossed corners, outside CI, about 40 minutes |
 | `make tables` | regenerates the gm/ID tables in `sizing/tables` |
 
-`.ci/run` installs the Python packages into `build/venv` and calls `make test`, which took @CIMINUTES@ minutes on 8 cores on a clean clone. Benches that
+`.ci/run` installs the Python packages into `build/venv` and calls `make test`, which took 35.8 minutes on 8 cores on a clean clone, past the 30 minutes that CI aims at. The supply bench's window decks run for about 18 minutes and start some 6 minutes into `signoff run`. Benches that
 hold no row (the bias, core and comparator blocks of `signoff/gavrel.toml`, and the
 aperture, hold and recovery benches) are skipped by `signoff run`. The block benches are
 run by hand while designing, as `signoff sim signoff/gavrel.toml comparator --corner
