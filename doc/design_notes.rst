@@ -1022,6 +1022,10 @@ A conversion after a 19.95 ns one still reads about 12.5 ps low (prev_long)
    time constant of about 35 ns, not the 10 ns of the plan. After a 19.95 ns conversion
    the auto-zero lasts only about 110 ns, and C_R stood 0.44 mV lower when AZ_PRE opened.
 
+   Each attempt below ran the memory bench outside CI, on a compiled copy of the control
+   with the change and the comparator of that time, and on the bench's first timing, whose
+   first and refresh hits followed READY by 215 and 155 ns.
+
    1. A 5 ns CHARGE pulse at count 87, in the auto-zero, to set ramp_source to its charging
       level at a fixed time: first -0.2, prev_short +0.9, prev_long -15.2 and refresh
       -0.4 ps at tt_27C_1v80.
