@@ -11,32 +11,40 @@ export PDK_ROOT
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/gavrel_control.sv rtl/gavrel_control_cosim.sv
+PINGPONG_RTL := rtl/gavrel_control.sv rtl/gavrel_pingpong.sv rtl/gavrel_pingpong_cosim.sv
 
-.PHONY: all build convert test pytest checks signoff signoff-core flow front-end aperture aperture-sweep hold memory density recovery plots tables corners layout layout-caps offset-budget clean
+.PHONY: all build convert test pytest checks signoff signoff-core flow front-end aperture aperture-sweep hold memory crosstalk density recovery plots tables corners layout layout-caps offset-budget clean
 
 all: convert
 
-build: build/rtl/gavrel_control.vvp build/flow/gavrel_control_cells.spice
+build: build/rtl/gavrel_control.vvp build/rtl/gavrel_pingpong.vvp build/flow/gavrel_pingpong_cells.spice
 
-# control for d_cosim, compiled with 1 ps precision
+# controls for d_cosim, compiled with 1 ps precision
 build/rtl/gavrel_control.vvp: $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s gavrel_control_cosim $(RTL)
 
-# control on the kit's cells, for the supply bench
-build/flow/gavrel_control_cells.spice: rtl/gavrel_control.sv flow/synth.tcl flow/netlist_to_spice.py
+build/rtl/gavrel_pingpong.vvp: $(PINGPONG_RTL)
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s gavrel_pingpong_cosim $(PINGPONG_RTL)
+
+# two-channel control on the kit's cells, for the supply bench
+build/flow/gavrel_pingpong_cells.spice: rtl/gavrel_control.sv rtl/gavrel_pingpong.sv flow/synth.tcl flow/netlist_to_spice.py
 	mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l $(@D)/synth.log -c flow/synth.tcl
-	$(PYTHON) flow/netlist_to_spice.py build/flow/gavrel_control.json $@
+	$(PYTHON) flow/netlist_to_spice.py --top gavrel_pingpong build/flow/gavrel_pingpong.json $@
 
 convert: build
 	$(SIGNOFF) sim signoff/gavrel.toml convert --corner $(CORNER)
 
-# The benches outside the rows run beside the sign-off, each in its own folder.
+# The benches outside the rows run beside the sign-off, each in its own folder, at a lower
+# priority, so that the sign-off's supply decks, the longest, keep their cores.
 test: build pytest
-	$(MAKE) --no-print-directory -j4 --output-sync=target checks
+	$(MAKE) --no-print-directory -j6 --output-sync=target SIDE="nice -n 10" checks
 
-checks: signoff aperture hold memory-tt_27C_1v80
+SIDE ?=
+
+checks: signoff aperture hold memory-tt_27C_1v80 crosstalk-tt_27C_1v80
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -54,8 +62,8 @@ signoff-%: build layout flow
 	$(SIGNOFF) run signoff/$*.toml
 
 # control through the stock ORFS flow on sky130hd, into build/flow/orfs
-FLOW_REPORT := build/flow/orfs/logs/sky130hd/gavrel_control/base/6_report.json
-FLOW_SOURCES := rtl/gavrel_control.sv flow/run_flow.sh flow/config.mk flow/constraint.sdc \
+FLOW_REPORT := build/flow/orfs/logs/sky130hd/gavrel_pingpong/base/6_report.json
+FLOW_SOURCES := rtl/gavrel_control.sv rtl/gavrel_pingpong.sv flow/run_flow.sh flow/config.mk flow/constraint.sdc \
 	flow/post_cts.tcl flow/padding.tcl flow/corner_report.tcl
 
 flow: $(FLOW_REPORT)
@@ -73,7 +81,7 @@ build/flow/front_end.spice build/flow/front_end_delays.txt &: $(FLOW_REPORT) flo
 LOCKED_CORNERS := tt_27C_1v80 ss_n40C_1v62 ff_125C_1v98
 
 aperture: build/flow/front_end.spice
-	$(PYTHON) benches/aperture.py $(LOCKED_CORNERS)
+	$(SIDE) $(PYTHON) benches/aperture.py $(LOCKED_CORNERS)
 
 # where the first counted edge is decided, in 10 ps steps, at every locked corner
 aperture-sweep: build/flow/front_end.spice
@@ -83,14 +91,24 @@ aperture-sweep: build/flow/front_end.spice
 
 # a hit after the longest hold while armed, with and without a refresh, at ff_125C_1v98
 hold: build layout
-	$(SIGNOFF) sim signoff/gavrel.toml hold --corner ff_125C_1v98 --out build/hold
+	$(SIDE) $(SIGNOFF) sim signoff/gavrel.toml hold --corner ff_125C_1v98 --out build/hold
 
 # a 15 ns conversion after reset, after 10.05 and 19.95 ns and after a refresh, one corner a target
 memory-%: build layout
-	$(SIGNOFF) sim signoff/gavrel.toml memory --corner $* --out build/memory/$*
+	$(SIDE) $(SIGNOFF) sim signoff/gavrel.toml memory --corner $* --out build/memory/$*
 
 memory:
 	$(MAKE) --no-print-directory -j3 --output-sync=target -k $(addprefix memory-,$(LOCKED_CORNERS))
+
+# channel B at T = 15 ns alone and with channel A's hit swept across its conversion, one
+# corner a target; each runs its decks two at a time
+crosstalk-%: build layout
+	GAVREL_JOBS=$(CROSSTALK_JOBS) $(SIDE) $(SIGNOFF) sim signoff/gavrel.toml crosstalk --corner $* --out build/crosstalk/$*
+
+CROSSTALK_JOBS ?= 4
+
+crosstalk:
+	$(MAKE) --no-print-directory -j3 --output-sync=target -k CROSSTALK_JOBS=2 $(addprefix crosstalk-,$(LOCKED_CORNERS))
 
 # code density of the model over 10^6 random hits, from the model bench at each locked corner
 density: build layout

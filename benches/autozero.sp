@@ -6,7 +6,7 @@ Gavrel auto-zero loop: phase margin of the preamplifier in unity feedback on the
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-xbias vdd 0 iref vbp vbpc vbnc vbt vref gavrel_bias
+xbias vdd 0 iref vbp vbpc vbnc vbt vref vbp_idle vbpc_idle vbnc_idle vbt_idle vref_idle gavrel_bias
 
 * Comparator in its auto-zero state, loop open at the preamplifier input
 * The inductor closes the loop for the operating point and the capacitor

@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vbias_supply vdd bias_vdd 0
 iref bias_vdd iref 10u
 
-xbias bias_vdd 0 iref vbp vbpc vbnc vbt vref gavrel_bias
+xbias bias_vdd 0 iref vbp vbpc vbnc vbt vref vbp_idle vbpc_idle vbnc_idle vbt_idle vref_idle gavrel_bias
 
 * Rest of the core on VBP
 * The 40 other units only load VBP here, so one instance with m stands for them.

@@ -10,7 +10,7 @@ vcomparator vdd comparator_vdd 0
 
 * Bias
 iref vdd iref 10u
-xbias vdd 0 iref vbp vbpc vbnc vbt vref gavrel_bias
+xbias vdd 0 iref vbp vbpc vbnc vbt vref vbp_idle vbpc_idle vbnc_idle vbt_idle vref_idle gavrel_bias
 
 * Ramp capacitor, 4 pF as in the core
 xramp ramp 0 sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57

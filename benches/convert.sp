@@ -1,24 +1,31 @@
-* Gavrel convert bench: whole circuit with the control in d_cosim, four hits 1 us apart
+* Gavrel convert bench: the two-channel macro with its control in d_cosim, SW at 1 MHz
 .param vdd=1.8
-.include control_drive.spice
+.include pingpong_drive.spice
 
-* hits
-* The first hit comes after the warm-up conversion that follows reset. Each hit stays high
-* for 600 ns, as the switch node does, so it is still high when READY returns.
-vhit hit_source 0 pwl(0 0
-+ 1304.95n 0 1305.05n {vdd/2} 1305.15n {vdd} 1904.95n {vdd} 1905.05n {vdd/2} 1905.15n 0
-+ 2304.7n 0 2304.8n {vdd/2} 2304.9n {vdd} 2904.7n {vdd} 2904.8n {vdd/2} 2904.9n 0
-+ 3300n 0 3300.1n {vdd/2} 3300.2n {vdd} 3900n {vdd} 3900.1n {vdd/2} 3900.2n 0
-+ 4295.05n 0 4295.15n {vdd/2} 4295.25n {vdd} 4895.05n {vdd} 4895.15n {vdd/2} 4895.25n 0)
+* switch node
+* Four cycles 1 us apart with duty cycles of 10, 50, 90 and 90 %. Channel A sees T = 10.05,
+* 10.3, 15 and 19.95 ns on the rising edges and channel B the same in reverse order on the
+* falling ones. The first rising edge comes after the warm-up that follows reset. The duty
+* cycle only rises or stays, because a falling edge must come at least one conversion
+* after the one before.
+vsw sw_source 0 pwl(0 0
++ 1204.95n 0 1205.05n {vdd/2} 1205.15n {vdd} 1305.05n {vdd} 1305.15n {vdd/2} 1305.25n 0
++ 2204.7n 0 2204.8n {vdd/2} 2204.9n {vdd} 2700n {vdd} 2700.1n {vdd/2} 2700.2n 0
++ 3200n 0 3200.1n {vdd/2} 3200.2n {vdd} 4104.7n {vdd} 4104.8n {vdd/2} 4104.9n 0
++ 4195.05n 0 4195.15n {vdd/2} 4195.25n {vdd} 5094.95n {vdd} 5095.05n {vdd/2} 5095.15n 0)
 vrefresh refresh_source 0 0
-xtrip trip 0 0 vdd vdd trip_control sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-save hit_source clock_source charge discharge valid ready overflow code0 code1 code2 code3 code4 code5 code6 ramp trip
-tran 20p 5.3u 0 1n
-wrdata convert.txt v(hit_source) v(clock_source) v(charge) v(discharge) v(valid) v(ready) v(overflow)
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-wrdata convert_ramp.txt v(ramp) v(trip)
+save sw_source clock_source charge_a discharge_a valid_a ready_a overflow_a
++ code_a0 code_a1 code_a2 code_a3 code_a4 code_a5 code_a6
++ charge_b discharge_b valid_b ready_b overflow_b
++ code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6 ramp_a trip_a ramp_b trip_b
+tran 20p 6.1u 0 1n
+wrdata convert_a.txt v(sw_source) v(clock_source) v(charge_a) v(discharge_a) v(valid_a) v(ready_a) v(overflow_a)
++ v(code_a0) v(code_a1) v(code_a2) v(code_a3) v(code_a4) v(code_a5) v(code_a6) v(trip_a)
+wrdata convert_b.txt v(sw_source) v(clock_source) v(charge_b) v(discharge_b) v(valid_b) v(ready_b) v(overflow_b)
++ v(code_b0) v(code_b1) v(code_b2) v(code_b3) v(code_b4) v(code_b5) v(code_b6) v(trip_b)
+wrdata convert_ramp.txt v(ramp_a) v(ramp_b)
 .endc
 .end

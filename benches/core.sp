@@ -9,7 +9,7 @@ vcore vdd core_vdd 0
 * Bias
 .include ../circuits/gavrel_bias.spice
 iref vdd iref 10u
-xbias vdd 0 iref vbp vbpc vbnc vbt vref gavrel_bias
+xbias vdd 0 iref vbp vbpc vbnc vbt vref vbp_idle vbpc_idle vbnc_idle vbt_idle vref_idle gavrel_bias
 
 * Device under test
 xcore core_vdd 0 vbp vbpc vbnc charge discharge ramp gavrel_core

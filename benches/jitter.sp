@@ -6,7 +6,7 @@ Gavrel jitter estimate from .noise: comparator at its trip point, coupling-node 
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-xbias vdd 0 iref vbp vbpc vbnc vbt vref gavrel_bias
+xbias vdd 0 iref vbp vbpc vbnc vbt vref vbp_idle vbpc_idle vbnc_idle vbt_idle vref_idle gavrel_bias
 
 * Comparator at its trip point
 * Both auto-zero switches are inductors here, so the operating point is the

@@ -9,18 +9,22 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ROOT / "rtl" / "gavrel_control.sv"
+RTL = [ROOT / "rtl" / "gavrel_control.sv", ROOT / "rtl" / "gavrel_pingpong.sv"]
+LOGIC = ROOT / "benches" / "logic"
 BENCHES = {
-    "control": ("gavrel_control_tb", ROOT / "benches" / "logic" / "gavrel_control_tb.sv"),
-    "reset": ("gavrel_reset_tb", ROOT / "benches" / "logic" / "gavrel_reset_tb.sv"),
+    "control": ("gavrel_control_tb", LOGIC / "gavrel_control_tb.sv"),
+    "reset": ("gavrel_reset_tb", LOGIC / "gavrel_reset_tb.sv"),
+    "pingpong": ("gavrel_pingpong_tb", LOGIC / "gavrel_pingpong_tb.sv"),
+    "pingpong_reset": ("gavrel_pingpong_reset_tb", LOGIC / "gavrel_pingpong_reset_tb.sv"),
 }
 
 # Stretch factor and intercept of the stretch bench at tt_27C_1v80, then the specification's
 # limits of the stretch factor
 OFFSET_NS = "-6.4"
 STRETCH_FACTORS = ["40.10", "39.2", "40.8"]
-RUNS = [(f"control_sf{factor}", "control", [f"+stretch_factor={factor}", f"+offset_ns={OFFSET_NS}"])
-        for factor in STRETCH_FACTORS] + [("reset", "reset", [])]
+RUNS = [(f"{bench}_sf{factor}", bench, [f"+stretch_factor={factor}", f"+offset_ns={OFFSET_NS}"])
+        for bench in ("control", "pingpong") for factor in STRETCH_FACTORS]
+RUNS += [("reset", "reset", []), ("pingpong_reset", "pingpong_reset", [])]
 
 SUMMARY = re.compile(r"^logic_summary checks=(\d+) failures=(\d+)$")
 SHOWN_FAILURES = 20
@@ -67,8 +71,8 @@ def main(argv):
 
     try:
         for bench, (top, source) in BENCHES.items():
-            run(["iverilog", "-g2012", "-Wall", "-o", str(out / f"{bench}.vvp"), "-s", top, str(RTL), str(source)],
-                out / f"{bench}_compile.log")
+            run(["iverilog", "-g2012", "-Wall", "-o", str(out / f"{bench}.vvp"), "-s", top, *map(str, RTL),
+                 str(source)], out / f"{bench}_compile.log")
 
         total = 0
         for name, bench, plusargs in RUNS:

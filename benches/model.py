@@ -178,18 +178,18 @@ xlevel vdd 0 iref0 0 0 vdd vdd ramp0 trip0 gavrel_stretcher
 * charge and discharge states on one swept ramp source
 * The steering inputs are static levels here: a DC block run has no edges to shape.
 iref1 vdd iref1 10u
-xbias1 vdd 0 iref1 vbp1 vbpc1 vbnc1 vbt1 vref1 gavrel_bias
+xbias1 vdd 0 iref1 vbp1 vbpc1 vbnc1 vbt1 vref1 vbp1_idle vbpc1_idle vbnc1_idle vbt1_idle vref1_idle gavrel_bias
 xcore1 vdd 0 vbp1 vbpc1 vbnc1 vdd 0 ramp1 gavrel_core
 vsense1 ramp ramp1 0
 iref2 vdd iref2 10u
-xbias2 vdd 0 iref2 vbp2 vbpc2 vbnc2 vbt2 vref2 gavrel_bias
+xbias2 vdd 0 iref2 vbp2 vbpc2 vbnc2 vbt2 vref2 vbp2_idle vbpc2_idle vbnc2_idle vbt2_idle vref2_idle gavrel_bias
 xcore2 vdd 0 vbp2 vbpc2 vbnc2 0 vdd ramp2 gavrel_core
 vsense2 ramp ramp2 0
 vramp ramp 0 0.7
 
 * both pairs at the dump side, and the comparator with its auto-zero switches open
 iref3 vdd iref3 10u
-xbias3 vdd 0 iref3 vbp3 vbpc3 vbnc3 vbt3 vref3 gavrel_bias
+xbias3 vdd 0 iref3 vbp3 vbpc3 vbnc3 vbt3 vref3 vbp3_idle vbpc3_idle vbnc3_idle vbt3_idle vref3_idle gavrel_bias
 xcore3 vdd 0 vbp3 vbpc3 vbnc3 0 0 ramp3 gavrel_core
 xcomparator3 vdd 0 vbt3 vref3 ramp4 0 0 trip3 gavrel_comparator
 vsense3 hold ramp3 0
@@ -229,7 +229,7 @@ def ramp_deck(env, folder, v0):
     return deck_head("Gavrel model bench: core on its own ramp capacitor, two intervals", env, folder) + f"""
 vdd vdd 0 {{vdd}}
 iref vdd iref 10u
-xbias vdd 0 iref vbp vbpc vbnc vbt vref gavrel_bias
+xbias vdd 0 iref vbp vbpc vbnc vbt vref vbp_idle vbpc_idle vbnc_idle vbt_idle vref_idle gavrel_bias
 xcore vdd 0 vbp vbpc vbnc charge discharge ramp gavrel_core
 .ic v(ramp)={v0}
 
@@ -267,7 +267,7 @@ def comparator_deck(env, folder, v0, slope):
         bottom = 270.0 + (lift + 0.05) / slope * 1e9
         lines.append(f"""
 iref{index} vdd iref{index} 10u
-xbias{index} vdd 0 iref{index} vbp{index} vbpc{index} vbnc{index} vbt{index} vref{index} gavrel_bias
+xbias{index} vdd 0 iref{index} vbp{index} vbpc{index} vbnc{index} vbt{index} vref{index} vbp{index}_idle vbpc{index}_idle vbnc{index}_idle vbt{index}_idle vref{index}_idle gavrel_bias
 xcomparator{index} vdd 0 vbt{index} vref{index} ramp{index} az_pre az_inv trip{index} gavrel_comparator
 xread{index} trip{index} 0 0 vdd vdd trip_read{index} sky130_fd_sc_hd__buf_1
 vramp{index} ramp{index} 0 pwl(0 {v0} 250n {v0} 270n {v0 + lift} {bottom}n {v0 - 0.05})""")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Supply bench: whole circuit with the synthesised control on the kit's transistor cells."""
+"""Supply bench: the two-channel macro with its synthesised control on the kit's transistor cells."""
 
 import re
 import sys
@@ -12,19 +12,20 @@ from gavrel import benchpost  # noqa: E402
 from gavrel.measure import MeasureError  # noqa: E402
 from gavrel.spicedeck import DeckError, deck_head, environment, finish, prepare, start, without_includes  # noqa: E402
 
-CONTROL = ROOT / "build/flow/gavrel_control_cells.spice"
-BENCH_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"]
+CONTROL = ROOT / "build/flow/gavrel_pingpong_cells.spice"
+BENCH_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_16"]
 
 # Each window of 1 us is its own deck, so the three run side by side. Every deck starts from
-# reset and its warm-up, and READY returns about 1085 ns after the start.
-# name: (hit crossing in ns or None, kind, window start in ns)
+# reset and its warm-up, and READY returns about 1085 ns after the start. A conversion window
+# starts at channel A's hit on the rising edge of SW, and channel B's hit on the falling edge
+# follows at a duty cycle of about 10 %, so both conversions fall inside the window.
+# name: (SW rising and falling crossings in ns or None, kind, window start in ns)
 WINDOWS = {
     "armed": (None, "idle", 1200.0),
-    "short": (1205.05, "conversion", 1205.05),
-    "long": (1205.15, "conversion", 1205.15),
+    "short": ((1205.05, 1295.05), "conversion", 1205.05),
+    "long": ((1205.15, 1305.15), "conversion", 1205.15),
 }
 WINDOW_NS = 1000.0
-HIT_HIGH_NS = 600.0
 
 
 def control_cells(path=CONTROL):
@@ -34,26 +35,28 @@ def control_cells(path=CONTROL):
     return sorted(set(re.findall(r"\bsky130_fd_sc_hd__\w+", Path(path).read_text())))
 
 
-def hit_source(hit_ns):
-    if hit_ns is None:
-        return "vhit hit_source 0 0"
-    edges = [(hit_ns - 0.1, 0, "{vdd}"), (hit_ns + HIT_HIGH_NS - 0.1, "{vdd}", 0)]
-    points = " ".join(f"{time:.2f}n {low} {time + 0.2:.2f}n {high}" for time, low, high in edges)
-    return f"vhit hit_source 0 pwl(0 0 {points})"
+def sw_source(edges_ns):
+    if edges_ns is None:
+        return "vsw sw_source 0 0"
+    rise, fall = edges_ns
+    points = " ".join(f"{time - 0.1:.2f}n {low} {time + 0.1:.2f}n {high}"
+                      for time, low, high in ((rise, 0, "{vdd}"), (fall, "{vdd}", 0)))
+    return f"vsw sw_source 0 pwl(0 0 {points})"
 
 
 def window_deck(env, folder, name):
-    hit_ns, kind, start_ns = WINDOWS[name]
+    edges_ns, kind, start_ns = WINDOWS[name]
     stop_ns = start_ns + WINDOW_NS
     body = without_includes(ROOT / "benches/supply_drive.spice")
-    return (deck_head(f"Gavrel supply bench: window {name}", env, folder) + f".include {CONTROL}\n" + body + f"""
-{hit_source(hit_ns)}
+    return (deck_head(f"Gavrel supply bench: window {name}", env, folder, "gavrel_pingpong.spice")
+            + f".include {CONTROL}\n" + body + f"""
+{sw_source(edges_ns)}
 
 .control
 set num_threads=1
-save i(vvdd) valid
+save i(vvdd) valid_a valid_b
 tran 20p {stop_ns + 5:.0f}n 0 1n
-wrdata supply_{name}.txt i(vvdd) v(valid)
+wrdata supply_{name}.txt i(vvdd) v(valid_a) v(valid_b)
 .endc
 .end
 """)

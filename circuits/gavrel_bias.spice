@@ -1,11 +1,10 @@
-* Gavrel wide-swing bias generator
+* Gavrel bias: one reference mirror and a wide-swing generator for each channel
 
-.subckt gavrel_bias VDD VSS IREF VBP VBPC VBNC VBT VREF
+* One channel's generator, its sinks mirrored from the reference diode's gate on IREF
+.subckt gavrel_bias_channel VDD VSS IREF VBP VBPC VBNC VBT VREF
 
-* Reference mirror
-* nfet_01v8 L=8, 0.5 uA per 2.5 um finger: gm/ID 15, V_DSsat 0.11 V. The low V_DSsat keeps the
-* VBP sink in saturation at ss_n40C_1v62, where VBP sits only 0.26 V above VSS.
-xref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=8 nf=20 ad=7.25 as=7.975 pd=55.8 ps=61.38
+* Reference sinks
+* nfet_01v8 L=8, 0.5 uA per 2.5 um finger, as the reference diode
 xsink_vbp VBP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=8 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16
 xsink_vbpc VBPC IREF VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=8 nf=12 ad=4.35 as=5.075 pd=33.48 ps=39.06
 xsink_vbt VBT IREF VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=8 nf=10 ad=3.625 as=4.35 pd=27.9 ps=33.48
@@ -61,9 +60,26 @@ xcap_vbt VBT VDD sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcap_vbnc VBNC VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * Wire estimates
-cw_iref IREF VSS 10f
 cw_vbp VBP VSS 20f
 cw_vbpc VBPC VSS 20f
 cw_vbnc VBNC VSS 10f
+
+.ends gavrel_bias_channel
+
+
+* A generator for each channel, so that the charge edges of one channel reach the other only
+* through the reference gate and the supply.
+.subckt gavrel_bias VDD VSS IREF VBP_A VBPC_A VBNC_A VBT_A VREF_A VBP_B VBPC_B VBNC_B VBT_B VREF_B
+
+* Reference mirror
+* nfet_01v8 L=8, 0.5 uA per 2.5 um finger: gm/ID 15, V_DSsat 0.11 V. The low V_DSsat keeps the
+* VBP sinks in saturation at ss_n40C_1v62, where VBP sits only 0.26 V above VSS.
+xref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=8 nf=20 ad=7.25 as=7.975 pd=55.8 ps=61.38
+
+xchannel_a VDD VSS IREF VBP_A VBPC_A VBNC_A VBT_A VREF_A gavrel_bias_channel
+xchannel_b VDD VSS IREF VBP_B VBPC_B VBNC_B VBT_B VREF_B gavrel_bias_channel
+
+* IREF runs to both generators' sinks
+cw_iref IREF VSS 20f
 
 .ends gavrel_bias

@@ -1104,3 +1104,78 @@ The conversion after a time-out reads 3 to 6 LSB off (recovery_code)
    42, 39 and 42 a microsecond later at tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98. READY
    still came 981 ns after the hit at every corner, before the next hit. The case stays in
    signoff/pending.
+
+Second channel
+--------------
+
+The two-channel macro (circuits/gavrel_pingpong.spice, rtl/gavrel_pingpong.sv) holds the
+bias with one reference diode and a generator for each channel, two cores and two
+comparators, and two instances of the channel control. Channel A converts the rising edges
+of SW and channel B the falling ones. The figures below come from ``signoff sim`` runs of
+single benches at the corner named, outside CI, unless a CI run is named.
+
+Supply bench counted every clock edge wrong with both controls on transistors
+   The first two-channel supply run ended with no VALID in either conversion window, and
+   a run that saved the control lines showed READY rising 1536 ns after the start instead
+   of about 1095 ns. The bench's buf_2 drove the clock of 80 flip-flops, twice the load of
+   one control, and the slow clock edge broke the count. The gate-level netlist passes the
+   two-channel logic bench in Icarus, so the logic was right. The bench now drives the
+   clock from a clkbuf_16 on its own supply, as the controller's clock tree would, and the
+   three windows read 365.8 uA (armed), 372.5 uA (short) and 350.9 uA (long) at
+   tt_27C_1v80. The charge of the clock net itself is drawn by the driver and is not in the
+   figure, as with one channel.
+
+A first-edge decode that took only a change of level missed hits after short pulses
+   To drop the rule that SW rests at its idle level for 10 ns before a hit (review finding
+   24), the first edge was tried as a change of the sample since the edge before, with
+   seen_sampled as the fallback. The review of the two-channel control (finding R8) showed
+   a zero-delay case where a level reached just before READY starts the next conversion
+   one edge early, and a case with the cells' clock-to-output delay where a hit after a
+   short low pulse reads 10 ns long. The control went back to the decode of one channel,
+   and the 10 ns rule stands for both SW levels.
+
+Aperture of channel A at ss_n40C_1v62 (aperture_edges_a_after_0p05_ss_n40C_1v62)
+   Each first-edge register samples SW itself, so its decision point is the clock tree's
+   latency to the register less the latency of SW to its D pin, less the register's setup
+   time. The flow builds a tree for SW, because SW clocks the hit flip-flops, and the
+   rising edge of SW runs through it faster than the falling one. Channel B's decision
+   comes out 0 to 10 ps after the clock edge at tt_27C_1v80 and ff_125C_1v98, and channel
+   A's 40 to 50 ps after it (``make aperture-sweep`` on the first routing). At
+   ss_n40C_1v62 the SW paths to the two D pins differ by about 170 ps against a window of
+   100 ps, so no common clock latency serves both channels there.
+
+   1. The routing as built: channel A takes a hit 0.05 ns after the edge at that edge at
+      ss_n40C_1v62, and every other count is right at the three locked corners.
+   2. The aperture written into the SDC, a hit 0.15 ns either side of the edge on a virtual
+      clock with multicycles of 0 and -1: with the 5 % derate the flow left -0.313 ns of
+      hold slack at the slow corner, so the flow rows would fail, and it was dropped.
+   3. SW taken out of the clock tree, and channel B's hit flip-flop a rising-edge one behind
+      an inverter: channel A then misses a hit 0.05 ns before the edge at ss_n40C_1v62 (two
+      edges counted), the other way round, and every other count is right.
+   4. Rising-edge flip-flops only, SW still in the clock tree: the same count as in 1, and
+      this version is kept for its smaller offset between the channels (below).
+
+   A centred aperture for both polarities needs the SW buffers and the two first-edge
+   registers placed and matched by hand, with the drawn macro.
+
+Offset between the channels of 0.4 to 1.35 LSB (channel_offset_*)
+   The channels share the analog cells, and the convert bench finds their stretched times
+   within 4 ps of each other at every locked corner. The difference comes from the routed
+   charge paths: channel B's hit passes the falling edge of SW through the clock buffers
+   and its own inversion, and its CHARGE rises later after its hit than channel A's.
+   ``make front-end`` times the charge interval at each channel's CHARGE port with OpenSTA
+   on the routed netlist at the kit's Liberty corners nearest the locked ones (tt_025C_1v80,
+   ss_n40C_1v60, ff_100C_1v95), and the aperture bench judges it against the 0.25 LSB of
+   the plan.
+
+   1. The routing as built, with a falling-edge flip-flop for channel B: B less A is -187,
+      -565 and -91 ps (-0.75, -2.26 and -0.36 LSB).
+   2. SW taken out of the clock tree, and a rising-edge flip-flop behind an inverter for
+      channel B: -134, -249 and -65 ps (-0.54, -1.00 and -0.26 LSB), but the aperture of
+      channel A fails at ss_n40C_1v62 (attempt 3 above), so it was dropped.
+   3. Rising-edge flip-flops only, SW still in the clock tree: -101, -338 and -47 ps
+      (-0.40, -1.35 and -0.19 LSB). Kept.
+
+   The rows for tt and ss stay in signoff/pending. The offset is a fixed digital delay at
+   each corner, so the dead-time loop can take it out with one calibration of each
+   channel, and the drawn macro can match the two paths.

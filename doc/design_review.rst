@@ -281,8 +281,10 @@ on the hit flip-flop and on ``armed``.
        an edge. After it, a rise 0.5 ns after an edge reads 9.5 ns for 19.5 ns.
      - minor
      - None in the logic. The datasheet asks for a low time of at least 10 ns before each
-       hit, as the switch node gives.
-     - Not covered by a bench. The rule stands in the datasheet, Timing.
+       hit, as the switch node gives, and with two channels for 10 ns at the idle level of
+       each channel (review R8 and R9).
+     - Covered in part: the two-channel logic bench's case short_pulse runs edges that
+       break the rule and checks that they still give a whole conversion.
    * - 25
      - A refresh and a hit within about 0.15 ns of the same edge can leave a CHARGE pulse of
        that length and lose the hit, because the refresh decision reads the hit flip-flop
@@ -298,7 +300,7 @@ Fifth review: conversion memory and the second channel
 Whole-circuit runs with hit patterns that no row uses showed that a conversion remembers
 the one before it (finding 26). The plan for removing that memory, and the plan for a
 second channel on the other edge of the switch node, were then read by a reviewer who had
-no part in either. Findings 27 to 29 belong to the second channel, which is not built yet.
+no part in either. Findings 27 to 29 belong to the second channel.
 
 .. list-table::
    :header-rows: 1
@@ -327,22 +329,29 @@ no part in either. Findings 27 to 29 belong to the second channel, which is not 
      - blocks the second channel
      - Both first-edge registers sample SW itself, and channel B inverts after its
        register.
-     - Not covered: the second channel is not built yet.
+     - Covered: ``make aperture`` counts the edges for rising SW edges on channel A and
+       falling ones on channel B, 0.05 and 0.9 ns either side of a clock edge, on the routed
+       front end at the three locked corners. Channel A's hit 0.05 ns after an edge at
+       ss_n40C_1v62 is still taken at that edge, and stands in ``signoff/pending`` with its
+       attempts (design notes, Second channel). The delay difference between the channels'
+       charge paths is judged by the same target against 0.25 LSB.
    * - 28
      - With SW high for only 10 ns both channels charge together, and a shared VBP held
        1.4 mV off moves the other channel by about 112 ps.
      - blocks the second channel
      - A crosstalk bench that sweeps one hit from 20 ns before the other to its READY, and
        a bias generator for each channel unless one shared bias passes that sweep.
-     - Not covered: the second channel is not built yet.
+     - Covered: each channel has its own generator from one reference diode, and the
+       crosstalk bench (benches/crosstalk.py) runs at tt_27C_1v80 in ``make test`` and at
+       every locked corner in ``make crosstalk``.
    * - 29
      - A two-channel supply bench in one deck takes about 26 minutes, past the CI budget.
      - CI time
      - The supply windows run as parallel decks, and the two-channel benches are timed on
        the first cut.
-     - Covered in part. The one-channel supply bench already runs its three windows as
-       parallel decks (benches/supply.py), because its one deck took 29 minutes after the
-       memory fix. The second channel is not built yet.
+     - Covered: the two-channel supply bench runs its three windows as parallel decks
+       (benches/supply.py), about 23 minutes each on a loaded machine, and the CI time of the
+       clean-clone run is in the closing note of the change.
    * - 30
      - One warm-up may not reach 10 ps, since the second conversion after reset was still
        13 ps off on the old control.
@@ -408,3 +417,57 @@ hit flip-flop 0.86 ns, and with OpenSTA on a fresh routing of the control.
      - Every measured hit comes 15 ns after its READY, and the refresh follows a 19.95 ns
        conversion.
      - Covered: the memory bench at every locked corner.
+
+Seventh review: the two-channel control
+---------------------------------------
+
+The two-channel control (rtl/gavrel_pingpong.sv and the falling-edge option of
+rtl/gavrel_control.sv) and its constraints were read by a reviewer who had no part in
+them. The reviewer ran Icarus probes at zero delay and with 0.15 ns of clock-to-output on
+every register and 0.5 ns on the hit and trip flip-flops, and OpenSTA on the routed
+netlist. A first-edge decode that counted only a change of the sample was under review
+then, to drop the 10 ns rule of finding 24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - With the decode on a change of the sample, SW reaching the hit level just before the
+       edge that arms a channel, leaving it and coming back before the next edge started the
+       discharge one edge early (5 ns of CHARGE for a 15 ns interval).
+     - blocks function
+     - The decode went back to the sample itself, ORed with seen_sampled, as on one channel.
+     - Covered: the two-channel logic bench's cases duty and short_pulse pass on the
+       decode that was kept.
+   * - R9
+     - With cell delays, the same decode read a hit less than the hit flip-flop's delay
+       before an edge, after a short low pulse, 10 ns long.
+     - blocks function
+     - As R8. SW must rest at its idle level for 10 ns before every hit, on both channels,
+       and the datasheet says so.
+     - Covered in part. The two-channel logic bench's case short_pulse checks that an edge
+       that breaks the rule still gives a whole conversion, and that the edge that keeps
+       it is right. The zero-delay bench cannot show the delayed case.
+   * - R10
+     - A pulse that starts less than the hit flip-flop's delay before an edge and ends
+       before it is missed by both first-edge registers, on either decode.
+     - minor
+     - None in the logic. Such a pulse breaks the 10 ns rule.
+     - Not covered by a bench. The rule stands in the datasheet, Timing.
+   * - R11
+     - SW is in its own asynchronous clock group, so no path that starts at SW is timed,
+       and the charge path difference between the channels (2.3 LSB at ss_n40C_1v60 on the
+       first routing) or the hit flip-flop's delay can grow with any new routing unseen.
+     - margin
+     - The front end's delays and the charge interval of each channel are printed by every
+       ``make front-end``, and ``make aperture`` judges the difference between the channels
+       against 0.25 LSB. The flow rows do not carry it, because with the 5 % derate an
+       aperture window on SW cannot be met (design notes, Second channel).
+     - Covered in part: ``make aperture`` in ``make test``. The tt and ss offsets miss and
+       stand in ``signoff/pending``.

@@ -49,13 +49,15 @@ def code_curve(run, out):
         parameters = gavrel_model.read_block_runs(run / "spec/model" / corner / "block_runs.txt")
         codes, _ = gavrel_model.code(parameters, intervals)
         axis.step(intervals * 1e9, codes, where="post", color=STYLE[corner], linewidth=0.8, label=f"model, {corner}")
-        waves = measure.read_waveform(run / "spec/convert" / corner / "convert.txt", benchpost.CONVERT_WAVES)
-        records = with_supply(corner, benchpost.conversions, waves, CORNERS[corner] / 2)
-        axis.plot([record["interval"] * 1e9 for record in records], [record["code"] for record in records],
-                  "o", color=STYLE[corner], markersize=4, fillstyle="none")
+        for channel, edge in benchpost.CHANNEL_EDGES.items():
+            waves = measure.read_waveform(run / "spec/convert" / corner / f"convert_{channel}.txt",
+                                          benchpost.CHANNEL_WAVES)
+            records = with_supply(corner, benchpost.conversions, waves, CORNERS[corner] / 2, None, "sw_source", edge)
+            axis.plot([record["interval"] * 1e9 for record in records], [record["code"] for record in records],
+                      "o" if channel == "a" else "s", color=STYLE[corner], markersize=4, fillstyle="none")
     axis.set_xlabel("T (ns)")
     axis.set_ylabel("code")
-    axis.set_title("Code against T: model (lines), convert bench (circles)", fontsize=9)
+    axis.set_title("Code against T: model (lines), convert bench channel A (circles) and B (squares)", fontsize=9)
     axis.legend(fontsize=7)
     save(fig, out / "code_vs_interval.png")
 

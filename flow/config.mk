@@ -1,13 +1,21 @@
-# Control on sky130hd through the stock ORFS flow, started by flow/run_flow.sh
+# Two-channel control on sky130hd through the stock ORFS flow, started by flow/run_flow.sh
 
-export DESIGN_NAME = gavrel_control
+export DESIGN_NAME = gavrel_pingpong
 export PLATFORM = sky130hd
 
 FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(abspath $(FLOW_DIR)/../rtl/gavrel_control.sv)
+export VERILOG_FILES = $(abspath $(FLOW_DIR)/../rtl/gavrel_control.sv) $(abspath $(FLOW_DIR)/../rtl/gavrel_pingpong.sv)
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+
+# Channel B's hit flip-flop takes its inversion in front of a rising-edge flip-flop, because
+# the falling-edge ones are slower from clock to output and widen the offset between the
+# channels (design notes, Second channel).
+export DONT_USE_CELLS += $(FALLING_EDGE_FLOPS)
+FALLING_EDGE_FLOPS = sky130_fd_sc_hd__dfrtn_1 sky130_fd_sc_hd__dfbbn_1 sky130_fd_sc_hd__dfbbn_2 \
+	sky130_fd_sc_hd__dfxbn_1 sky130_fd_sc_hd__dfxbn_2 sky130_fd_sc_hd__dfrbn_1 sky130_fd_sc_hd__dfrbn_2 \
+	sky130_fd_sc_hd__edfxbn_1
 
 # Slow and fast corners
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
@@ -16,8 +24,8 @@ export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan
-export DIE_AREA = 0 0 75 75
-export CORE_AREA = 5 5 70 70
+export DIE_AREA = 0 0 100 100
+export CORE_AREA = 5 5 95 95
 export PLACE_DENSITY = 0.5
 
 # Timing repair

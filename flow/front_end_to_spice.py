@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Routed clock, hit and hit-sampling cells of the control as a SPICE subcircuit, with their delays."""
+"""Routed clock, SW and hit-sampling cells of the two-channel control as a SPICE subcircuit, with their delays."""
 
 import argparse
 import os
@@ -11,20 +11,27 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from netlist_to_spice import KIT_SPICE, SUPPLIES, kit_ports  # noqa: E402
 
-STAGE = Path("sky130hd", "gavrel_control", "base")
+STAGE = Path("sky130hd", "gavrel_pingpong", "base")
 KIT_LIB = Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "lib")
 TYPICAL_LIB = "sky130_fd_sc_hd__tt_025C_1v80.lib"
-CORNERS = {"slow": "ss_n40C_1v60", "fast": "ff_n40C_1v95"}
-REGISTERS = ("hit_seen", "hit_sampled", "seen_sampled")
-PORTS_IN = ("clk", "hit")
+# The kit's Liberty corners nearest the locked ones, ff_125C_1v98 having none of its own
+CORNERS = {"typical": "tt_025C_1v80", "slow": "ss_n40C_1v60", "fast": "ff_100C_1v95"}
+LSB_PS = 250.0
+CHANNELS = ("channel_a", "channel_b")
+REGISTERS = tuple(f"{channel}.{register}" for channel in CHANNELS
+                  for register in ("hit_seen", "hit_sampled", "seen_sampled"))
+PORTS_IN = ("clk", "sw")
 BUFFER = re.compile(r"sky130_fd_sc_hd__(buf|clkbuf|clkdlybuf4s\d+|dlygate4sd\d+|dlybuf4s\d+)_\d+$")
-DELAYS = [
+# Name, start and end of each delay that front_end_delays.tcl prints, per channel
+DELAYS = [(f"{key}_{channel[-1]}", start, f"{channel} {end}") for channel in CHANNELS for key, start, end in (
     ("clk_hit_sampled_clk", "clk", "hit_sampled CLK"),
     ("clk_seen_sampled_clk", "clk", "seen_sampled CLK"),
-    ("hit_hit_seen_clk", "hit", "hit_seen CLK"),
-    ("hit_hit_sampled_d", "hit", "hit_sampled D"),
-    ("hit_seen_sampled_d", "hit", "seen_sampled D, through hit_seen"),
-]
+    ("sw_hit_seen_clk", "sw", "hit_seen clock pin"),
+    ("sw_hit_sampled_d", "sw", "hit_sampled D"),
+    ("sw_seen_sampled_d", "sw", "seen_sampled D, through hit_seen"),
+    ("sw_charge", "sw", "CHARGE rise"),
+    ("clk_charge", "clk", "CHARGE fall"),
+)]
 
 
 class FrontEndError(Exception):
@@ -71,9 +78,9 @@ def liberty_pins(path):
 
 def read_netlist(path):
     text = path.read_text()
-    module = re.search(r"^module\s+gavrel_control\b(.*?)^endmodule", text, re.M | re.S)
+    module = re.search(r"^module\s+gavrel_pingpong\b(.*?)^endmodule", text, re.M | re.S)
     if not module:
-        raise FrontEndError(f"{path}: no module gavrel_control")
+        raise FrontEndError(f"{path}: no module gavrel_pingpong")
     body = module[1]
     if re.search(r"^\s*assign\b", body, re.M):
         raise FrontEndError(f"{path}: assign statements are not handled")
@@ -114,11 +121,19 @@ def read_spef(path):
 
 # Front end selection
 
+def clock_pin(master_pins):
+    """The clock pin of a flip-flop, CLK or the falling-edge CLK_N, or None for any other cell."""
+    for pin in ("CLK", "CLK_N"):
+        if pin in master_pins:
+            return pin
+    return None
+
+
 def find_registers(cells, pins):
     found = {}
     for register in REGISTERS:
         matches = [name for name, (master, _) in cells.items()
-                   if name.startswith(register + "$") and "CLK" in pins.get(master, {})]
+                   if name.startswith(register + "$") and clock_pin(pins.get(master, {}))]
         if len(matches) != 1:
             raise FrontEndError(f"expected one {register} register, found {matches}")
         found[register] = matches[0]
@@ -127,14 +142,15 @@ def find_registers(cells, pins):
 
 def select(cells, pins, drivers, registers):
     chosen = set(registers.values())
-    pending = [cells[name][1][pin] for name in registers.values() for pin in ("CLK", "D")]
+    pending = [cells[name][1][pin] for name in registers.values()
+               for pin in (clock_pin(pins[cells[name][0]]), "D")]
     while pending:
         net = pending.pop()
         driver = drivers.get(net)
         if driver is None or driver[0] in chosen:
             continue
         master, connections = cells[driver[0]]
-        if "CLK" in pins[master]:
+        if clock_pin(pins[master]):
             continue
         chosen.add(driver[0])
         pending += [net for pin, net in connections.items() if direction(pins, master, pin) == "input"]
@@ -157,7 +173,7 @@ def source_name(net, cells, pins, drivers, inputs):
             return net
         name, _ = drivers[net]
         master, connections = cells[name]
-        if "CLK" in pins[master]:
+        if clock_pin(pins[master]):
             return name.split("$")[0]
         if not BUFFER.match(master):
             return net
@@ -189,7 +205,7 @@ def write_spice(cells, pins, kit, capacitance, inputs):
     # Ports
     names = {net: port_node(net) for net in PORTS_IN}
     for register, name in registers.items():
-        names[cells[name][1]["Q"]] = register
+        names[cells[name][1]["Q"]] = node(register)
     ties = sorted(net for net in nets
                   if net not in inputs and drivers[net][0] not in chosen)
     for net in ties:
@@ -204,7 +220,7 @@ def write_spice(cells, pins, kit, capacitance, inputs):
                 raise FrontEndError(f"inner net {net} has the name of a port")
 
     lines = ["* Generated by flow/front_end_to_spice.py from 6_final.v and 6_final.spef of the ORFS run; do not edit.",
-             "* Routed clock, hit and hit-sampling cells of gavrel_control. Ports from the rest of the control:"]
+             "* Routed clock, SW and hit-sampling cells of gavrel_pingpong. Ports from the rest of the control:"]
     for net in ties:
         lines.append(f"*   {names[net]}: net {net}, driven by {drivers[net][0]}")
     lines.append(f".subckt gavrel_front_end VDD VSS {' '.join(ports)}")
@@ -265,17 +281,35 @@ def delays(results, corner, library):
     return {name: float(value) * 1000 for name, value in found.items()}
 
 
+def charge_offsets(column):
+    """Charge interval at the CHARGE port less the source interval, per channel, and B's less A's, in ps."""
+    offsets = {channel: column[f"clk_charge_{channel}"] - column[f"sw_charge_{channel}"] for channel in "ab"}
+    offsets["b_minus_a"] = offsets["b"] - offsets["a"]
+    return offsets
+
+
 def delay_table(results, kit_lib):
     columns = {corner: delays(results, corner, kit_lib / f"sky130_fd_sc_hd__{name}.lib")
                for corner, name in CORNERS.items()}
     lines = ["Routed delays of the front end, from OpenSTA on 6_final.v and 6_final.spef at one corner at a time.",
-             "Rising edges from the port to the pin, 0.1 ns transition at the ports, no derate.",
+             "From the edge of clk or of SW that is the channel's hit (rising for A, falling for B) to the pin,",
+             "0.1 ns transition at the ports, no derate.",
              "",
              "| From | To | " + " | ".join(f"{corner} {name} (ps)" for corner, name in CORNERS.items()) + " |",
              "|---|---|" + "---:|" * len(CORNERS)]
     for key, start, end in DELAYS:
         values = " | ".join(f"{columns[corner][key]:.0f}" for corner in CORNERS)
         lines.append(f"| {start} | {end} | {values} |")
+    offsets = {corner: charge_offsets(column) for corner, column in columns.items()}
+    lines += ["",
+              "Charge interval at the CHARGE port less the source interval (clk to CHARGE fall less SW to CHARGE rise):",
+              "",
+              "| Channel | " + " | ".join(f"{corner} (ps)" for corner in CORNERS) + " |",
+              "|---|" + "---:|" * len(CORNERS)]
+    for key, label in (("a", "A"), ("b", "B"), ("b_minus_a", "B less A")):
+        lines.append(f"| {label} | " + " | ".join(f"{offsets[corner][key]:+.0f}" for corner in CORNERS) + " |")
+    lines.append("| B less A (LSB) | " + " | ".join(f"{offsets[corner]['b_minus_a'] / LSB_PS:+.2f}"
+                                                   for corner in CORNERS) + " |")
     return "\n".join(lines) + "\n"
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Control through the stock ORFS flow on sky130hd, from a clean build/flow/orfs
+# Two-channel control through the stock ORFS flow on sky130hd, from a clean build/flow/orfs
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -24,7 +24,7 @@ make -C "$work" -f "$FLOW_HOME/Makefile" \
   "${@:-finish}"
 
 # Some steps log an error and still exit 0.
-logs=$work/logs/sky130hd/gavrel_control/base
+logs=$work/logs/sky130hd/gavrel_pingpong/base
 if grep -l '^\[ERROR' "$logs"/*.log; then
   echo "flow: error lines in the logs above"
   exit 1

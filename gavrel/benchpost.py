@@ -16,6 +16,11 @@ from .measure import MeasureError
 
 # The control ignores the first four discharge edges, so a trip is read only after them.
 TRIP_BLANK = 40e-9
+NOMINAL_FACTOR = 40.0
+# One code: a 10 ns clock period over the nominal factor, in ps of input
+LSB_PS = 250.0
+# A hit that is taken raises CHARGE within a few gate delays.
+HIT_TO_CHARGE = 5e-9
 # A code further than this from the best line of 4 codes per ns is a wrong conversion.
 CODE_TOLERANCE_LSB = 1.0
 CODE_BITS = 7
@@ -86,37 +91,49 @@ def mismatch(folder):
 
 # Whole circuit
 
-CONVERT_WAVES = ["hit_source", "clock_source", "charge", "discharge", "valid", "ready", "overflow",
-                 *[f"code{bit}" for bit in range(CODE_BITS)]]
+CODE_WAVES = [f"code{bit}" for bit in range(CODE_BITS)]
+# A one-channel run with the control's hit input, as the recovery bench writes it
+CONVERT_WAVES = ["hit_source", "clock_source", "charge", "discharge", "valid", "ready", "overflow", *CODE_WAVES]
+# One channel of the two-channel convert bench, with the switch-node source and the channel's TRIP
+CHANNEL_WAVES = ["sw_source", "clock_source", "charge", "discharge", "valid", "ready", "overflow", *CODE_WAVES,
+                 "trip"]
+# Channel A converts the rising edges of SW and channel B its falling edges.
+CHANNEL_EDGES = {"a": 1, "b": -1}
 
 
-def conversions(waves, level, hits=None):
+def conversions(waves, level, hits=None, source="hit_source", edge=1):
     """One record for each hit: source interval, interval at the core, code, valid and ready times.
 
-    hits, where given, are the hit times to read; by default every rising edge of the hit source.
+    hits, where given, are the hit times to read; by default every crossing of the source in
+    the direction of edge. Where the waves hold the channel's TRIP, each record also holds
+    the stretched time from the charge end to the trip.
     """
     time = waves["time"]
     if hits is None:
-        hits = measure.crossings(time, waves["hit_source"], level, 1)
+        hits = measure.crossings(time, waves[source], level, edge)
     if not len(hits):
-        raise MeasureError("the hit source never rises")
+        raise MeasureError(f"the {source} never {'rises' if edge > 0 else 'falls'}")
     clock = measure.crossings(time, waves["clock_source"], level, 1)
     charge_rise = measure.crossings(time, waves["charge"], level, 1)
     charge_fall = measure.crossings(time, waves["charge"], level, -1)
+    discharge_rise = measure.crossings(time, waves["discharge"], level, 1)
     valid = measure.crossings(time, waves["valid"], level, 1)
     ready = measure.crossings(time, waves["ready"], level, 1)
+    trips = measure.crossings(time, waves["trip"], level, 1) if "trip" in waves else None
     records = []
     for hit in hits:
-        later = [edge for edge in clock if edge > hit]
+        later = [edge_at for edge_at in clock if edge_at > hit]
         if len(later) < 2:
             raise MeasureError(f"the clock has no second edge after the hit at {hit * 1e9:.3f} ns")
         start = measure.first_after(charge_rise, hit, "CHARGE rise")
+        if start - hit > HIT_TO_CHARGE:
+            raise MeasureError(f"the hit at {hit * 1e9:.3f} ns raised no CHARGE")
         end = measure.first_after(charge_fall, start, "CHARGE fall")
         valid_at = measure.first_after(valid, hit, "VALID rise")
         ready_at = measure.first_after(ready, valid_at, "READY rise")
         sample = valid_at + 2e-9
-        bits = [np.interp(sample, time, waves[f"code{bit}"]) for bit in range(CODE_BITS)]
-        records.append({
+        bits = [np.interp(sample, time, waves[name]) for name in CODE_WAVES]
+        record = {
             "hit": hit,
             "interval": later[1] - hit,
             "charge": end - start,
@@ -124,83 +141,151 @@ def conversions(waves, level, hits=None):
             "overflow": bool(np.interp(sample, time, waves["overflow"]) > level),
             "valid": valid_at - hit,
             "ready": ready_at - hit,
-        })
+        }
+        if trips is not None:
+            discharge_start = measure.first_after(discharge_rise, end - 1e-9, "DISCHARGE rise")
+            blank_end = discharge_start + TRIP_BLANK
+            if np.interp(blank_end, time, waves["trip"]) > level:
+                raise MeasureError(f"TRIP is still high {TRIP_BLANK * 1e9:.0f} ns into the discharge "
+                                   f"after the hit at {hit * 1e9:.3f} ns")
+            record["stretched"] = measure.first_after(trips, blank_end, "TRIP rise") - end
+        records.append(record)
     return records
+
+
+def channel_offset_ps(first, second):
+    """Mean input-referred offset of the second channel against the first, in ps.
+
+    Each conversion reads its stretched time over the nominal factor less its source
+    interval, and conversions of the two channels are paired by interval, so that the
+    figure holds the charge at the core and the analog offset but not the interval.
+    """
+    def readings(records):
+        found = {}
+        for record in records:
+            key = round(record["interval"] * 1e12)
+            if key in found:
+                raise MeasureError(f"two conversions of one channel at T {key} ps")
+            found[key] = record["stretched"] / NOMINAL_FACTOR - record["interval"]
+        return found
+
+    first, second = readings(first), readings(second)
+    if set(first) != set(second):
+        raise MeasureError(f"the channels convert different intervals: {sorted(first)} and {sorted(second)} ps")
+    return float(np.mean([second[key] - first[key] for key in first]) * 1e12)
 
 
 def convert(folder):
     level = supply() / 2
-    waves = measure.read_waveform(folder / "convert.txt", CONVERT_WAVES)
-    records = conversions(waves, level)
-    figures = {}
-    for number, record in enumerate(records, 1):
-        error = record["charge"] - record["interval"]
-        print(f"hit {number} at {record['hit'] * 1e9:.3f} ns: T {record['interval'] * 1e9:.3f} ns, "
-              f"charge at the core {record['charge'] * 1e9:.4f} ns ({error * 1e12:+.2f} ps), code {record['code']}"
-              + " OVERFLOW" * record["overflow"])
-        figures[f"code{number}"] = record["code"]
-    charge_errors = [abs(record["charge"] - record["interval"]) for record in records]
-    figures["charge_error_ps"] = measure.worst(charge_errors, "max") * 1e12
-    figures["code_error_lsb"] = measure.code_error_lsb([record["interval"] for record in records],
-                                                       [record["code"] for record in records])
-    if figures["code_error_lsb"] > CODE_TOLERANCE_LSB:
-        raise MeasureError(f"a code lies {figures['code_error_lsb']:.2f} LSB from the line of 4 codes per ns, "
-                           f"more than {CODE_TOLERANCE_LSB:.0f} LSB")
-    if any(record["overflow"] for record in records):
-        raise MeasureError("a conversion overflowed")
-    figures["valid_ns"] = measure.worst([record["valid"] for record in records], "max") * 1e9
-    figures["ready_ns"] = measure.worst([record["ready"] for record in records], "max") * 1e9
-    figures["span_error_lsb"] = measure.span_error_lsb([record["interval"] for record in records],
-                                                       [record["code"] for record in records])
+    records, figures = {}, {}
+    for channel, edge in CHANNEL_EDGES.items():
+        waves = measure.read_waveform(folder / f"convert_{channel}.txt", CHANNEL_WAVES)
+        records[channel] = conversions(waves, level, source="sw_source", edge=edge)
+        for number, record in enumerate(records[channel], 1):
+            error = record["charge"] - record["interval"]
+            print(f"channel {channel.upper()} hit {number} at {record['hit'] * 1e9:.3f} ns: "
+                  f"T {record['interval'] * 1e9:.3f} ns, charge at the core {record['charge'] * 1e9:.4f} ns "
+                  f"({error * 1e12:+.2f} ps), code {record['code']}" + " OVERFLOW" * record["overflow"])
+            figures[f"code_{channel}{number}"] = record["code"]
+        intervals = [record["interval"] for record in records[channel]]
+        codes = [record["code"] for record in records[channel]]
+        code_error = measure.code_error_lsb(intervals, codes)
+        if code_error > CODE_TOLERANCE_LSB:
+            raise MeasureError(f"a code of channel {channel.upper()} lies {code_error:.2f} LSB from the line "
+                               f"of 4 codes per ns, more than {CODE_TOLERANCE_LSB:.0f} LSB")
+        if any(record["overflow"] for record in records[channel]):
+            raise MeasureError(f"a conversion of channel {channel.upper()} overflowed")
+        figures[f"span_error_{channel}_lsb"] = measure.span_error_lsb(intervals, codes)
+    every = [record for channel in CHANNEL_EDGES for record in records[channel]]
+    figures["charge_error_ps"] = measure.worst([abs(record["charge"] - record["interval"]) for record in every],
+                                               "max") * 1e12
+    figures["code_error_lsb"] = measure.worst(
+        [measure.code_error_lsb([record["interval"] for record in records[channel]],
+                                [record["code"] for record in records[channel]]) for channel in CHANNEL_EDGES],
+        "max")
+    figures["valid_ns"] = measure.worst([record["valid"] for record in every], "max") * 1e9
+    figures["ready_ns"] = measure.worst([record["ready"] for record in every], "max") * 1e9
+    figures["span_error_lsb"] = measure.worst([figures[f"span_error_{channel}_lsb"] for channel in CHANNEL_EDGES],
+                                              "max")
+    figures["channel_offset_ps"] = channel_offset_ps(records["a"], records["b"])
+    figures["channel_offset_lsb"] = figures["channel_offset_ps"] / LSB_PS
     return figures
 
 
 # Aperture
 
-# Offsets of the hits from the clock edge at the ports, in the order of the deck's slots
+# Offsets of the hits from the clock edge at the ports, in the order of the deck's slots, the
+# same for each channel: channel A's slots first, then channel B's
 APERTURE_OFFSETS_NS = (-0.9, -0.05, 0.05, 0.9)
+APERTURE_WAVES = ["clock", "sw", "a_hit_sampled", "a_seen_sampled", "b_hit_sampled", "b_seen_sampled",
+                  "a_hit_seen", "b_hit_seen"]
+SLOT_NS = 60e-9
+SLOT_EDGE_NS = 35e-9
 
 
 def counted_edges(folder, offsets):
-    """Clock edges from each hit to the edge whose samples start the discharge, one per offset.
+    """Clock edges from each hit to the edge whose samples start the discharge, per channel and offset.
 
-    After each edge the control decodes hit_sampled or seen_sampled, so the registers are read
-    once they have settled, 3 ns after each edge at the clk port.
+    Slot k of the deck holds the hit at 35 ns + 60 ns k + its offset, channel A's slots
+    first. After each edge the control decodes hit_sampled, which channel B inverts, or
+    seen_sampled, so the registers are read once they have settled, 3 ns after each edge at
+    the clk port. Also returns each channel's mean delay from SW to its hit flip-flop's output.
     """
     level = supply() / 2
-    waves = measure.read_waveform(folder / "aperture.txt", ["clock", "hit", "hit_sampled", "seen_sampled"])
+    waves = measure.read_waveform(folder / "aperture.txt", APERTURE_WAVES)
     time = waves["time"]
     edges = measure.crossings(time, waves["clock"], level, 1)
-    hits = measure.crossings(time, waves["hit"], level, 1)
-    if len(hits) != len(offsets):
-        raise MeasureError(f"the deck gives {len(offsets)} hits, found {len(hits)}")
-    counts = []
-    for offset, hit in zip(offsets, hits):
+    counts, delays = {}, {}
+    for index, (channel, offset) in enumerate((channel, offset) for channel in CHANNEL_EDGES for offset in offsets):
+        direction = CHANNEL_EDGES[channel]
+        expected = SLOT_EDGE_NS + SLOT_NS * index + offset * 1e-9
+        near = [hit for hit in measure.crossings(time, waves["sw"], level, direction) if abs(hit - expected) < 1e-9]
+        if len(near) != 1:
+            raise MeasureError(f"slot {index + 1} should hold one {'rising' if direction > 0 else 'falling'} "
+                               f"SW edge near {expected * 1e9:.2f} ns, found {len(near)}")
+        hit = near[0]
         nearest = edges[np.argmin(np.abs(edges - hit))]
         if abs((hit - nearest) * 1e9 - offset) > 0.004:
             raise MeasureError(f"a hit lies {(hit - nearest) * 1e9:+.3f} ns from its edge, not {offset:+.2f} ns")
-        if any(np.interp(nearest - 7e-9, time, waves[name]) > level for name in ("hit_sampled", "seen_sampled")):
-            raise MeasureError(f"the hit {offset:+.2f} ns from the edge at {nearest * 1e9:.3f} ns was sampled before it came")
+
+        def taken(at):
+            sampled = np.interp(at, time, waves[f"{channel}_hit_sampled"]) > level
+            seen = np.interp(at, time, waves[f"{channel}_seen_sampled"]) > level
+            return sampled != (direction < 0) or seen
+
+        if taken(nearest - 7e-9):
+            raise MeasureError(f"channel {channel.upper()}: the hit {offset:+.2f} ns from the edge at "
+                               f"{nearest * 1e9:.3f} ns was sampled before it came")
         counted = 0
         for edge in edges[edges > nearest - 1e-9][:3]:
-            sampled = [np.interp(edge + 3e-9, time, waves[name]) > level for name in ("hit_sampled", "seen_sampled")]
             if edge > hit:
                 counted += 1
-            if any(sampled):
+            if taken(edge + 3e-9):
                 break
         else:
-            raise MeasureError(f"the hit {offset:+.2f} ns from the edge at {nearest * 1e9:.3f} ns was never taken")
-        print(f"hit {offset:+.2f} ns from the edge at {nearest * 1e9:.3f} ns: taken at the edge at {edge * 1e9:.3f} ns, "
-              f"{counted} clock edge{'s' * (counted != 1)} counted")
-        counts.append(counted)
-    return counts
+            raise MeasureError(f"channel {channel.upper()}: the hit {offset:+.2f} ns from the edge at "
+                               f"{nearest * 1e9:.3f} ns was never taken")
+        print(f"channel {channel.upper()}, hit {offset:+.2f} ns from the edge at {nearest * 1e9:.3f} ns: "
+              f"taken at the edge at {edge * 1e9:.3f} ns, {counted} clock edge{'s' * (counted != 1)} counted")
+        counts[(channel, offset)] = counted
+        seen_at = measure.first_after(measure.crossings(time, waves[f"{channel}_hit_seen"], level, 1), hit,
+                                      f"rise of channel {channel.upper()}'s hit flip-flop")
+        delays.setdefault(channel, []).append(seen_at - hit)
+    return counts, {channel: float(np.mean(values)) for channel, values in delays.items()}
+
+
+def offset_name(offset):
+    return f"{'before' if offset < 0 else 'after'}_{abs(offset):.2f}".replace(".", "p")
 
 
 def aperture(folder):
-    """One clock edge must be counted for every hit of the aperture bench."""
-    counts = counted_edges(folder, APERTURE_OFFSETS_NS)
-    return {f"edges_{'before' if offset < 0 else 'after'}_{abs(offset):.2f}".replace(".", "p"): counted
-            for offset, counted in zip(APERTURE_OFFSETS_NS, counts)}
+    """One clock edge must be counted for every hit of the aperture bench, on both channels."""
+    counts, delays = counted_edges(folder, APERTURE_OFFSETS_NS)
+    figures = {f"edges_{channel}_{offset_name(offset)}": counted for (channel, offset), counted in counts.items()}
+    for channel, delay in delays.items():
+        figures[f"hit_seen_{channel}_ps"] = delay * 1e12
+    figures["hit_seen_b_minus_a_ps"] = figures["hit_seen_b_ps"] - figures["hit_seen_a_ps"]
+    return figures
 
 
 # Hits of the aperture sweep, in ns from the clock edge
@@ -208,28 +293,34 @@ SWEEP_OFFSETS_NS = (-0.02, -0.01, 0.01, 0.02, 0.03, 0.04, 0.05, 0.06)
 
 
 def aperture_sweep(folder):
-    """The two sweep steps between which the decision lies, in ps after the clock edge.
+    """The two sweep steps between which the decision lies, in ps after the clock edge, per channel.
 
     A hit taken at the edge it follows counts no edge and reads one period short.
     """
-    counts = counted_edges(folder, SWEEP_OFFSETS_NS)
-    short = [offset for offset, counted in zip(SWEEP_OFFSETS_NS, counts) if counted == 0]
-    late = [offset for offset, counted in zip(SWEEP_OFFSETS_NS, counts) if counted == 2]
-    if late:
-        raise MeasureError(f"hits {late} ns from the edge were counted one edge late")
-    if any(offset < 0 for offset in short) or short != [offset for offset in SWEEP_OFFSETS_NS if 0 < offset <= max(short, default=0)]:
-        raise MeasureError(f"the hits read short ({short} ns) do not form one run from the edge")
-    after = [offset for offset in SWEEP_OFFSETS_NS if offset > max(short, default=0)]
-    if not after:
-        raise MeasureError("every hit after the edge read short, so the sweep does not reach the decision")
-    return {"decision_after_min_ps": max(short, default=0) * 1e3, "decision_after_max_ps": after[0] * 1e3}
+    counts, _ = counted_edges(folder, SWEEP_OFFSETS_NS)
+    figures = {}
+    for channel in CHANNEL_EDGES:
+        found = [counts[(channel, offset)] for offset in SWEEP_OFFSETS_NS]
+        short = [offset for offset, counted in zip(SWEEP_OFFSETS_NS, found) if counted == 0]
+        late = [offset for offset, counted in zip(SWEEP_OFFSETS_NS, found) if counted == 2]
+        name = f"channel {channel.upper()}"
+        if late:
+            raise MeasureError(f"{name}: hits {late} ns from the edge were counted one edge late")
+        if any(offset < 0 for offset in short) or short != [offset for offset in SWEEP_OFFSETS_NS
+                                                            if 0 < offset <= max(short, default=0)]:
+            raise MeasureError(f"{name}: the hits read short ({short} ns) do not form one run from the edge")
+        after = [offset for offset in SWEEP_OFFSETS_NS if offset > max(short, default=0)]
+        if not after:
+            raise MeasureError(f"{name}: every hit after the edge read short, so the sweep does not reach the decision")
+        figures[f"decision_{channel}_after_min_ps"] = max(short, default=0) * 1e3
+        figures[f"decision_{channel}_after_max_ps"] = after[0] * 1e3
+    return figures
 
 
 # Hold while armed
 
 # Half an LSB of input, the error allowed at the hold limit
 HOLD_LIMIT_PS = 125.0
-NOMINAL_FACTOR = 40.0
 
 
 def discharges(path, level, count=2):
@@ -272,8 +363,6 @@ def hold(folder):
 # Conversion memory
 
 MEMORY_LIMIT_PS = 10.0
-# A hit that is taken raises CHARGE within a few gate delays.
-HIT_TO_CHARGE = 5e-9
 # Runs of the memory bench, each with the number of hits it holds
 MEMORY_RUNS = {"reference": 2, "short": 2, "long": 2, "refresh": 2}
 MEMORY_WAVES = ["hit_source", "charge", "discharge", "trip", "ramp", "ready"]
@@ -442,12 +531,66 @@ def recovery(folder):
             "code_reference": reference["code"]}
 
 
+# Crosstalk
+
+CROSSTALK_LIMIT_PS = 25.0
+CROSSTALK_WAVES = ["charge", "discharge", "trip", "ramp"]
+
+
+def charged_conversions(path, level, count):
+    """Charge interval at the core and stretched time (charge end to TRIP) of every conversion of
+    a run with count charges, the first of which is the warm-up and is passed over."""
+    waves = measure.read_waveform(path, CROSSTALK_WAVES)
+    time = waves["time"]
+    rises = measure.crossings(time, waves["charge"], level, 1)
+    if len(rises) != count:
+        raise MeasureError(f"{path.name} should hold {count} charges, found {len(rises)}")
+    falls = measure.crossings(time, waves["charge"], level, -1)
+    discharge_rise = measure.crossings(time, waves["discharge"], level, 1)
+    trips = measure.crossings(time, waves["trip"], level, 1)
+    records = []
+    for start in rises[1:]:
+        end = measure.first_after(falls, start, f"CHARGE fall in {path.name}")
+        discharge_start = measure.first_after(discharge_rise, end - 1e-9, f"DISCHARGE rise in {path.name}")
+        blank_end = discharge_start + TRIP_BLANK
+        if np.interp(blank_end, time, waves["trip"]) > level:
+            raise MeasureError(f"TRIP is still high {TRIP_BLANK * 1e9:.0f} ns into the discharge "
+                               f"at {discharge_start * 1e9:.1f} ns in {path.name}")
+        trip = measure.first_after(trips, blank_end, f"TRIP rise in {path.name}")
+        records.append({"hit": start, "charge": end - start, "stretched": trip - end})
+    return records
+
+
+def crosstalk(folder, offsets, conversions):
+    """Shifts of channel B's conversions with a hit of channel A at each offset, against B alone, in ps.
+
+    offsets maps each case to A's hit in ns from B's first hit; each run holds a warm-up and
+    the given number of conversions of B. The worst shift is taken by magnitude.
+    """
+    if not offsets:
+        raise MeasureError("the crosstalk bench needs one offset of channel A at least")
+    level = supply() / 2
+    alone = charged_conversions(folder / "crosstalk_alone.txt", level, conversions + 1)
+    figures, worst = {}, None
+    for name, offset in sorted(offsets.items(), key=lambda item: item[1]):
+        records = charged_conversions(folder / f"crosstalk_{name}.txt", level, conversions + 1)
+        shifts = [input_shift(record, reference) * 1e12 for record, reference in zip(records, alone)]
+        print(f"A's hit {offset:+.0f} ns from B's: B shifts " + ", ".join(f"{shift:+.2f}" for shift in shifts)
+              + " ps, conversion by conversion")
+        for number, shift in enumerate(shifts, 1):
+            if worst is None or abs(shift) > abs(worst[0]):
+                worst = (shift, offset, number)
+    figures["worst_ps"], figures["worst_offset_ns"], figures["worst_conversion"] = worst
+    return figures
+
+
 def supply_current(folder):
     """Largest mean supply current over the windows that windows.txt names, in uA.
 
     Each line gives a window's name, start and stop in s, its kind and the waveform file of
-    its run. A window marked 'conversion' must hold one rising edge of VALID and one marked
-    'idle' none, so that the current is that of the sequence the window claims.
+    its run, which holds the supply current and each channel's VALID. A window marked
+    'conversion' must hold one rising edge of VALID on every channel and one marked 'idle'
+    none, so that the current is that of the sequence the window claims.
     """
     level = supply() / 2
     windows_file = folder / "windows.txt"
@@ -464,13 +607,16 @@ def supply_current(folder):
             start, stop = float(match[2]), float(match[3])
         except ValueError:
             raise MeasureError(f"unreadable window times: {line!r}") from None
-        waves = measure.read_waveform(folder / match[5], ["current", "valid"])
+        valid_names = [f"valid_{channel}" for channel in CHANNEL_EDGES]
+        waves = measure.read_waveform(folder / match[5], ["current", *valid_names])
         time, current = waves["time"], waves["current"]
         if not time[0] <= start < stop <= time[-1]:
             raise MeasureError(f"window {match[1]} lies outside its run")
-        edges = sum(start < edge < stop for edge in measure.crossings(time, waves["valid"], level, 1))
-        if edges != (match[4] == "conversion"):
-            raise MeasureError(f"window {match[1]} is marked {match[4]} and holds {edges} rising edges of VALID")
+        for name in valid_names:
+            edges = sum(start < edge < stop for edge in measure.crossings(time, waves[name], level, 1))
+            if edges != (match[4] == "conversion"):
+                raise MeasureError(f"window {match[1]} is marked {match[4]} and holds {edges} rising edges "
+                                   f"of {name.upper()}")
         inside = (time > start) & (time < stop)
         grid = np.concatenate([[start], time[inside], [stop]])
         values = np.interp(grid, time, current)

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -50,11 +51,11 @@ def without_includes(path):
     return "".join(line for line in Path(path).open() if not line.lower().startswith(".include"))
 
 
-def deck_head(title, env, folder):
-    """Title, corner, cells and the stretcher subcircuit, for a deck written into folder."""
+def deck_head(title, env, folder, circuit="gavrel_stretcher.spice"):
+    """Title, corner, cells and the joining subcircuit (one channel by default), for a deck written into folder."""
     return (f"{title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
             f".include {Path(folder) / 'kit_cells.spice'}\n"
-            f"{without_includes(ROOT / 'circuits/gavrel_stretcher.spice')}\n")
+            f"{without_includes(ROOT / 'circuits' / circuit)}\n")
 
 
 def start(folder, name, text):
@@ -69,3 +70,14 @@ def finish(folder, name, process):
     if code != 0 or re.search(r"(?im)^\s*(error|.*\bfailed\b|.*aborted)", log):
         raise DeckError(f"{name}.sp failed (exit {code}); see {folder / (name + '.log')}")
     return log
+
+
+def run_decks(folder, decks, jobs):
+    """Runs the decks {name: text} at most jobs at a time, and fails if any of them failed."""
+    def run(name, text):
+        return finish(folder, name, start(folder, name, text))
+
+    with ThreadPoolExecutor(jobs) as pool:
+        futures = [pool.submit(run, name, text) for name, text in decks.items()]
+    for future in futures:
+        future.result()

@@ -7,10 +7,12 @@
 // whatever the trip time, and after reset or a refresh a few warm-up conversions of 15 ns
 // run before READY, so that every conversion follows the same history. A refresh is taken
 // by one register while armed and acted on one edge later, so that all registers agree
-// on a hit that races it.
+// on a hit that races it. With HitOnFall set, the falling edges of the hit input are the
+// hits, for the second channel of the two-channel macro.
 
 `timescale 1ns / 1ps
 module gavrel_control #(
+    parameter bit HitOnFall = 1'b0,
     parameter int CodeBits = 7,
     parameter int IgnoreEdges = 4,
     parameter int TimeoutCount = 88,
@@ -47,7 +49,7 @@ module gavrel_control #(
 
   state_t state;
   logic armed;
-  logic hit_seen;
+  logic hit_clock, hit_seen;
   logic hit_sampled, seen_sampled;
   logic first_edge;
   logic trip_meta, trip_sync;
@@ -63,10 +65,12 @@ module gavrel_control #(
 
   // Hit flip-flop
   // Clocked by the hit so that the start of the charge is never quantised. Its clear comes
-  // straight from a register, never from decoded state, so that it cannot glitch.
+  // straight from a register, never from decoded state, so that it cannot glitch. On the
+  // falling-edge channel the inversion sits in this clock only.
   assign hit_clear_n = rst_n && armed;
+  assign hit_clock = hit ^ HitOnFall;
 
-  always_ff @(posedge hit or negedge hit_clear_n) begin
+  always_ff @(posedge hit_clock or negedge hit_clear_n) begin
     if (!hit_clear_n) hit_seen <= 1'b0;
     else hit_seen <= 1'b1;
   end
@@ -86,11 +90,13 @@ module gavrel_control #(
   // First counted edge
   // hit_sampled takes the hit straight from its port buffer, with no gate ahead of its D, so
   // that its aperture sits at the clock edge: a hit just before an edge counts that edge.
-  // seen_sampled covers a hit pulse too short to be sampled. The decision is decoded after
-  // the registers, and the discharge starts only if the hit flip-flop saw the hit rise.
+  // The falling-edge channel inverts after this register, never ahead of it, because a gate
+  // ahead of D would move the decision by its delay. seen_sampled covers a hit pulse too
+  // short to be sampled. The decision is decoded after the registers, and the discharge
+  // starts only if the hit flip-flop saw the hit rise.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      hit_sampled <= 1'b0;
+      hit_sampled <= HitOnFall;
       seen_sampled <= 1'b0;
     end else begin
       hit_sampled <= hit;
@@ -98,7 +104,7 @@ module gavrel_control #(
     end
   end
 
-  assign first_edge = hit_sampled || seen_sampled;
+  assign first_edge = (hit_sampled ^ HitOnFall) || seen_sampled;
 
   // Trip synchroniser
   always_ff @(posedge clk or negedge rst_n) begin

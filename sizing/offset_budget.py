@@ -28,6 +28,11 @@ OUT = Path("build/offset_budget")
 BLOCKS = {"gavrel_bias": "bias", "gavrel_core": "core", "gavrel_comparator": "comparator"}
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 
+# Channel B's generator in the bias drives nothing in the one-channel stretcher, so its
+# devices are left out, and a gate source in the generator's subcircuit moves channel A alone.
+IDLE_SCOPE = ("xchannel_b",)
+IDLE_SHARED = {"gavrel_bias_channel"}
+
 STEP = 1e-3
 RELTOL = 1e-6
 SAMPLES = 200
@@ -557,10 +562,11 @@ def budget(arguments):
         netlist.replace_subckt("gavrel_core", EXTRACTED.read_text())
 
     devices, repeated = collect_devices(netlist)
+    devices = [device for device in devices if device.scope[:1] != IDLE_SCOPE]
     devices = merge_parallel(devices)
     entries = build_entries(devices)
     inside = {device.subckt for device in devices}
-    shared = sorted(set(repeated) & inside)
+    shared = sorted(set(repeated) & inside - IDLE_SHARED)
     if shared:
         raise BudgetError(f"subcircuits {shared} are placed more than once, so one gate source would shift them all")
     print(f"{len(devices)} devices in {len(entries)} terms, core {arguments.view}")

@@ -42,56 +42,90 @@ def run(tmp_path, monkeypatch):
 
 # Aperture
 
-SLOT_EDGES = [35e-9 + 60e-9 * slot for slot in range(4)]
-HITS = [edge + offset * 1e-9 for edge, offset in zip(SLOT_EDGES, benchpost.APERTURE_OFFSETS_NS)]
 ON_TIME = [0, 0, 1, 1]
 
 
-def write_aperture(folder, taken=ON_TIME, hits=HITS):
-    """taken: edges from the slot's edge to the one at which hit_sampled rises, None for never."""
-    sampled = []
-    for edge, shift in zip(SLOT_EDGES, taken):
-        if shift is not None:
-            sampled.append((edge + shift * 10e-9 + 0.3e-9, edge + 25e-9))
-    clock = digital(*[(5e-9 + 10e-9 * k, 10e-9 + 10e-9 * k) for k in range(24)])
-    write_waves(folder / "aperture.txt", 240e-9, clock, digital(*[(hit, hit + 14e-9) for hit in hits]),
-                digital(*sampled), digital())
+def slot_edges(count):
+    return [35e-9 + 60e-9 * slot for slot in range(count)]
 
 
-def test_aperture_counts_one_edge_for_every_hit(run):
+def write_aperture(folder, taken_a=ON_TIME, taken_b=ON_TIME, offsets=benchpost.APERTURE_OFFSETS_NS, hits=None,
+                   delays=(0.5e-9, 0.7e-9)):
+    """taken_*: edges from each slot's edge to the one at which the channel's sample shows the
+    hit, None for never. Channel A's slots come first and raise SW; channel B's hold SW high
+    and drop it, and B's hit_sampled idles high."""
+    count = 2 * len(offsets)
+    edges = slot_edges(count)
+    if hits is None:
+        hits = [edge + offset * 1e-9 for edge, offset in zip(edges, list(offsets) * 2)]
+    half = len(offsets)
+    sw = [(hit, hit + 14e-9) for hit in hits[:half]] + [(edge - 30e-9, hit) for edge, hit in zip(edges[half:], hits[half:])]
+    sampled = {"a": [], "b": []}
+    for channel, taken, slots in (("a", taken_a, range(half)), ("b", taken_b, range(half, count))):
+        for slot, shift in zip(slots, taken):
+            if shift is not None:
+                sampled[channel].append((edges[slot] + shift * 10e-9 + 0.3e-9, edges[slot] + 25e-9))
+    stop = 60e-9 * count
+    b_sampled = [(0.0, VDD)]
+    for start, end in sampled["b"]:
+        b_sampled += [(start - 0.1e-9, VDD), (start + 0.1e-9, 0.0), (end - 0.1e-9, 0.0), (end + 0.1e-9, VDD)]
+    clock = digital(*[(5e-9 + 10e-9 * k, 10e-9 + 10e-9 * k) for k in range(round(stop / 10e-9))])
+    seen = {channel: digital(*[(hit + delay, hit + 20e-9) for hit in chosen])
+            for channel, delay, chosen in (("a", delays[0], hits[:half]), ("b", delays[1], hits[half:]))}
+    write_waves(folder / "aperture.txt", stop, clock, digital(*sw), digital(*sampled["a"]), digital(),
+                b_sampled, digital(), seen["a"], seen["b"])
+
+
+def test_aperture_counts_one_edge_for_every_hit_of_both_channels(run):
     write_aperture(run)
-    assert benchpost.aperture(run) == {"edges_before_0p90": 1, "edges_before_0p05": 1,
-                                       "edges_after_0p05": 1, "edges_after_0p90": 1}
+    figures = benchpost.aperture(run)
+    assert {name: value for name, value in figures.items() if name.startswith("edges")} == {
+        f"edges_{channel}_{side}": 1 for channel in "ab"
+        for side in ("before_0p90", "before_0p05", "after_0p05", "after_0p90")}
+    assert figures["hit_seen_a_ps"] == pytest.approx(500.0, abs=1.0)
+    assert figures["hit_seen_b_ps"] == pytest.approx(700.0, abs=1.0)
+    assert figures["hit_seen_b_minus_a_ps"] == pytest.approx(200.0, abs=1.0)
 
 
+@pytest.mark.parametrize("channel", ["a", "b"])
 @pytest.mark.parametrize("slot, shift, name, count", [
-    (0, 1, "edges_before_0p90", 2),
-    (1, 1, "edges_before_0p05", 2),
-    (2, 0, "edges_after_0p05", 0),
-    (3, 0, "edges_after_0p90", 0),
-    (3, 2, "edges_after_0p90", 2),
+    (0, 1, "before_0p90", 2),
+    (1, 1, "before_0p05", 2),
+    (2, 0, "after_0p05", 0),
+    (3, 0, "after_0p90", 0),
+    (3, 2, "after_0p90", 2),
 ])
-def test_aperture_sees_a_hit_taken_an_edge_early_or_late(run, slot, shift, name, count):
+def test_aperture_sees_a_hit_taken_an_edge_early_or_late(run, channel, slot, shift, name, count):
     taken = list(ON_TIME)
     taken[slot] = shift
-    write_aperture(run, taken)
+    write_aperture(run, **{f"taken_{channel}": taken})
     figures = benchpost.aperture(run)
-    assert figures[name] == count
-    assert sum(value == 1 for value in figures.values()) == 3
+    assert figures[f"edges_{channel}_{name}"] == count
+    assert sum(value == 1 for key, value in figures.items() if key.startswith("edges")) == 7
 
 
+@pytest.mark.parametrize("channel", ["a", "b"])
 @pytest.mark.parametrize("taken, message", [([0, None, 1, 1], "never taken"), ([-1, 0, 1, 1], "before it came")])
-def test_aperture_hit_not_taken_after_its_edge_fails(run, taken, message):
-    write_aperture(run, taken)
-    with pytest.raises(MeasureError, match=message):
+def test_aperture_hit_not_taken_after_its_edge_fails(run, channel, taken, message):
+    write_aperture(run, **{f"taken_{channel}": taken})
+    with pytest.raises(MeasureError, match=f"channel {channel.upper()}: .*{message}"):
         benchpost.aperture(run)
 
 
 def test_aperture_hit_at_the_wrong_offset_fails(run):
-    hits = list(HITS)
-    hits[1] = SLOT_EDGES[1] - 0.3e-9
+    edges = slot_edges(8)
+    hits = [edge + offset * 1e-9 for edge, offset in zip(edges, list(benchpost.APERTURE_OFFSETS_NS) * 2)]
+    hits[5] = edges[5] - 0.3e-9
     write_aperture(run, hits=hits)
     with pytest.raises(MeasureError, match="from its edge"):
+        benchpost.aperture(run)
+
+
+def test_aperture_with_channel_b_on_rising_edges_fails(run):
+    edges = slot_edges(8)
+    hits = [edge + offset * 1e-9 for edge, offset in zip(edges, list(benchpost.APERTURE_OFFSETS_NS) * 2)]
+    write_aperture(run, hits=hits[:4] + [hit - 30e-9 for hit in hits[4:]])
+    with pytest.raises(MeasureError, match="falling SW edge"):
         benchpost.aperture(run)
 
 
@@ -100,46 +134,43 @@ def test_aperture_without_a_readable_file_fails(run, damage, message):
     if damage == "truncated":
         write_aperture(run)
         with open(run / "aperture.txt", "a") as file:
-            file.write("2.4e-07 1.8 2.4e-07\n")
+            file.write("4.8e-07 1.8 4.8e-07\n")
     with pytest.raises(MeasureError, match=message):
         benchpost.aperture(run)
 
 
 # Aperture sweep
 
-SWEEP_EDGES = [35e-9 + 60e-9 * slot for slot in range(8)]
+def write_sweep(folder, shifts_a, shifts_b):
+    """shifts_*: edges from each slot's edge to the one at which the channel's sample shows the hit."""
+    write_aperture(folder, shifts_a, shifts_b, offsets=benchpost.SWEEP_OFFSETS_NS)
 
 
-def write_sweep(folder, shifts):
-    """shifts: edges from each slot's edge to the one at which hit_sampled rises."""
-    hits = [edge + offset * 1e-9 for edge, offset in zip(SWEEP_EDGES, benchpost.SWEEP_OFFSETS_NS)]
-    sampled = [(edge + shift * 10e-9 + 0.3e-9, edge + 25e-9) for edge, shift in zip(SWEEP_EDGES, shifts)]
-    clock = digital(*[(5e-9 + 10e-9 * k, 10e-9 + 10e-9 * k) for k in range(48)])
-    write_waves(folder / "aperture.txt", 480e-9, clock, digital(*[(hit, hit + 14e-9) for hit in hits]),
-                digital(*sampled), digital())
-
-
+@pytest.mark.parametrize("channel", ["a", "b"])
 @pytest.mark.parametrize("shifts, low, high", [
     ([0, 0, 0, 0, 0, 0, 1, 1], 40, 50),
     ([0, 0, 0, 0, 1, 1, 1, 1], 20, 30),
     ([0, 0, 1, 1, 1, 1, 1, 1], 0, 10),
     ([0, 0, 0, 0, 0, 0, 0, 1], 50, 60),
 ])
-def test_aperture_sweep_brackets_the_decision(run, shifts, low, high):
-    write_sweep(run, shifts)
+def test_aperture_sweep_brackets_the_decision(run, channel, shifts, low, high):
+    other = [0, 0, 0, 1, 1, 1, 1, 1]
+    write_sweep(run, *((shifts, other) if channel == "a" else (other, shifts)))
     figures = benchpost.aperture_sweep(run)
-    assert figures["decision_after_min_ps"] == pytest.approx(low)
-    assert figures["decision_after_max_ps"] == pytest.approx(high)
+    assert figures[f"decision_{channel}_after_min_ps"] == pytest.approx(low)
+    assert figures[f"decision_{channel}_after_max_ps"] == pytest.approx(high)
 
 
+@pytest.mark.parametrize("channel", ["a", "b"])
 @pytest.mark.parametrize("shifts, message", [
     ([0, 1, 1, 1, 1, 1, 1, 1], "one edge late"),
     ([0, 0, 0, 0, 0, 1, 0, 1], "one run"),
     ([0, 0, 0, 0, 0, 0, 0, 0], "does not reach"),
 ])
-def test_aperture_sweep_fails_on_a_count_it_cannot_place(run, shifts, message):
-    write_sweep(run, shifts)
-    with pytest.raises(MeasureError, match=message):
+def test_aperture_sweep_fails_on_a_count_it_cannot_place(run, channel, shifts, message):
+    other = [0, 0, 0, 1, 1, 1, 1, 1]
+    write_sweep(run, *((shifts, other) if channel == "a" else (other, shifts)))
+    with pytest.raises(MeasureError, match=f"channel {channel.upper()}: .*{message}"):
         benchpost.aperture_sweep(run)
 
 

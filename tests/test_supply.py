@@ -13,10 +13,12 @@ supply_bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(supply_bench)
 
 
-def write_window(folder, name, current_ua, valid_at=None):
-    """A run with a constant supply current and, where given, one VALID pulse."""
-    spans = [] if valid_at is None else [(valid_at, valid_at + 50e-9)]
-    write_waves(folder / f"supply_{name}.txt", 2.3e-6, [(0.0, -current_ua * 1e-6)], digital(*spans), step=5e-9)
+def write_window(folder, name, current_ua, valid_at=None, valid_b_at="same"):
+    """A run with a constant supply current and, where given, one VALID pulse on each channel."""
+    valid_b_at = valid_at if valid_b_at == "same" else valid_b_at
+    spans = {channel: [] if at is None else [(at, at + 50e-9)] for channel, at in (("a", valid_at), ("b", valid_b_at))}
+    write_waves(folder / f"supply_{name}.txt", 2.3e-6, [(0.0, -current_ua * 1e-6)], digital(*spans["a"]),
+                digital(*spans["b"]), step=5e-9)
 
 
 def write_windows(folder, lines):
@@ -43,7 +45,8 @@ def test_supply_takes_the_largest_window_mean(run, short_ua, long_ua):
 def test_supply_mean_follows_a_step_inside_the_window(run):
     time = [0.0, 1.7e-6, 1.7e-6 + 1e-12, 2.3e-6]
     current = [-100e-6, -100e-6, -300e-6, -300e-6]
-    write_waves(run / "supply_short.txt", 2.3e-6, list(zip(time, current)), digital((1.6e-6, 1.65e-6)), step=5e-9)
+    write_waves(run / "supply_short.txt", 2.3e-6, list(zip(time, current)), digital((1.6e-6, 1.65e-6)),
+                digital((1.7e-6, 1.75e-6)), step=5e-9)
     write_windows(run, ["short 1.2e-6 2.2e-6 conversion supply_short.txt"])
     assert benchpost.supply_current(run)["current_ua"] == pytest.approx(200.0, rel=1e-3)
 
@@ -51,7 +54,8 @@ def test_supply_mean_follows_a_step_inside_the_window(run):
 @pytest.mark.parametrize("damage, message", [
     ("missing", "no waveform"),
     ("garbled", "not a numeric wrdata file"),
-    ("no valid", "holds 0 rising edges"),
+    ("no valid", "holds 0 rising edges of VALID_A"),
+    ("no valid on B", "holds 0 rising edges of VALID_B"),
     ("line", "unreadable window line"),
     ("outside", "outside its run"),
     ("empty", "names no window"),
@@ -68,6 +72,8 @@ def test_supply_fails_on_a_run_it_cannot_judge(run, damage, message):
         path.write_text("\n".join(text) + "\n")
     elif damage == "no valid":
         write_window(run, "short", 150.0)
+    elif damage == "no valid on B":
+        write_window(run, "short", 150.0, valid_at=1.6e-6, valid_b_at=None)
     elif damage == "line":
         lines = ["short 1.205e-6 2.205e-6 conversion"]
     elif damage == "outside":
@@ -79,14 +85,23 @@ def test_supply_fails_on_a_run_it_cannot_judge(run, damage, message):
         benchpost.supply_current(run)
 
 
-def test_windows_start_after_ready_and_hold_their_hit():
+def test_windows_start_after_ready_and_hold_both_hits():
     ready_after_reset = 25.1 + 10 * 107
-    for hit_ns, kind, start_ns in supply_bench.WINDOWS.values():
+    for edges_ns, kind, start_ns in supply_bench.WINDOWS.values():
         assert start_ns > ready_after_reset
         if kind == "conversion":
-            assert start_ns <= hit_ns < start_ns + supply_bench.WINDOW_NS
+            rise, fall = edges_ns
+            assert start_ns <= rise < fall < start_ns + supply_bench.WINDOW_NS
+            assert fall - rise >= 10.0
         else:
-            assert hit_ns is None
+            assert edges_ns is None
+
+
+def test_idle_window_with_a_conversion_fails(run):
+    write_window(run, "armed", 90.0, valid_at=None, valid_b_at=1.6e-6)
+    write_windows(run, ["armed 1.2e-6 2.2e-6 idle supply_armed.txt"])
+    with pytest.raises(MeasureError, match="idle and holds 1 rising edges of VALID_B"):
+        benchpost.supply_current(run)
 
 
 def test_control_cells_are_read_from_the_netlist(tmp_path):

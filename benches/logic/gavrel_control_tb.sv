@@ -294,7 +294,7 @@ module gavrel_control_tb #(
   // Extra stimulus of a conversion
   real hold_past_ready = 0.0;
   bit valid_limit = 1'b1;
-  bit hit_in_charge, hit_in_discharge, hit_in_autozero, hit_over_ready;
+  bit hit_in_charge, hit_in_discharge, hit_in_autozero, hit_over_ready, hit_before_ready;
   bit refresh_in_charge, refresh_in_discharge, refresh_in_autozero, refresh_at_first_edge;
   int refreshes_taken;
 
@@ -403,6 +403,9 @@ module gavrel_control_tb #(
       if (hit_in_autozero) pulse_hit(valid_at - $realtime + 30.0, 20.0);
       if (hit_over_ready)
         pulse_hit(valid_at - $realtime + 30.0, ready_at - valid_at + 30.0);
+      // The sample turns to the hit level at the READY edge itself, but the hit flip-flop
+      // was still cleared when the hit rose, so the hit must be ignored.
+      if (hit_before_ready) pulse_hit(ready_at - $realtime - 3.0, 8.0);
       if (next_hold_ns > 0.0) pulse_hit(hit_at - $realtime + ReadyLimitNs, next_hold_ns);
       if (next_hold_ns > 0.0) begin
         #(hit_at - $realtime + ReadyLimitNs + PeriodNs);
@@ -695,7 +698,8 @@ module gavrel_control_tb #(
     stretch_factor = saved_factor;
     offset_ns = saved_offset;
 
-    // The convert bench's 600 ns hit, hits held 40 ns past READY, and one from the auto-zero
+    // The convert bench's 600 ns hit, hits held 40 ns past READY, one from the auto-zero, and
+    // one rising 3 ns before READY
     start_case(HeldHit);
     convert(10050, 600.0);
     convert(15000);
@@ -707,6 +711,9 @@ module gavrel_control_tb #(
     hit_over_ready = 1'b1;
     convert(12500);
     hit_over_ready = 1'b0;
+    hit_before_ready = 1'b1;
+    convert(17500);
+    hit_before_ready = 1'b0;
     convert(15000);
 
     // Hits during the charge, the discharge and the auto-zero
