@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/gavrel_control.sv rtl/gavrel_control_cosim.sv
 PINGPONG_RTL := rtl/gavrel_control.sv rtl/gavrel_pingpong.sv rtl/gavrel_pingpong_cosim.sv
 
-.PHONY: all build convert test pytest checks signoff signoff-core flow front-end aperture aperture-sweep hold memory crosstalk density recovery plots tables corners layout layout-caps offset-budget clean
+.PHONY: all build convert test pytest checks aperture-after-signoff signoff flow front-end aperture aperture-sweep hold memory crosstalk density recovery plots tables corners layout layout-caps offset-budget clean
 
 all: convert
 
@@ -44,21 +44,24 @@ test: build pytest
 
 SIDE ?=
 
-checks: signoff aperture hold memory-tt_27C_1v80 crosstalk-tt_27C_1v80
+checks: signoff aperture-after-signoff hold memory-tt_27C_1v80 crosstalk-tt_27C_1v80
+
+# The sign-off's flow bench routes the control and writes the front end, so the aperture
+# bench follows it.
+aperture-after-signoff: signoff-gavrel
+	$(MAKE) --no-print-directory SIDE="$(SIDE)" aperture
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Each configuration runs whole. The drawn core's does not need the flow, so it runs beside it.
+# Each configuration runs whole, and neither waits for the flow: the flow bench of
+# signoff/gavrel.toml runs it.
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
 signoff: $(SIGNOFF_RUNS)
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 
-signoff-core: build layout
-	$(SIGNOFF) run signoff/core.toml
-
-signoff-%: build layout flow
+signoff-%: build layout
 	$(SIGNOFF) run signoff/$*.toml
 
 # control through the stock ORFS flow on sky130hd, into build/flow/orfs

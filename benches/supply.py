@@ -16,14 +16,15 @@ CONTROL = ROOT / "build/flow/gavrel_pingpong_cells.spice"
 BENCH_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_16"]
 
 # Each window of 1 us is its own deck, so the three run side by side. Every deck starts from
-# reset and its warm-up, and READY returns about 1085 ns after the start. A conversion window
+# reset and its warm-up, and READY returns 1095 ns after the start, at the 107th clock edge
+# after the reset is released. A conversion window
 # starts at channel A's hit on the rising edge of SW, and channel B's hit on the falling edge
 # follows at a duty cycle of about 10 %, so both conversions fall inside the window.
 # name: (SW rising and falling crossings in ns or None, kind, window start in ns)
 WINDOWS = {
-    "armed": (None, "idle", 1200.0),
-    "short": ((1205.05, 1295.05), "conversion", 1205.05),
-    "long": ((1205.15, 1305.15), "conversion", 1205.15),
+    "armed": (None, "idle", 1100.0),
+    "short": ((1105.05, 1195.05), "conversion", 1105.05),
+    "long": ((1105.15, 1205.15), "conversion", 1105.15),
 }
 WINDOW_NS = 1000.0
 

@@ -1,24 +1,35 @@
 Gavrel time stretcher
 =====================
 
-Gavrel measures the dead time of a buck converter's switch node for a digital controller on
-a SKY130 power-management chip. It takes the interval T from a switch-node edge (the hit)
-to the second following rising edge of the 100 MHz controller clock, 10 to 20 ns, and
-stretches it by 40. A 4 pF ramp capacitor charges at 60 uA for T and discharges at 1.5 uA
-until an auto-zeroed comparator trips, and the control counts the discharge in clock
-periods. One code is 250 ps of input, and a conversion is ready for the next hit within
-1 us, so one dead time can be read in every switching cycle at up to 1 MHz.
+Gavrel measures both dead times of a buck converter's switch node for a digital controller
+on a SKY130 power-management chip. For each edge of the switch-node input SW it takes the
+interval T from the edge (the hit) to the second following rising edge of the 100 MHz
+controller clock, 10 to 20 ns, and stretches it by 40. A 4 pF ramp capacitor charges at
+60 uA for T and discharges at 1.5 uA until an auto-zeroed comparator trips, and the control
+counts the discharge in clock periods. One code is 250 ps of input, and a channel is ready
+for its next hit within 1 us. Channel A converts the rising edges of SW and channel B the
+falling ones, so both dead times are read in every switching cycle at up to 1 MHz, however
+close the two edges come.
 
-The macro holds the bias, the drawn core (41 cascoded 1.5 uA PMOS units, the steering
-switches, the NMOS sink and C_R), the comparator and the conversion control on
-sky130_fd_sc_hd cells.
+The macro holds the bias, with one reference mirror and a generator for each channel, and
+for each channel a drawn core (41 cascoded 1.5 uA PMOS units, the steering switches, the
+NMOS sink and C_R), a comparator and a conversion control on sky130_fd_sc_hd cells.
+
+```
+                     +--VBP_A, VBPC_A, VBNC_A-->[ core A ]--RAMP_A-->[ comparator A ]--TRIP_A--+
+ IREF 10 uA -->[ bias ]                                                   ^  ^                   |
+                     +--VBT_A, VREF_A-------------------------------------+  |                   |
+                     +--(the same for channel B)-->[ core B ]--RAMP_B-->[ comparator B ]--TRIP_B-+
+ SW, CLK, RST_N, REFRESH -->[ control: channel A on rising SW, channel B on falling SW ]<-------+
+                                 CODE_A, VALID_A, READY_A, OVERFLOW_A, and the same for B
+```
 
 Pins
 ----
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 10 60
+   :widths: 22 10 60
 
    * - Pin
      - Direction
@@ -28,38 +39,46 @@ Pins
      - 1.62 to 1.98 V, -40 to 125 C
    * - IREF
      - input
-     - 10 uA reference current, sourced into the pin from VDD
+     - 10 uA reference current, sourced into the pin from VDD, shared by both channels
    * - CLK
      - input
      - 100 MHz controller clock, rising edges count
    * - RST_N
      - input
-     - asynchronous reset, active low, after which the control auto-zeroes for eight cycles
-       and runs one warm-up conversion before READY
-   * - HIT
-     - input
-     - switch-node edge, whose rising edge starts a conversion while READY is high
+     - asynchronous reset, active low, after which each channel auto-zeroes for eight
+       cycles and runs one warm-up conversion before READY
    * - REFRESH
      - input
-     - runs the warm-up conversions again while armed, synchronous to CLK
-   * - CODE[6:0]
+     - runs the warm-up conversion again on every channel that is armed, synchronous to CLK
+   * - SW
+     - input
+     - switch-node edge: a rising edge is channel A's hit and a falling edge channel B's,
+       each taken while that channel's READY is high
+   * - CODE_A[6:0], CODE_B[6:0]
      - output
      - clock periods counted from the end of the charge to the comparator trip
-   * - VALID
+   * - VALID_A, VALID_B
      - output
-     - the code is valid, from one clock edge after the trip until the next conversion
-   * - READY
+     - the code is valid, from one clock edge after the trip until the channel's next
+       conversion
+   * - READY_A, READY_B
      - output
-     - a hit will be taken
-   * - OVERFLOW
+     - a hit of that channel will be taken
+   * - OVERFLOW_A, OVERFLOW_B
      - output
-     - no trip within 88 counts (CODE is then 127)
+     - no trip within 88 counts (the code is then 127)
 
-CHARGE, DISCHARGE, AZ_PRE, AZ_INV, RAMP and TRIP are internal nets between the control and
-the analog blocks.
+SW must stay low for at least 10 ns before each rising edge and high for at least 10 ns
+before each falling edge, so that each channel's first-edge register has sampled SW at its
+idle level before the hit (Timing). CHARGE, DISCHARGE, AZ_PRE, AZ_INV, RAMP and TRIP of
+each channel are internal nets between the control and the analog blocks.
 
 Operation
 ---------
+
+The two channels work alone. Each has its own core, comparator, bias generator and control,
+and they share only IREF, CLK, RST_N and REFRESH, so the description below holds for each
+channel with its own edge of SW as its hit.
 
 After reset the comparator's preamplifier is closed in unity feedback onto C_R and its
 inverter stage is shorted, for eight clock cycles. AZ_PRE opens one cycle before AZ_INV,
@@ -78,10 +97,12 @@ auto-zero ends, whatever the previous interval.
 After reset and after an accepted REFRESH, READY waits for one warm-up conversion. It is
 an internal 15 ns charge, from a falling clock edge to the second rising edge after it,
 then the discharge to the trip and the auto-zero to count 97, 990 ns in all. The warm-up
-sets no VALID and leaves CODE and OVERFLOW as they were, and HIT is ignored until READY.
+sets no VALID and leaves CODE and OVERFLOW as they were, and hits are ignored until READY.
 READY rises at the 107th rising clock edge after the reset is released.
 
-REFRESH is read only while READY is high. READY falls at most 2.4 ns after the clock edge
+REFRESH is read by each channel only while its READY is high, so a refresh while one
+channel converts restarts the auto-zero of the other alone, and the converting channel
+ends with its own auto-zero as usual. READY falls at most 2.4 ns after the clock edge
 that takes a refresh (OpenSTA on the routed netlist at ss_n40C_1v60), the warm-up starts
 at the next edge, and READY rises 1000 ns after the edge that took the refresh. A hit
 whose first counted edge is that edge, for example one 0.5 ns before it, is converted as
@@ -128,9 +149,10 @@ Timing
    * - decision point of the first counted edge
      - 20 to 50 ps after the clock edge at the ports
      - ``make aperture-sweep``, routed front end
-   * - low time of HIT before each hit
+   * - SW at the channel's idle level before each hit (low before a rising edge, high
+       before a falling one)
      - at least 10 ns (one clock edge)
-     - design review finding 24
+     - design review findings 24, R8 and R9
    * - hold while armed for half an LSB, ff_125C_1v98
      - 5.6 us
      - model bench; the hold bench checks 9.4 us
