@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/gavrel_control.sv rtl/gavrel_control_cosim.sv
 PINGPONG_RTL := rtl/gavrel_control.sv rtl/gavrel_pingpong.sv rtl/gavrel_pingpong_cosim.sv
 
-.PHONY: all build convert test pytest checks aperture-after-signoff signoff flow front-end aperture aperture-sweep hold memory crosstalk density recovery plots tables corners layout layout-caps offset-budget clean
+.PHONY: all build convert test pytest checks signoff flow front-end aperture aperture-sweep hold memory crosstalk density recovery plots tables corners layout layout-caps offset-budget clean
 
 all: convert
 
@@ -44,12 +44,8 @@ test: build pytest
 
 SIDE ?=
 
-checks: signoff aperture-after-signoff hold memory-tt_27C_1v80 crosstalk-tt_27C_1v80
-
-# The sign-off's flow bench routes the control and writes the front end, so the aperture
-# bench follows it.
-aperture-after-signoff: signoff-gavrel
-	$(MAKE) --no-print-directory SIDE="$(SIDE)" aperture
+# The sign-off's flow bench routes the control and runs the aperture bench on it.
+checks: signoff hold memory-tt_27C_1v80 crosstalk-tt_27C_1v80
 
 pytest:
 	$(PYTHON) -m pytest -q tests
