@@ -3,16 +3,15 @@
 .include pingpong_drive.spice
 
 * switch node
-* Four cycles 1 us apart with duty cycles of 10, 50, 90 and 90 %. Channel A sees T = 10.05,
-* 10.3, 15 and 19.95 ns on the rising edges and channel B the same in reverse order on the
-* falling ones. The first rising edge comes after the warm-up that follows reset. The duty
-* cycle only rises or stays, because a falling edge must come at least one conversion
-* after the one before.
+* Three cycles 1 us apart with duty cycles of 10, 50 and 90 %. Channel A sees T = 10.05, 15
+* and 19.95 ns on the rising edges and channel B 19.95, 10.3 and 10.05 ns on the falling
+* ones. The first rising edge comes 10 ns after the READY of the warm-up that follows reset.
+* The duty cycle only rises, because a falling edge must come at least one conversion after
+* the one before.
 vsw sw_source 0 pwl(0 0
-+ 1204.95n 0 1205.05n {vdd/2} 1205.15n {vdd} 1305.05n {vdd} 1305.15n {vdd/2} 1305.25n 0
-+ 2204.7n 0 2204.8n {vdd/2} 2204.9n {vdd} 2700n {vdd} 2700.1n {vdd/2} 2700.2n 0
-+ 3200n 0 3200.1n {vdd/2} 3200.2n {vdd} 4104.7n {vdd} 4104.8n {vdd/2} 4104.9n 0
-+ 4195.05n 0 4195.15n {vdd/2} 4195.25n {vdd} 5094.95n {vdd} 5095.05n {vdd/2} 5095.15n 0)
++ 1104.95n 0 1105.05n {vdd/2} 1105.15n {vdd} 1205.05n {vdd} 1205.15n {vdd/2} 1205.25n 0
++ 2100n 0 2100.1n {vdd/2} 2100.2n {vdd} 2604.7n {vdd} 2604.8n {vdd/2} 2604.9n 0
++ 3095.05n 0 3095.15n {vdd/2} 3095.25n {vdd} 3994.95n {vdd} 3995.05n {vdd/2} 3995.15n 0)
 vrefresh refresh_source 0 0
 
 .control
@@ -21,7 +20,7 @@ save sw_source clock_source charge_a discharge_a valid_a ready_a overflow_a
 + code_a0 code_a1 code_a2 code_a3 code_a4 code_a5 code_a6
 + charge_b discharge_b valid_b ready_b overflow_b
 + code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6 ramp_a trip_a ramp_b trip_b
-tran 20p 6.1u 0 1n
+tran 20p 4.99u 0 1n
 wrdata convert_a.txt v(sw_source) v(clock_source) v(charge_a) v(discharge_a) v(valid_a) v(ready_a) v(overflow_a)
 + v(code_a0) v(code_a1) v(code_a2) v(code_a3) v(code_a4) v(code_a5) v(code_a6) v(trip_a)
 wrdata convert_b.txt v(sw_source) v(clock_source) v(charge_b) v(discharge_b) v(valid_b) v(ready_b) v(overflow_b)

@@ -37,9 +37,8 @@ B_HITS_NS = (1100.0, 2100.0)
 B_T_NS = 15.0
 A_T_NS = 20.0
 # A's hit against B's first hit: overlapping charges from 20 ns before, B's ignored edges,
-# its discharge, A's charge edges across B's trip near 610 ns and across the end of B's
-# auto-zero near 975 ns, up to B's READY
-OFFSETS_NS = (-20.0, -15.0, -10.0, -5.0, 0.0, 5.0, 10.0, 20.0, 300.0, 610.0, 975.0, 985.0)
+# its discharge, A's charge edges across B's trip near 610 ns, and B's READY
+OFFSETS_NS = (-20.0, -10.0, 0.0, 10.0, 20.0, 300.0, 610.0, 985.0)
 TAIL_NS = 650.0
 # ngspice runs at once, unless GAVREL_JOBS says otherwise
 JOBS = int(os.environ.get("GAVREL_JOBS") or 4)

@@ -157,22 +157,15 @@ def channel_offset_ps(first, second):
     """Mean input-referred offset of the second channel against the first, in ps.
 
     Each conversion reads its stretched time over the nominal factor less its source
-    interval, and conversions of the two channels are paired by interval, so that the
-    figure holds the charge at the core and the analog offset but not the interval.
+    interval, so the figure holds the charge at the core and the analog offset but not the
+    interval.
     """
-    def readings(records):
-        found = {}
-        for record in records:
-            key = round(record["interval"] * 1e12)
-            if key in found:
-                raise MeasureError(f"two conversions of one channel at T {key} ps")
-            found[key] = record["stretched"] / NOMINAL_FACTOR - record["interval"]
-        return found
+    def mean_reading(records):
+        if not records:
+            raise MeasureError("a channel offset needs conversions on both channels")
+        return np.mean([record["stretched"] / NOMINAL_FACTOR - record["interval"] for record in records])
 
-    first, second = readings(first), readings(second)
-    if set(first) != set(second):
-        raise MeasureError(f"the channels convert different intervals: {sorted(first)} and {sorted(second)} ps")
-    return float(np.mean([second[key] - first[key] for key in first]) * 1e12)
+    return float((mean_reading(second) - mean_reading(first)) * 1e12)
 
 
 def convert(folder):

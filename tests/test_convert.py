@@ -6,9 +6,9 @@ from gavrel.measure import MeasureError
 from test_benchpost_timing import VDD, digital, write_waves
 
 # SW of the convert bench: channel A's hits on the rising edges, channel B's on the falling
-RISES = (1205.05e-9, 2204.8e-9, 3200.1e-9, 4195.15e-9)
-FALLS = (1305.15e-9, 2700.1e-9, 4104.8e-9, 5095.05e-9)
-STOP = 6.2e-6
+RISES = (1105.05e-9, 2100.1e-9, 3095.15e-9)
+FALLS = (1205.15e-9, 2604.8e-9, 3995.05e-9)
+STOP = 5.1e-6
 CLOCK = [(5.1e-9 + 10e-9 * k, 10.1e-9 + 10e-9 * k) for k in range(round(STOP / 10e-9) - 1)]
 EDGES = np.array([rise for rise, _ in CLOCK])
 
@@ -50,8 +50,8 @@ def test_convert_reads_both_channels_on_their_own_edges(run):
     codes_a = write_channel(run, "a", RISES)
     codes_b = write_channel(run, "b", FALLS)
     figures = benchpost.convert(run)
-    assert [figures[f"code_a{number}"] for number in range(1, 5)] == codes_a
-    assert [figures[f"code_b{number}"] for number in range(1, 5)] == codes_b
+    assert [figures[f"code_a{number}"] for number in range(1, 4)] == codes_a
+    assert [figures[f"code_b{number}"] for number in range(1, 4)] == codes_b
     assert figures["span_error_lsb"] < 1.0
     assert figures["channel_offset_ps"] == pytest.approx(0.0, abs=1.0)
     assert figures["charge_error_ps"] == pytest.approx(500.0, abs=1.0)
