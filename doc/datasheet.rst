@@ -15,14 +15,14 @@ The macro holds the bias, with one reference mirror and a generator for each cha
 for each channel a drawn core (41 cascoded 1.5 uA PMOS units, the steering switches, the
 NMOS sink and C_R), a comparator and a conversion control on sky130_fd_sc_hd cells.
 
-```
-                     +--VBP_A, VBPC_A, VBNC_A-->[ core A ]--RAMP_A-->[ comparator A ]--TRIP_A--+
- IREF 10 uA -->[ bias ]                                                   ^  ^                   |
-                     +--VBT_A, VREF_A-------------------------------------+  |                   |
-                     +--(the same for channel B)-->[ core B ]--RAMP_B-->[ comparator B ]--TRIP_B-+
- SW, CLK, RST_N, REFRESH -->[ control: channel A on rising SW, channel B on falling SW ]<-------+
-                                 CODE_A, VALID_A, READY_A, OVERFLOW_A, and the same for B
-```
+::
+
+                        +--VBP_A, VBPC_A, VBNC_A-->[ core A ]--RAMP_A-->[ comparator A ]--TRIP_A--+
+    IREF 10 uA -->[ bias ]                                                   ^  ^                   |
+                        +--VBT_A, VREF_A-------------------------------------+  |                   |
+                        +--(the same for channel B)-->[ core B ]--RAMP_B-->[ comparator B ]--TRIP_B-+
+    SW, CLK, RST_N, REFRESH -->[ control: channel A on rising SW, channel B on falling SW ]<-------+
+                                    CODE_A, VALID_A, READY_A, OVERFLOW_A, and the same for B
 
 Pins
 ----
@@ -116,8 +116,8 @@ In steady operation the code follows
    CODE = floor(4 T / 1 ns + c)
 
 with c set by the comparator delay and the charge at the steering edges. The convert bench
-gives codes 43, 62 and 82 for T = 10.3, 15 and 19.95 ns at tt_27C_1v80, so c lies between
-2.2 and 2.8 there. The systematic
+gives codes 42 and 43 for T = 10.05 and 10.3 ns and 62 and 82 for 15 and 19.95 ns at
+tt_27C_1v80, so c lies between 2.2 and 2.8 there. The systematic
 offset moves with process, supply and temperature (see the curves), and the dead-time loop
 must absorb it.
 
@@ -146,9 +146,14 @@ Timing
    * - READY after a conversion with no trip
      - T + 1700 ns after the hit
      - ``make recovery``, three locked corners (1711 ns at T = 10.05 ns)
-   * - decision point of the first counted edge
-     - 20 to 50 ps after the clock edge at the ports
+   * - decision point of the first counted edge, channel A
+     - 40 to 50 ps (tt_27C_1v80), beyond 60 ps (ss_n40C_1v62) and 30 to 40 ps
+       (ff_125C_1v98) after the clock edge at the ports
      - ``make aperture-sweep``, routed front end
+   * - decision point of the first counted edge, channel B
+     - 0 to 10 ps after (tt_27C_1v80 and ff_125C_1v98), 20 to 50 ps before
+       (ss_n40C_1v62) the clock edge at the ports
+     - ``make aperture-sweep`` and the aperture bench, routed front end
    * - SW at the channel's idle level before each hit (low before a rising edge, high
        before a falling one)
      - at least 10 ns (one clock edge)
@@ -159,10 +164,11 @@ Timing
 
 By the definition of T, a hit exactly at a clock edge belongs to the interval that ends
 20 ns later. The aperture bench counts the right edges for hits 0.05 and 0.9 ns before and
-after an edge at the three locked corners. ``make aperture-sweep`` places the decision 20 to
-30 ps after the edge at tt_27C_1v80 and ff_125C_1v98 and 40 to 50 ps after it at
-ss_n40C_1v62. Every hit from the edge up to that point is taken at the edge it follows
-and reads one clock period short.
+after an edge on both channels at the three locked corners, but for channel A's hit 0.05
+ns after an edge at ss_n40C_1v62 (Two channels). Every hit from the edge up to the decision
+point is taken at the edge it follows and reads one clock period short, and every hit
+between a decision point before the edge and the edge reads one period long. The
+aperture sweep ran on commit d243267's routing outside CI.
 
 While armed, leakage onto C_R and the drift of the comparator's trip level move the
 result. The model bench puts half an LSB at 5.6 us armed at ff_125C_1v98 (16.1 us at
@@ -188,9 +194,11 @@ Conversion memory
 
 Every conversion follows the same history: the auto-zero ends at the same count after the
 charge end, and a warm-up conversion follows reset and refresh. What a conversion still
-carries from the one before is the table below, from ``make memory``: the input-referred
-shift of a T = 15 ns conversion against one that follows another 15 ns conversion, each
-hit 15 ns after its READY.
+carries from the one before is the table below: the input-referred shift of a T = 15 ns
+conversion against one that follows another 15 ns conversion, each hit 15 ns after its
+READY. The memory bench runs one channel. The tt_27C_1v80 column comes from the CI run
+named under Specification, and the other two from ``make memory`` on the one-channel
+design of commit 94dd93d, whose channel A cells and control are the same.
 
 .. list-table::
    :header-rows: 1
@@ -201,7 +209,7 @@ hit 15 ns after its READY.
      - ss_n40C_1v62
      - ff_125C_1v98
    * - first conversion after reset
-     - -1.0 ps
+     - -0.6 ps
      - +0.5 ps
      - +0.8 ps
    * - after a 10.05 ns conversion
@@ -213,15 +221,90 @@ hit 15 ns after its READY.
      - -10.3 ps
      - -15.8 ps
    * - after a refresh
-     - -2.0 ps
+     - -1.5 ps
      - 0.0 ps
      - 0.0 ps
 
 The shift after a long interval misses the 10 ps that the design aims at, and stands in
 ``signoff/pending``. It is about -2 ps per ns of the previous interval, so over random
 intervals from 10 to 20 ns it adds about 6 ps rms. The model carries it as its memory term
-(model bench, -2.21, -2.54 and -2.45 ps per ns at tt_27C_1v80, ss_n40C_1v62 and
+(model bench, -2.21, -1.57 and -2.45 ps per ns at tt_27C_1v80, ss_n40C_1v62 and
 ff_125C_1v98).
+
+Two channels
+------------
+
+Both channels are the same cells, and their own bias generators keep one channel's charge
+edges off the other's bias lines. Each generator mirrors its currents from the one
+reference diode on IREF, so the channels meet only at that gate and at the supply.
+
+The crosstalk bench (benches/crosstalk.py) runs channel B at T = 15 ns twice, 1 us apart,
+alone and with one hit of channel A (T = 20 ns) placed from 20 ns before B's first hit to
+B's READY, overlapping charges included, and prints the worst shift of B's two stretched
+times, input-referred. It drives both channels' control lines from sources through kit
+buffers with the control's timing, after one warm-up each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Crosstalk, worst shift of channel B
+     - tt_27C_1v80
+     - ss_n40C_1v62
+     - ff_125C_1v98
+   * - input-referred shift (limit 25 ps)
+     - -1.2 ps
+     - -3.5 ps
+     - -4.0 ps
+   * - A's hit against B's, and B's conversion
+     - -20 ns, first
+     - +20 ns, second
+     - +10 ns, first
+
+The tt_27C_1v80 figure comes from the CI run named under Specification, and the others from
+``make crosstalk`` on commit 56be812, whose bench swept twelve offsets, these among them.
+The largest shifts come with overlapping charges, or with A's charge in B's first
+discharge edges, and are under 5 ps everywhere.
+
+The offset between the channels has an analog part and a digital one. The analog cells
+are the same, and the convert bench, whose channels convert the ends of the range in
+opposite orders, finds channel B's input-referred results -13.1, -6.2 and -14.7 ps from
+channel A's at tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98 (CI run), averaged over each
+channel's three conversions. That is the memory of the different histories (Conversion
+memory) and the analog INL at the different intervals, 0.06 LSB at most. The digital part is
+the difference of the charge intervals that the two routed charge paths deliver: channel
+B's hit passes the falling edge of SW through the clock buffers and an inverter ahead of
+its flip-flop, and its CHARGE rises later after its hit than channel A's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Charge interval of channel B less channel A
+     - tt_025C_1v80
+     - ss_n40C_1v60
+     - ff_100C_1v95
+   * - routed control, OpenSTA (``make front-end`` in the CI run)
+     - -101 ps (-0.40 LSB)
+     - -338 ps (-1.35 LSB)
+     - -47 ps (-0.19 LSB)
+
+These are the kit's Liberty corners nearest the locked ones, and ff_125C_1v98 has none of
+its own. The plan aims at 0.25 LSB, so the tt and ss figures stand in ``signoff/pending``
+with their attempts (design notes, Second channel). The offset is fixed at each corner, and
+a dead-time loop that calibrates each channel once takes it out. With the mismatch run's
+offset sigma of 17.7 ps for one channel, and the channels' devices drawn apart, the
+sigma of the difference between the channels is sqrt(2) times that, 25 ps (0.10 LSB).
+
+The aperture bench checks channel A on rising SW edges and channel B on falling ones, 0.05
+and 0.9 ns either side of a clock edge, on the routed first-edge registers at the three
+locked corners. Every count is right but one: at ss_n40C_1v62 channel A takes a hit 0.05
+ns after an edge at that edge and reads one clock period short. The rising edge of SW
+reaches channel A's register through the flow's buffers faster than the falling edge
+reaches channel B's, so their decision points lie apart, by 40 ps at tt_27C_1v80 and by
+more than 80 ps at ss_n40C_1v62 (Timing). The case stands in ``signoff/pending``, and a
+centred aperture for both polarities waits for SW's buffers and the first-edge registers
+to be drawn and matched by hand.
 
 Specification
 -------------
@@ -230,7 +313,9 @@ Every row of the specification, with its figure at each locked corner. The figur
 from the clean-clone run of ``.ci/run`` named at the end of this section. "Extracted"
 means that the core is simulated from its layout as Magic extracts it (capacitance, no
 resistance), while the bias, the comparator and the bench's kit cells stay schematic with
-junction areas and estimated wire loads.
+junction areas and estimated wire loads. The whole-circuit rows (code span, valid and ready
+times, supply) are judged on the two-channel macro, the worse channel giving the figure,
+and the other rows on one channel, whose cells both channels share.
 
 .. list-table::
    :header-rows: 1
@@ -246,66 +331,66 @@ junction areas and estimated wire loads.
    * - Stretch factor
      - 39.2 to 40.8
      - 40.110
-     - 39.900
+     - 39.899
      - 40.234
      - stretch
      - extracted core
    * - Stretch factor of the core alone
      - 39.2 to 40.8
      - 40.073
-     - 39.854
+     - 39.855
      - 40.203
      - core
      - extracted core
    * - Analog INL, input-referred
      - 60 ps
      - 3.1 ps
-     - 7.1 ps
+     - 7.2 ps
      - 2.9 ps
      - stretch
      - extracted core
    * - Stretch-factor mismatch, sigma/mean
      - 1.0 %
-     - 0.54 %
+     - 0.52 %
      -
      -
      - mismatch, 30 samples
      - extracted core
    * - Offset sigma after auto-zero
      - 20 ps
-     - 10.5 ps
+     - 17.7 ps
      -
      -
      - mismatch, 30 samples
      - extracted core
-   * - Code span error, 10.05 to 19.95 ns
+   * - Code span error, 10.05 to 19.95 ns, both channels
      - 2 LSB
      - 0.4 LSB
      - 0.6 LSB
      - 0.4 LSB
      - convert
-     - extracted core
-   * - Hit to VALID
+     - extracted cores
+   * - Hit to VALID, both channels
      - 900 ns
      - 851 ns
      - 851 ns
      - 851 ns
      - convert
-     - extracted core
-   * - Hit to READY
+     - extracted cores
+   * - Hit to READY, both channels
      - 1000 ns
      - 991 ns
      - 991 ns
      - 991 ns
      - convert
-     - extracted core
-   * - Supply current, largest 1 us mean
+     - extracted cores
+   * - Supply current of both channels, largest 1 us mean
      - 400 uA
-     - 192 uA
+     - 373.8 uA
      -
      -
      - supply
-     - extracted core
+     - extracted cores
    * - Auto-zero loop phase margin
      - 60 deg
      - 100.7 deg
@@ -322,12 +407,12 @@ junction areas and estimated wire loads.
      - model and extracted core
    * - Jitter, an estimate from .noise (stretch row)
      - 25 ps
-     - 19.1 ps
+     - 19.0 ps
      - 16.3 ps
      - 22.4 ps
      - jitter
      - schematic
-   * - Control bench failures
+   * - Control bench failures, one and two channels
      - 0
      - 0
      -
@@ -336,41 +421,51 @@ junction areas and estimated wire loads.
      - RTL in Icarus
    * - Worst setup slack, slow and fast, 5 % derate
      - 0 ns
-     - 2.45 ns
+     - 2.615 ns
      -
      -
      - flow
-     - routed
+     - routed two-channel control
    * - Worst hold slack, slow and fast, 5 % derate
      - 0 ns
-     - 0.166 ns
+     - 0.164 ns
      -
      -
      - flow
-     - routed
+     - routed two-channel control
    * - Routing, slew, capacitance and fanout violations
      - 0
      - 0
      -
      -
      - flow
-     - routed
+     - routed two-channel control
 
-The figures come from ``.ci/run`` on a clean clone of commit 94dd93d with an empty HOME
-(35.8 minutes on 8 cores, past the 30 minutes that CI aims at), which ended SIGNOFF PASS
-on both configurations. Every row is
-met, the jitter estimate at every corner too. The core row is judged in
+The figures come from ``.ci/run`` on a clean clone of commit d243267 with an empty HOME
+(24.5 minutes on 8 cores), which ended SIGNOFF PASS on both configurations. Every row
+is met, the jitter estimate at every corner too. The core row is judged in
 ``signoff/core.toml``. The flow's slacks are the worst over its slow (ss_n40C_1v60) and
-fast (ff_n40C_1v95) Liberty corners in one run. The jitter estimate splits into the
-comparator with its held sample (15.1, 11.7 and 18.8 ps), the coupling node's kT/C (2.5,
-2.8 and 2.3 ps) and the current sources (11.4, 11.0 and 11.9 ps), and the autozero bench
-gives a preamplifier gain of 4.18, 3.53 and 4.62. The convert bench reads codes 42, 43, 62
-and 82 for T = 10.05, 10.3, 15 and 19.95 ns at tt_27C_1v80 and ff_125C_1v98, and 43, 44,
-62 and 82 at ss_n40C_1v62.
+fast (ff_n40C_1v95) Liberty corners in one run. The autozero bench gives a preamplifier
+gain of 4.18, 3.53 and 4.62. The convert bench runs SW at 1 MHz for three cycles of 10, 50
+and 90 % duty. Channel A reads codes 42, 62 and 82 for T = 10.05, 15 and 19.95 ns and
+channel B 82, 43 and 42 for T = 19.95, 10.3 and 10.05 ns at tt_27C_1v80 and ff_125C_1v98,
+and at ss_n40C_1v62 channel A 43, 62 and 82 and channel B 82, 44 and 43.
 
-The jitter row is a stretch row, printed and gating nothing. Its estimate adds the
-comparator's noise at the trip point with the held auto-zero sample, the coupling node's
-kT/C and the current sources' noise, because ngspice has no periodic noise analysis.
+The offset sigma is drawn from 30 fixed seeds, and each channel's bias generator added
+devices ahead of the core's in the netlist, so every sample now draws other values for
+the same devices. The figure went from 10.5 ps on the one-channel design, whose offset
+work had been tuned on those draws, to 17.7 ps, which is met with less margin than the
+16 ps that the plan aims at (design notes, Second channel).
+
+The supply bench runs three 1 us windows of the two-channel macro with the synthesised
+control on the kit's transistor cells, each from reset through the warm-up: both channels
+armed (363.4 uA), and both converting, channel B's hit 90 or 100 ns after channel A's,
+at T = 10.05 ns (373.8 uA) and 19.95 ns (352.5 uA). The clock comes from a kit
+clock buffer on the bench's own supply, so the charge of the clock net is the
+controller's, as it was for one channel. The jitter row is a stretch row, printed and
+gating nothing. Its estimate adds the comparator's noise at the trip point with the held
+auto-zero sample, the coupling node's kT/C and the current sources' noise, because ngspice
+has no periodic noise analysis.
 
 Model and code density
 ----------------------
@@ -389,7 +484,7 @@ codes under the codes of the convert bench.
 
 The model also carries the memory of the previous interval as a term, taken from two block
 runs of the stretcher that follow the control's timing after a 10.05 and a 19.95 ns
-conversion: -2.21, -2.54 and -2.45 ps per ns at tt_27C_1v80, ss_n40C_1v62 and
+conversion: -2.21, -1.57 and -2.45 ps per ns at tt_27C_1v80, ss_n40C_1v62 and
 ff_125C_1v98. Beside the fitted stretch factor the model bench prints the one from the
 core's DC currents with its named corrections, so the gap between them is shown:
 
@@ -411,7 +506,7 @@ core's DC currents with its named corrections, so the gap between them is shown:
      - -0.027 %
    * - charge sharing at switching
      - -0.449 %
-     - -1.262 %
+     - -1.258 %
      - -0.306 %
    * - sink settling
      - +0.689 %
@@ -423,7 +518,7 @@ core's DC currents with its named corrections, so the gap between them is shown:
      - +0.045 %
    * - fitted model stretch factor
      - 40.098
-     - 39.837
+     - 39.838
      - 40.214
    * - transistors, two-point run
      - 40.112
@@ -457,7 +552,9 @@ record is 0.0063 LSB (one sigma for each code).
      - -0.019 LSB
 
 These figures come from the density step of ``make density`` (``python3 -m model.density``)
-on the model bench's block runs of the CI run above. The largest DNL is about three times the record's bound for one code, and
+on the model bench's block runs of the CI run of commit 94dd93d, on the one-channel design,
+whose cells and model are those of each channel here, and ``make density`` has not been run
+since. The largest DNL is about three times the record's bound for one code, and
 the INL, a sum over codes, about four times. The record's own noise sets both, so the
 model's nonlinearity (an analog INL of a few ps, about 0.01 LSB) is not resolved by a
 record of this length.
@@ -465,16 +562,18 @@ record of this length.
 Curves
 ------
 
-The curves are drawn by doc/plots.py. The code, INL and DNL curves come from the sign-off
-run folder of the CI run above and from the density run named under Model and code density.
+The curves are drawn by doc/plots.py. The code and INL curves come from the sign-off run
+folder of the CI run above, and the DNL curve from the density run named under Model and
+code density, on the one-channel design of commit 94dd93d, whose model and cells are the
+same.
 The stretch factor and offset curve was drawn before the memory fix, from the CI run of
 commit c70917e and the crossed-corner runs of that design, and has not been drawn again.
 
 .. figure:: figures/code_vs_interval.png
 
-   Code against T at the three locked corners. Lines are the model, circles the convert
-   bench's four conversions. The first circle of each corner is the first conversion after
-   reset and its warm-up.
+   Code against T at the three locked corners. Lines are the model, circles channel A's
+   and squares channel B's three conversions in the convert bench. The first conversion of
+   each channel is the first after reset and its warm-up.
 
 .. figure:: figures/inl.png
 

@@ -1114,6 +1114,20 @@ comparators, and two instances of the channel control. Channel A converts the ri
 of SW and channel B the falling ones. The figures below come from ``signoff sim`` runs of
 single benches at the corner named, outside CI, unless a CI run is named.
 
+Crosstalk between the channels (make crosstalk)
+   Each channel has its own bias generator, and the generators share only the reference
+   diode's gate, as the plan asks, so no shared bias was tried. The crosstalk bench runs
+   channel B at T = 15 ns twice, alone and with one hit of channel A (T = 20 ns) from 20 ns
+   before B's first hit to B's READY, and reads both of B's conversions. The worst shifts
+   are -1.2 ps at tt_27C_1v80 (A 20 ns before B, B's first conversion, CI runs of 0891b64
+   and d243267), -3.5 ps at ss_n40C_1v62 (A 20 ns after B, B's second conversion) and
+   -4.0 ps at ff_125C_1v98 (A 10 ns after B, B's first conversion), the last two from
+   ``make crosstalk`` on 56be812, against 25 ps. Those runs swept 12 offsets (-20, -15, -10,
+   -5, 0, 5, 10, 20, 300, 610, 975 and 985 ns), and every other offset moved B by under
+   3.8 ps. A first sweep at tt_27C_1v80 that also had 50, 590, 700 and 960 ns gave at most
+   1.2 ps. To save CI time the bench now keeps eight of them (-20, -10, 0, 10, 20, 300, 610
+   and 985 ns), which hold the worst case of every corner.
+
 Supply bench counted every clock edge wrong with both controls on transistors
    The first two-channel supply run ended with no VALID in either conversion window, and
    a run that saved the control lines showed READY rising 1536 ns after the start instead
@@ -1122,7 +1136,9 @@ Supply bench counted every clock edge wrong with both controls on transistors
    two-channel logic bench in Icarus, so the logic was right. The bench now drives the
    clock from a clkbuf_16 on its own supply, as the controller's clock tree would, and the
    three windows read 365.8 uA (armed), 372.5 uA (short) and 350.9 uA (long) at
-   tt_27C_1v80. The charge of the clock net itself is drawn by the driver and is not in the
+   tt_27C_1v80. The windows now start at READY after the reset's warm-up, 100 ns earlier,
+   and the CI run of d243267 gives 363.4, 373.8 and 352.5 uA, against 192 uA for one
+   channel. The charge of the clock net itself is drawn by the driver and is not in the
    figure, as with one channel.
 
 A first-edge decode that took only a change of level missed hits after short pulses
@@ -1138,11 +1154,13 @@ Aperture of channel A at ss_n40C_1v62 (aperture_edges_a_after_0p05_ss_n40C_1v62)
    Each first-edge register samples SW itself, so its decision point is the clock tree's
    latency to the register less the latency of SW to its D pin, less the register's setup
    time. The flow builds a tree for SW, because SW clocks the hit flip-flops, and the
-   rising edge of SW runs through it faster than the falling one. Channel B's decision
-   comes out 0 to 10 ps after the clock edge at tt_27C_1v80 and ff_125C_1v98, and channel
-   A's 40 to 50 ps after it (``make aperture-sweep`` on the first routing). At
-   ss_n40C_1v62 the SW paths to the two D pins differ by about 170 ps against a window of
-   100 ps, so no common clock latency serves both channels there.
+   rising edge of SW runs through it faster than the falling one. ``make aperture-sweep``
+   on the routing that was kept (attempt 4 below) puts channel B's decision 0 to 10 ps after
+   the clock edge at tt_27C_1v80 and ff_125C_1v98, and channel A's 40 to 50 ps and 30 to
+   40 ps after it. At ss_n40C_1v62 channel A's lies beyond +60 ps and channel B's 20 to 50
+   ps before the edge, because the SW paths to the two D pins differ by about 160 ps
+   there (OpenSTA, ss_n40C_1v60), against a window of 100 ps, so no common clock latency
+   serves both channels.
 
    1. The routing as built: channel A takes a hit 0.05 ns after the edge at that edge at
       ss_n40C_1v62, and every other count is right at the three locked corners.
@@ -1179,3 +1197,28 @@ Offset between the channels of 0.4 to 1.35 LSB (channel_offset_*)
    The rows for tt and ss stay in signoff/pending. The offset is a fixed digital delay at
    each corner, so the dead-time loop can take it out with one calibration of each
    channel, and the drawn macro can match the two paths.
+
+Offset sigma of 17.7 ps on the two-channel netlist (row offset_mismatch)
+   The mismatch bench runs the one-channel stretcher with 30 fixed seeds. Channel B's bias
+   generator puts its devices into the netlist ahead of the core and the comparator, so
+   each seed now draws other values for the same devices, and the same bench gave 17.7 ps
+   where it gave 10.5 ps before (CI runs of 56be812 and 94dd93d). Nothing in channel A's
+   circuit changed, and the earlier figure was the one that the offset work of the
+   comparator had been tuned on, with these very draws. The row is met, with less than the
+   4 ps of margin that the plan keeps for the 13 % uncertainty of a 30-sample estimate.
+
+CI time of 30.8 to 34.7 minutes with the second channel
+   The two-channel supply decks run about 23 minutes each at full speed, because both
+   controls are on transistors, and ``signoff run`` starts them about 2.9 minutes in,
+   after the stretch bench of the first row. The first clean-clone run (56be812) took
+   30.8 minutes with the flow ahead of the sign-off. Running the flow inside its own
+   bench, and the aperture bench after the sign-off, gave 34.7 minutes (0891b64): the
+   aperture bench and the planted faults then followed the supply decks. With the aperture
+   bench inside the flow bench and the flow and model benches at a lower priority than the
+   supply decks, the run took 30.7 minutes (a4d1dac), and the supply decks 25.8 minutes,
+   slowed by the convert decks beside them. The convert bench now runs three switching
+   cycles (10, 50 and 90 % duty) instead of four, and the crosstalk bench eight offsets of
+   channel A instead of twelve, and the aperture bench inside the flow bench no longer
+   inherits the lower priority of the benches beside the sign-off. The clean-clone run of
+   d243267 took 24.5 minutes, with the supply decks 20.7 minutes from 2.0 minutes in, and
+   the planted faults 1.9 minutes after them.

@@ -57,7 +57,7 @@ def code_curve(run, out):
                       "o" if channel == "a" else "s", color=STYLE[corner], markersize=4, fillstyle="none")
     axis.set_xlabel("T (ns)")
     axis.set_ylabel("code")
-    axis.set_title("Code against T: model (lines), convert bench channel A (circles) and B (squares)", fontsize=9)
+    axis.set_title("Code against T: model (lines), convert bench (A circles, B squares)", fontsize=9)
     axis.legend(fontsize=7)
     save(fig, out / "code_vs_interval.png")
 
