@@ -350,8 +350,8 @@ no part in either. Findings 27 to 29 belong to the second channel.
      - The supply windows run as parallel decks, and the two-channel benches are timed on
        the first cut.
      - Covered: the two-channel supply bench runs its three windows as parallel decks
-       (benches/supply.py), about 23 minutes each on a loaded machine, and the CI time of the
-       clean-clone run is in the closing note of the change.
+       (benches/supply.py), 20.7 minutes each in the clean-clone run of d243267, which took
+       24.5 minutes in all (design notes, Second channel).
    * - 30
      - One warm-up may not reach 10 ps, since the second conversion after reset was still
        13 ps off on the old control.

@@ -46,6 +46,14 @@ def single_edge(times, what):
     return times[0]
 
 
+def trip_after_blank(time, trip_wave, trips, discharge_start, level, where):
+    """The first TRIP rise after the ignored discharge edges, failing on a TRIP still high there."""
+    blank_end = discharge_start + TRIP_BLANK
+    if np.interp(blank_end, time, trip_wave) > level:
+        raise MeasureError(f"TRIP is still high {TRIP_BLANK * 1e9:.0f} ns into the discharge {where}")
+    return measure.first_after(trips, blank_end, f"TRIP rise {where}")
+
+
 # Stretch and mismatch
 
 def stretch_runs(folder):
@@ -144,11 +152,8 @@ def conversions(waves, level, hits=None, source="hit_source", edge=1):
         }
         if trips is not None:
             discharge_start = measure.first_after(discharge_rise, end - 1e-9, "DISCHARGE rise")
-            blank_end = discharge_start + TRIP_BLANK
-            if np.interp(blank_end, time, waves["trip"]) > level:
-                raise MeasureError(f"TRIP is still high {TRIP_BLANK * 1e9:.0f} ns into the discharge "
-                                   f"after the hit at {hit * 1e9:.3f} ns")
-            record["stretched"] = measure.first_after(trips, blank_end, "TRIP rise") - end
+            record["stretched"] = trip_after_blank(time, waves["trip"], trips, discharge_start, level,
+                                                   f"after the hit at {hit * 1e9:.3f} ns") - end
         records.append(record)
     return records
 
@@ -387,11 +392,8 @@ def hit_conversions(path, level, count=None):
             raise MeasureError(f"the hit at {hit * 1e9:.3f} ns in {path.name} was not taken")
         end = measure.first_after(charge_fall, start, "CHARGE fall")
         discharge_start = measure.first_after(discharge_rise, start, "DISCHARGE rise")
-        blank_end = discharge_start + TRIP_BLANK
-        if np.interp(blank_end, time, waves["trip"]) > level:
-            raise MeasureError(f"TRIP is still high {TRIP_BLANK * 1e9:.0f} ns into the discharge "
-                               f"after the hit at {hit * 1e9:.3f} ns in {path.name}")
-        trip = measure.first_after(trips, blank_end, f"TRIP rise after the hit at {hit * 1e9:.3f} ns")
+        trip = trip_after_blank(time, waves["trip"], trips, discharge_start, level,
+                                f"after the hit at {hit * 1e9:.3f} ns in {path.name}")
         records.append({"hit": hit, "charge": end - start, "stretched": trip - end})
     return records
 
@@ -545,11 +547,8 @@ def charged_conversions(path, level, count):
     for start in rises[1:]:
         end = measure.first_after(falls, start, f"CHARGE fall in {path.name}")
         discharge_start = measure.first_after(discharge_rise, end - 1e-9, f"DISCHARGE rise in {path.name}")
-        blank_end = discharge_start + TRIP_BLANK
-        if np.interp(blank_end, time, waves["trip"]) > level:
-            raise MeasureError(f"TRIP is still high {TRIP_BLANK * 1e9:.0f} ns into the discharge "
-                               f"at {discharge_start * 1e9:.1f} ns in {path.name}")
-        trip = measure.first_after(trips, blank_end, f"TRIP rise in {path.name}")
+        trip = trip_after_blank(time, waves["trip"], trips, discharge_start, level,
+                                f"at {discharge_start * 1e9:.1f} ns in {path.name}")
         records.append({"hit": start, "charge": end - start, "stretched": trip - end})
     return records
 

@@ -98,3 +98,14 @@ def test_channel_events_keep_the_control_timing():
     assert times[("charge", 0)] == [75.0, 1115.0]
     assert times[("az_inv", 0)] == [50.0, 75.0 + 970.0, 1115.0 + 970.0]
     assert times[("discharge", 0)] == [75.0 + 630.0, 1115.0 + 630.0]
+
+
+def test_crosstalk_with_trip_still_high_into_the_discharge_fails(run):
+    write_run(run, "alone")
+    write_run(run, "ap10")
+    path = run / "crosstalk_ap10.txt"
+    data = np.loadtxt(path)
+    data[:, 5] = VDD
+    np.savetxt(path, data)
+    with pytest.raises(MeasureError, match="TRIP is still high"):
+        benchpost.crosstalk(run, {"ap10": 10.0}, 2)
