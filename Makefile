@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/gavrel_clock_gate.sv rtl/gavrel_control.sv rtl/gavrel_control_cosim.sv
 PINGPONG_RTL := rtl/gavrel_clock_gate.sv rtl/gavrel_control.sv rtl/gavrel_pingpong.sv rtl/gavrel_pingpong_cosim.sv
 
-.PHONY: all build convert test pytest checks signoff flow routed-control front-end aperture aperture-sweep hold memory crosstalk density recovery plots tables corners layout layout-caps offset-budget clean
+.PHONY: all build convert test pytest checks signoff flow routed-control front-end aperture aperture-sweep hold memory crosstalk density recovery startup plots tables corners layout layout-caps offset-budget clean
 
 all: convert
 
@@ -126,6 +126,14 @@ recovery-%: build layout
 
 recovery:
 	$(MAKE) --no-print-directory -j3 --output-sync=target -k $(addprefix recovery-,$(LOCKED_CORNERS))
+
+# the macro held in reset from a 100 ns supply ramp: time until the bias settles, one corner
+# a target
+startup-%: layout
+	$(SIGNOFF) sim signoff/gavrel.toml startup --corner $* --out build/startup/$*
+
+startup:
+	$(MAKE) --no-print-directory -j3 --output-sync=target -k $(addprefix startup-,$(LOCKED_CORNERS))
 
 # datasheet curves from the sign-off run, `make corners` and `make density`
 plots:

@@ -296,10 +296,11 @@ wrdata comparator.txt v(az_inv) v(ramp0) v(trip0) v(ramp1) v(trip1)
 
 
 def jitter_deck(env, folder):
+    """The jitter bench on this corner's cells, with the stretcher drive that it includes."""
     body = without_includes(ROOT / "benches/jitter.sp").split("\n", 1)[1]
     body = re.sub(r"(?im)^\.param\s+vdd\s*=.*$", "", body)
-    return (f"Gavrel model bench: jitter terms from .noise\n.include {env['SIGNOFF_HEADER']}\n"
-            f".include {env['SIGNOFF_NETLIST']}\n" + body)
+    return (deck_head("Gavrel model bench: jitter terms from .noise", env, folder)
+            + without_includes(ROOT / "benches/stretcher_drive.spice") + body)
 
 
 # Figures from the block runs

@@ -45,8 +45,9 @@ Pins
      - 100 MHz controller clock, rising edges count
    * - RST_N
      - input
-     - asynchronous reset, active low, after which each channel auto-zeroes for eight
-       cycles and runs one warm-up conversion before READY
+     - asynchronous reset, active low, released at least 60 us after VDD and IREF reach
+       their levels (Timing), after which each channel auto-zeroes for eight cycles and
+       runs one warm-up conversion before READY
    * - REFRESH
      - input
      - runs the warm-up conversion again on every channel that is armed, synchronous to CLK
@@ -98,7 +99,9 @@ After reset and after an accepted REFRESH, READY waits for one warm-up conversio
 an internal 15 ns charge, from a falling clock edge to the second rising edge after it,
 then the discharge to the trip and the auto-zero to count 97, 990 ns in all. The warm-up
 sets no VALID and leaves CODE and OVERFLOW as they were, and hits are ignored until READY.
-READY rises at the 107th rising clock edge after the reset is released.
+READY rises at the 107th rising clock edge after the reset is released, once the bias has
+settled after power-up (Timing). A reset released earlier times the warm-up out, delays
+READY and gives codes of 127 with OVERFLOW until the bias has settled.
 
 REFRESH is read by each channel only while its READY is high, so a refresh while one
 channel converts restarts the auto-zero of the other alone, and the converting channel
@@ -137,6 +140,11 @@ Timing
    * - hit to READY
      - T + 970 ns, 991 ns at most
      - convert bench, three locked corners
+   * - VDD and IREF at their levels to the release of RST_N, supply ramp of 100 ns
+     - at least 60 us
+     - ``make startup``: the macro held in reset from the ramp with no initial condition,
+       its bias within 2 mV of its operating point 55.3, 54.9 and 56.8 us after the ramp
+       at tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98 (VBNC last)
    * - reset released to READY
      - 107 clock periods
      - logic bench, case warmup_reset
@@ -409,11 +417,11 @@ and the other rows on one channel, whose cells both channels share.
      - model and extracted core
    * - Jitter, an estimate from .noise (stretch row)
      - 25 ps
-     - 19.0 ps
-     - 16.3 ps
-     - 22.4 ps
+     - 20.9 ps
+     - 17.0 ps
+     - 26.3 ps, missed
      - jitter
-     - schematic
+     - noise circuits on the schematic, ramp slope from the extracted core
    * - Control bench failures, one and two channels
      - 0
      - 0
@@ -447,8 +455,10 @@ The flow's slacks come from ``.ci/run`` on a clean clone of commit c086fd2 (81.7
 on 8 cores), which ended SIGNOFF PASS on ``signoff/core.toml`` and SIGNOFF OPEN on
 ``signoff/gavrel.toml``, the supply row standing in ``signoff/pending``. The other figures
 come from the clean-clone run of d243267 with an empty HOME (24.5 minutes on 8 cores), whose
-analog circuits and control function are unchanged. Every other row is met, the jitter
-estimate at every corner too. The core row is judged in
+analog circuits and control function are unchanged. The jitter figures come from the
+jitter bench of this commit at the three locked corners (``signoff sim signoff/gavrel.toml
+jitter``, outside CI). Every other row is met but the jitter estimate at ff_125C_1v98,
+26.3 ps against 25 ps, a stretch row that is printed and gates nothing. The core row is judged in
 ``signoff/core.toml``. The flow's slacks are the worst over its slow (ss_n40C_1v60) and
 fast (ff_n40C_1v95) Liberty corners in one run. The autozero bench gives a preamplifier
 gain of 4.18, 3.53 and 4.62. The convert bench runs SW at 1 MHz for three cycles of 10, 50
@@ -477,7 +487,12 @@ both channels convert at tt_27C_1v80, against 246 uA with the flow's stock tree 
 gating (runs of the control alone outside CI, design notes, Supply current). The jitter row is a stretch row, printed and
 gating nothing. Its estimate adds the comparator's noise at the trip point with the held
 auto-zero sample, the coupling node's kT/C and the current sources' noise, because ngspice
-has no periodic noise analysis.
+has no periodic noise analysis. The bench refers the comparator's noise and the kT/C to
+input time with the ramp's own fall at the trip times the stretch factor, both from
+conversions of 10 and 20 ns of the stretcher with the extracted core at each corner: one ps
+of input is 13.1, 14.2 and 12.1 uV of ramp at tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98,
+against the nominal 15 uV of 60 uA into 4 pF. The sources' noise charge is referred with
+the 40 units' own current, 59.7, 58.5 and 60.5 uA.
 
 Model and code density
 ----------------------

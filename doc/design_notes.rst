@@ -304,8 +304,10 @@ Jitter estimate of 27.5 ps at ff_125C_1v98 (row jitter)
    pole, and 10 pF would put the time constant above 200 ns at ff_125C_1v98. The bias
    holds 8 pF (63.1 um square, 4000 um2 of MIM). Attempt 4 gives up 1.6 ps at ff against
    attempt 3 and keeps 2.6 ps of margin to the row. At power-up the VREF source's 5 uA
-   takes about 1.2 us to charge the 8 pF, against 0.14 us for 1 pF. No bench covers this,
-   because every bench starts from the operating point.
+   takes about 1.2 us to charge the 8 pF, against 0.14 us for 1 pF. ``make startup`` runs
+   the macro from a 100 ns supply ramp: VREF is within 2 mV of its operating point 1.8 to
+   2.2 us after the ramp, and VBNC, the last of the bias, 54.9 to 56.8 us after it
+   (datasheet, Timing).
 
    The kept design (attempt 4) against the design before attempt 1:
 

@@ -478,3 +478,9 @@ then, to drop the 10 ns rule of finding 24.
      - blocks a row
      - Routed control in the bench; clock gates and small clock buffers.
      - Covered: supply bench; 413.0 uA best, in ``signoff/pending``.
+   * - R13
+     - No wait from power-up to RST_N in the datasheet; jitter noise referred with the
+       nominal 4 pF.
+     - misleads a user
+     - A 60 us wait; the ramp's own slope at each corner.
+     - Covered: ``make startup``; jitter bench (26.3 ps at ff_125C_1v98).

@@ -620,7 +620,51 @@ def supply_current(folder):
     return {"current_ua": measure.worst(list(means.values()), "max")}
 
 
-BENCHES = {"stretch": stretch, "mismatch": mismatch, "convert": convert,
+# Start-up
+
+STARTUP_NETS = [f"{net}_{channel}" for channel in CHANNEL_EDGES for net in ("vbp", "vbpc", "vbnc", "vbt", "vref")]
+# A bias net counts as settled once it stays this close to its operating point.
+SETTLED_V = 2e-3
+
+
+def startup(folder):
+    """Time from the end of the supply ramp until every bias net stays within 2 mV of its
+    operating point at the full supply, in us, the worst net giving the figure.
+
+    startup_op.txt holds the operating point of each net in STARTUP_NETS and startup.txt
+    the transient from zero, with VDD first. A net still outside the band at the end of
+    the run has not settled, and the bench fails.
+    """
+    path = folder / "startup_op.txt"
+    if not path.is_file():
+        raise MeasureError(f"no {path.name} in {folder}")
+    try:
+        operating = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path.name} is not a numeric wrdata file: {error}") from None
+    if operating.shape != (1, 2 * len(STARTUP_NETS)) or not np.all(np.isfinite(operating)):
+        raise MeasureError(f"{path.name} does not hold one value for each of {len(STARTUP_NETS)} nets")
+    operating = dict(zip(STARTUP_NETS, operating[0, 1::2]))
+    waves = measure.read_waveform(folder / "startup.txt", ["vdd", *STARTUP_NETS])
+    time = waves["time"]
+    ramp_end = measure.first_after(measure.crossings(time, waves["vdd"], 0.999 * supply(), 1), 0.0,
+                                   "VDD at its level")
+    figures = {}
+    for net in STARTUP_NETS:
+        outside = np.abs(waves[net] - operating[net]) > SETTLED_V
+        if outside[-1]:
+            raise MeasureError(f"{net.upper()} ends {(waves[net][-1] - operating[net]) * 1e3:+.1f} mV from its "
+                               f"operating point {operating[net]:.4f} V at {time[-1] * 1e6:.0f} us")
+        last = np.flatnonzero(outside)
+        settled = time[last[-1] + 1] if len(last) else time[0]
+        figures[f"{net}_settle_us"] = max(settled - ramp_end, 0.0) * 1e6
+        print(f"{net.upper()}: operating point {operating[net]:.4f} V, within {SETTLED_V * 1e3:.0f} mV "
+              f"from {figures[f'{net}_settle_us']:.1f} us after the ramp")
+    figures["settle_us"] = max(figures.values())
+    return figures
+
+
+BENCHES = {"startup": startup, "stretch": stretch, "mismatch": mismatch, "convert": convert,
            "recovery": recovery, "aperture": aperture, "aperture_sweep": aperture_sweep, "hold": hold}
 
 

@@ -27,7 +27,8 @@ each corner, its view and the run that made it, the timing, the two channels, th
 memory, the code density and the curves. In short, from the clean-clone run of `.ci/run`
 on commit d243267, where `signoff run` ended SIGNOFF PASS on both configurations; the
 supply and flow rows from the clean-clone run of c086fd2, which ended SIGNOFF OPEN on
-`signoff/gavrel.toml` with the supply row in `signoff/pending`. The
+`signoff/gavrel.toml` with the supply row in `signoff/pending`; the jitter row from the
+jitter bench of this commit at the three locked corners (`signoff sim`, outside CI). The
 whole-circuit rows are judged on the two-channel circuit, the worse channel giving the figure.
 
 | Row | Limit | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | View |
@@ -42,11 +43,11 @@ whole-circuit rows are judged on the two-channel circuit, the worse channel givi
 | Control bench failures | 0 | 0 | | | RTL in Icarus |
 | Worst setup and hold slack, 5 % derate | 0 ns | 2.61 and 0.091 ns over the flow's own ss_n40C_1v60 and ff_n40C_1v95 Liberty corners | | | routed |
 | Routing, slew, capacitance and fanout violations | 0 | 0 | | | routed |
-| Jitter estimate from .noise (stretch row, gates nothing) | 25 ps | 19.0 ps | 16.3 ps | 22.4 ps | schematic |
+| Jitter estimate from .noise (stretch row, gates nothing) | 25 ps | 20.9 ps | 17.0 ps | 26.3 ps, missed | noise circuits on the schematic, ramp slope from the extracted core |
 
 Channel B's conversions move by at most 1.2 ps for a hit of channel A anywhere from
-20 ns before B's hit to B's READY (crosstalk bench, tt_27C_1v80). Four items stand in
-`signoff/pending`, each after three recorded attempts. The supply current misses: with the
+20 ns before B's hit to B's READY (crosstalk bench, tt_27C_1v80). Five items stand in
+`signoff/pending`, the first four each after three recorded attempts. The supply current misses: with the
 control as the flow routes it, its own clock tree and wires counted, the macro drew 516.8 uA
 on the flow's stock clock tree and 413.0 uA with the clock gates and small clock buffers of
 today's control on an earlier tree (design notes, Supply current). A 15 ns conversion after
@@ -56,7 +57,10 @@ deciding 50 to 60 ps after the edge at tt and ff (aperture bench in CI, and `mak
 outside CI on the routing of c086fd2). And the routed charge
 paths leave channel B's charge interval 1.02 LSB (tt), 2.84 LSB (ss) and 0.48 LSB (ff)
 shorter than channel A's, against the 0.25 LSB aim, a fixed offset that the dead-time loop
-can calibrate out.
+can calibrate out. And the jitter estimate, a stretch row that gates nothing, is 26.3 ps
+at ff_125C_1v98 against 25 ps (jitter bench): the bench refers the comparator's noise with
+the ramp's own slope at each corner, and there one ps of input is 12.1 uV of ramp, against
+the nominal 15 uV. No attempt at it has been made yet.
 
 ## Tools
 
@@ -87,6 +91,7 @@ stay in as listed misses.
 | `make hold` | a hit after the 9.4 us hold limit while armed, with and without a refresh, at ff_125C_1v98, failing past half an LSB unless the case is a listed miss |
 | `make density` | the model bench at the three locked corners, then code-density DNL and INL of the model over 10^6 seeded random hits each, every hit following the one before through the memory term, into build/density |
 | `make memory` | a 15 ns conversion after reset, after 10.05 and 19.95 ns and after a refresh, against one after another 15 ns, at the three locked corners side by side, into build/memory, failing on a shift over 10 ps unless the case is a listed miss |
+| `make startup` | the macro held in reset from a 100 ns ramp of VDD and IREF with no initial condition, at the three locked corners, printing when each bias net settles within 2 mV of its operating point, into build/startup; RST_N is released at least 60 us after the ramp (datasheet, Timing) |
 | `make recovery` | a conversion with no trip, a hit 1 us later that must be ignored, and the hits 2 us and 3 us after it, at the three locked corners, into build/recovery |
 | `make plots` | the datasheet curves in `doc/figures`, from the last `signoff run`, `make corners` and `make density` |
 | `make layout-caps` | prints the extracted capacitance of the charge nets, after `signoff extract signoff/core.toml gavrel_core` |
@@ -102,7 +107,7 @@ routed the control.
 The sign-off's flow and model benches, and the memory, crosstalk and hold benches beside
 it, run at a lower priority, so that the supply decks keep their cores. Benches
 that hold no row (the bias, core and comparator blocks of `signoff/gavrel.toml`, and the
-aperture, crosstalk, hold, memory and recovery benches) are skipped by `signoff run`. The
+aperture, crosstalk, hold, memory, recovery and startup benches) are skipped by `signoff run`. The
 block benches are run by hand while designing, as `signoff sim signoff/gavrel.toml
 comparator --corner tt_27C_1v80`, and the others by their make targets. The core bench
 holds the row of `signoff/core.toml`.
