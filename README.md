@@ -27,8 +27,8 @@ each corner, its view and the run that made it, the timing, the two channels, th
 memory, the code density and the curves. In short, from the clean-clone run of `.ci/run`
 on commit d243267, where `signoff run` ended SIGNOFF PASS on both configurations; the
 supply and flow rows from the clean-clone run of c086fd2, which ended SIGNOFF OPEN on
-`signoff/gavrel.toml` with the supply row in `signoff/pending`; the jitter row from the
-jitter bench of this commit at the three locked corners (`signoff sim`, outside CI). The
+`signoff/gavrel.toml` with the supply row in `signoff/pending`; the jitter row from the clean-clone run of 8430791, which ended
+the same way. The
 whole-circuit rows are judged on the two-channel circuit, the worse channel giving the figure.
 
 | Row | Limit | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | View |
@@ -100,9 +100,9 @@ stay in as listed misses.
 | `make tables` | regenerates the gm/ID tables in `sizing/tables` |
 
 `.ci/run` installs the Python packages into `build/venv` and calls `make test`, which took
-81.7 minutes on 8 cores on a clean clone of c086fd2, far over the 30 minutes that CI aims
-at. The supply bench's three window decks are the longest part, about 65 minutes each with
-the routed control on transistors, and they start about 12 minutes in, once the flow has
+71.9 minutes on 8 cores on a clean clone of 8430791, far over the 30 minutes that CI aims
+at. The supply bench's three window decks are the longest part, 56 to 60 minutes each with
+the routed control on transistors, and they start about 10 minutes in, once the flow has
 routed the control.
 The sign-off's flow and model benches, and the memory, crosstalk and hold benches beside
 it, run at a lower priority, so that the supply decks keep their cores. Benches
