@@ -478,9 +478,9 @@ routed capacitance, each from reset through the warm-up: both channels armed, an
 converting, channel B's hit 90 or 100 ns after channel A's, at T = 10.05 ns and 19.95 ns. The controller drives the clk port from a kit buf_4 on
 its own supply, and the control's clock tree, from that port to its flip-flops and clock
 gates, draws from VDD. The row is not met and stands in ``signoff/pending``: the best
-figure is 413.0 uA, from a run outside CI on an earlier tree, and the CI run gave none,
-because its first conversion window's hit falls in channel A's aperture miss (design
-notes, Supply current). The control clocks its sequence
+figure is 413.0 uA, from a run outside CI on an earlier tree, and the CI runs gave none:
+at the bench's relative tolerance of 3e-3 its first conversion window held no VALID_A
+(design notes, Supply current). The control clocks its sequence
 registers only at the edges where they move and stops its counter while armed, and its
 tree is built from small clock buffers, so the control alone draws about 116 uA while
 both channels convert at tt_27C_1v80, against 246 uA with the flow's stock tree and no

@@ -1270,9 +1270,11 @@ Supply current of 516.8 uA once the routed control was counted (row supply_curre
    hours. The bench now runs at a relative tolerance of 3e-3 instead of 1e-3: on the
    control alone from reset (0.03 to 0.1 us) the looser tolerance took a third less time
    and read the mean current 2.4 % higher (148.4 against 144.9 uA). The clean-clone CI run
-   of c086fd2 (3e-3, the tree kept) gave no figure: the short window's hit, 0.05 ns after a
-   clock edge, falls in channel A's aperture miss on the kept tree, and the window held no
-   rising edge of VALID_A, so the bench failed as it must. Its armed window averaged
+   of c086fd2 (3e-3, the tree kept) gave no figure, nor did that of 8430791: the short
+   window, whose hit comes 0.05 ns after a clock edge, held no rising edge of VALID_A, so
+   the bench failed as it must. Whether the hit's place near channel A's decision point or
+   the tolerance loses the conversion has not been run apart here; issue 25 reports a
+   channel A warm-up that never ends at 3e-3. Its armed window averaged
    367.0 uA, against 346.4 uA at 1e-3 on the tree of attempt 3; the tree and the tolerance
    changed together. The windows' hit times and the bench's speed against its accuracy are
    still open.
