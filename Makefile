@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/gavrel_clock_gate.sv rtl/gavrel_control.sv rtl/gavrel_control_cosim.sv
 PINGPONG_RTL := rtl/gavrel_clock_gate.sv rtl/gavrel_control.sv rtl/gavrel_pingpong.sv rtl/gavrel_pingpong_cosim.sv
 
-.PHONY: all build convert test pytest checks signoff flow routed-control front-end aperture aperture-sweep hold memory crosstalk density recovery startup plots tables corners layout layout-caps offset-budget clean
+.PHONY: all build convert test pytest checks signoff flow routed-control front-end aperture aperture-sweep hold memory crosstalk density recovery startup supply-reltol plots tables corners layout layout-caps offset-budget clean
 
 all: convert
 
@@ -134,6 +134,10 @@ startup-%: layout
 
 startup:
 	$(MAKE) --no-print-directory -j3 --output-sync=target -k $(addprefix startup-,$(LOCKED_CORNERS))
+
+# the supply bench's windows at a relative tolerance of 3e-4 against its own 1e-3, tt_27C_1v80
+supply-reltol: build layout routed-control
+	$(SIGNOFF) sim signoff/gavrel.toml supply_reltol --corner tt_27C_1v80 --out build/supply_reltol
 
 # datasheet curves from the sign-off run, `make corners` and `make density`
 plots:

@@ -1,11 +1,11 @@
 * Supply bench drive: the two-channel macro and its routed control; the deck gives sw_source
 
-* A mean current over microseconds does not need the tight tolerance of the timing benches,
-* and KLU suits the few thousand devices of the control. With the routed control a deck took
-* 102 minutes at a relative tolerance of 1e-3. At 3e-3 the control alone ran a third faster
-* and read its mean current over 100 ns from reset 2.4 % higher, about 3.5 uA (design notes,
+* KLU suits the few thousand devices of the control. At a relative tolerance of 1e-3 both
+* channels convert in every window; at 3e-3 channel A gave no VALID in either conversion
+* window (clean-clone CI run of 9191bf0). make
+* supply-reltol runs the windows at 3e-4 to show how far the figure moves (design notes,
 * Supply current).
-.options klu reltol=3e-3
+.options klu reltol=1e-3
 
 * The IP's own supply, with the 10 uA reference drawn from it
 vvdd vdd 0 {vdd}

@@ -111,3 +111,37 @@ def test_control_cells_are_read_from_the_netlist(tmp_path):
     assert supply_bench.control_cells(path) == ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__nand2_1"]
     with pytest.raises(supply_bench.DeckError, match="no routed control"):
         supply_bench.control_cells(tmp_path / "missing.spice")
+
+
+def test_window_hits_lie_clear_of_the_clock_edges():
+    """Each hit crosses at least 0.4 ns from an edge of the bench clock, so that neither
+    channel's first-edge decision point (0 to 60 ps after the edge) is near it."""
+    for edges_ns, kind, _ in supply_bench.WINDOWS.values():
+        if kind != "conversion":
+            continue
+        for hit in edges_ns:
+            phase = (hit - supply_bench.CLOCK_FIRST_EDGE_NS) % supply_bench.CLOCK_PERIOD_NS
+            assert min(phase, supply_bench.CLOCK_PERIOD_NS - phase) >= 0.4
+
+
+def test_clock_edge_matches_the_drive():
+    text = (Path(__file__).parent.parent / "benches" / "supply_drive.spice").read_text()
+    assert "vclock clock_source 0 pulse(0 {vdd} 5n 200p 200p 4.8n 10n)" in text
+    assert supply_bench.CLOCK_FIRST_EDGE_NS == 5.0 + 0.2 / 2
+    assert supply_bench.CLOCK_PERIOD_NS == 10.0
+
+
+def test_reltol_replaces_the_drive_tolerance():
+    body = (Path(__file__).parent.parent / "benches" / "supply_drive.spice").read_text()
+    assert ".options klu reltol=1e-3" in body
+    assert supply_bench.with_reltol(body, None) == body
+    tight = supply_bench.with_reltol(body, "3e-4")
+    assert ".options klu reltol=3e-4" in tight and "reltol=1e-3" not in tight
+    with pytest.raises(supply_bench.DeckError, match="on 0 .options lines"):
+        supply_bench.with_reltol("* no options\n", "3e-4")
+
+
+@pytest.mark.parametrize("value", ["0", "2", "tight"])
+def test_reltol_argument_outside_zero_to_one_is_refused(value):
+    with pytest.raises(SystemExit):
+        supply_bench.main(["--reltol", value])
