@@ -396,7 +396,7 @@ and the other rows on one channel, whose cells both channels share.
      - extracted cores
    * - Supply current of both channels, largest 1 us mean
      - 400 uA
-     - not met, 413.0 uA best outside CI
+     - 396.3 uA
      -
      -
      - supply
@@ -453,7 +453,10 @@ and the other rows on one channel, whose cells both channels share.
 
 The flow's slacks come from ``.ci/run`` on a clean clone of commit c086fd2 (81.7 minutes
 on 8 cores), which ended SIGNOFF PASS on ``signoff/core.toml`` and SIGNOFF OPEN on
-``signoff/gavrel.toml``, the supply row standing in ``signoff/pending``. The other figures
+``signoff/gavrel.toml``. The supply figure comes from the clean-clone run of bf1f764
+(98.6 minutes on 8 cores), which ended SIGNOFF PASS on ``signoff/core.toml``; its one
+failed item on ``signoff/gavrel.toml`` was the supply row, met, still standing in
+``signoff/pending``, which signoff asks to be removed. The other figures
 come from the clean-clone run of d243267 with an empty HOME (24.5 minutes on 8 cores), whose
 analog circuits and control function are unchanged. The jitter figures come from the
 clean-clone run of 8430791 (71.9 minutes on 8 cores), which ended the same way on both
@@ -474,13 +477,13 @@ work had been tuned on those draws, to 17.7 ps, which is met with less margin th
 
 The supply bench runs three 1 us windows of the two-channel macro with the control as the
 flow routed it, every cell on the kit's transistor netlist and every net loaded with its
-routed capacitance, each from reset through the warm-up: both channels armed, and both
-converting, channel B's hit 90 or 100 ns after channel A's, at T = 10.05 ns and 19.95 ns. The controller drives the clk port from a kit buf_4 on
-its own supply, and the control's clock tree, from that port to its flip-flops and clock
-gates, draws from VDD. The row is not met and stands in ``signoff/pending``: the best
-figure is 413.0 uA, from a run outside CI on an earlier tree, and the CI runs gave none:
-at the bench's relative tolerance of 3e-3 its first conversion window held no VALID_A
-(design notes, Supply current). The control clocks its sequence
+routed capacitance, each from reset through the warm-up, at a relative tolerance of 1e-3:
+both channels armed, and both converting, channel B's hit 90 or 100 ns after channel A's,
+at T = 10.5 ns and 19.5 ns, each hit 0.5 ns from a clock edge. The controller drives the
+clk port from a kit buf_4 on its own supply, and the control's clock tree, from that port
+to its flip-flops and clock gates, draws from VDD. The windows' means are 328.3 uA armed,
+396.3 uA at T = 10.5 ns and 377.1 uA at T = 19.5 ns (clean-clone run of bf1f764): the row
+is met with 0.9 % to spare (design notes, Supply current). The control clocks its sequence
 registers only at the edges where they move and stops its counter while armed, and its
 tree is built from small clock buffers, so the control alone draws about 116 uA while
 both channels convert at tt_27C_1v80, against 246 uA with the flow's stock tree and no

@@ -1232,7 +1232,17 @@ The supply bench (benches/supply.py) runs the two-channel macro with the control
 flow routed, every cell on the kit's transistor netlist and every net loaded with its total
 routed capacitance from the SPEF (flow/routed_to_spice.py). The clock enters at the
 control's clk port from a kit buf_4 on the bench's own supply, as the flow's constraints
-drive it, so the control's own clock tree draws from the macro's VDD.
+drive it, so the control's own clock tree draws from the macro's VDD. The decks run at a
+relative tolerance of 1e-3. Each hit crosses 0.5 ns from an edge of the bench's clock
+source, clear of both channels' first-edge decision points, 0 to 60 ps after the edge at
+tt_27C_1v80 (``make aperture-sweep``): the short window's hits 0.5 ns before an edge
+(T = 10.5 ns on both channels), the long window's 0.5 ns after one (T = 19.5 ns).
+
+In the clean-clone CI run of bf1f764 both channels gave VALID in both conversion windows,
+and the windows averaged 328.3 uA armed, 396.3 uA at T = 10.5 ns and 377.1 uA at
+T = 19.5 ns, so the row is met with 3.7 uA (0.9 %) to spare.
+``make supply-reltol`` runs the same three decks at a relative tolerance of 3e-4, to show
+how far the figure moves with the tolerance.
 
 Supply current of 516.8 uA once the routed control was counted (row supply_current)
    The bench used to simulate the control as Yosys had mapped it, with no clock tree, no
@@ -1263,33 +1273,44 @@ Supply current of 516.8 uA once the routed control was counted (row supply_curre
       supply bench gave 413.0 uA in the short window, 412.9 uA in the long one and
       346.4 uA armed, on the tree of attempt 2 (``signoff sim`` at tt_27C_1v80, decks of
       102 minutes). The control alone draws 116.4 uA (tree 48.8, flip-flops 49.1, logic
-      18.5) on the tree kept below, which no longer matches the gated branches' latency.
-      The CI run of c086fd2 gave no figure on that tree (below).
+      18.5) on the tree kept below, which no longer matches the gated branches' latency,
+      and on that tree the supply bench gives 396.3 uA, which meets the row (above).
 
-   The supply decks of attempt 3 ran 102 minutes each, which would have put CI near two
-   hours. The bench now runs at a relative tolerance of 3e-3 instead of 1e-3: on the
-   control alone from reset (0.03 to 0.1 us) the looser tolerance took a third less time
-   and read the mean current 2.4 % higher (148.4 against 144.9 uA). The clean-clone CI run
-   of c086fd2 (3e-3, the tree kept) gave no figure, nor did that of 8430791: the short
-   window, whose hit comes 0.05 ns after a clock edge, held no rising edge of VALID_A, so
-   the bench failed as it must. Whether the hit's place near channel A's decision point or
-   the tolerance loses the conversion has not been run apart here; issue 25 reports a
-   channel A warm-up that never ends at 3e-3. Its armed window averaged
-   367.0 uA, against 346.4 uA at 1e-3 on the tree of attempt 3; the tree and the tolerance
-   changed together. The windows' hit times and the bench's speed against its accuracy are
-   still open.
-
-   The row stays in signoff/pending with its best figure. The conversion windows draw
-   about 67 uA more than the armed one, where both gates are closed. What is left to try:
-   one clock buffer for each gated net instead of the flow's root and two leaves (twelve
-   clkbuf_4 in all), the trip synchroniser under the sequence gate, and the analog
-   currents, which the plan put at about 200 uA a channel.
+   The conversion windows draw about 68 uA more than the armed one, where both gates are
+   closed. More margin could come from one clock buffer for each gated net instead of the
+   flow's root and two leaves (twelve clkbuf_4 in all), the trip synchroniser under the
+   sequence gate, and the analog currents, which the plan put at about 200 uA a channel.
 
    Gating keeps the function. At every edge of every logic bench run, a $fatal in
    rtl/gavrel_control.sv stops the run if a sequence register or the counter would change
    while its gate is closed; the trip synchroniser and trip_enabled hold stale values while
    armed by design, and are read only from the fourth counted edge. Every logic, reset and
    two-channel bench passes unchanged.
+
+No supply figure in CI at a relative tolerance of 3e-3 (row supply_current)
+   The supply decks of attempt 3 above ran 102 minutes each at a relative tolerance of
+   1e-3, which would have put CI near two hours, so the bench went to 3e-3: on the control
+   alone from reset (0.03 to 0.1 us) that took a third less time and read the mean current
+   2.4 % higher (148.4 against 144.9 uA). The clean-clone CI runs of c086fd2, 8430791 and
+   9191bf0 then gave no figure. In that of 9191bf0 channel B gave VALID in both conversion
+   windows and channel A in neither, so the bench failed, as it must, and its armed
+   window, with no hit at all, averaged 367.0 uA. Issue 25 reports that at 3e-3 channel A's
+   warm-up does not end (its discharge starts at 106 ns and never ends, and TRIP_A falls
+   at 207 ns and never rises, so neither the trip nor the time-out closes it), with the
+   hits 0.5 ns from the clock edges too, and that both channels convert at 1e-3 and 3e-4.
+   Those waveforms at 3e-3 were not rerun here.
+
+   Cause: the tolerance, too loose for the routed control on transistors. The armed
+   window has no hit, and its deck, the circuit and the control are the same in both runs,
+   yet it reads 328.3 uA at 1e-3 (clean-clone run of bf1f764) against 367.0 uA at 3e-3
+   (that of 9191bf0): no hit's place can explain those 38.7 uA.
+
+   Fix: the decks run at 1e-3 again, and each window's hits cross 0.5 ns from a clock
+   edge, clear of both channels' decision points. In the clean-clone run of bf1f764 both
+   channels converted in both windows, the decks ran 68 minutes (armed) and 85 minutes
+   (conversion windows) from about 10 minutes in, and CI took 98.6 minutes in all. That
+   run failed on one item only: the supply row, met, still stood in signoff/pending, and
+   signoff asks for such a row to be removed.
 
 First-edge decision of channel A 50 to 60 ps after the edge on the new tree
    On the low-power tree channel A's first-edge register sees the clock 87 ps after SW

@@ -49,7 +49,7 @@ First review
      - incomplete figure
      - Supply bench runs the routed control on the kit's transistor cells, with its clock
        tree and wire capacitance, the clock entering at its clk port.
-     - Covered: supply bench. The row misses and stands in ``signoff/pending`` (R12).
+     - Covered: supply bench, 396.3 uA at most (clean-clone run of bf1f764, R12).
    * - 5
      - Jitter estimate missed the held sample, the coupling node's kT/C and source noise,
        and .noise cannot sit at the trip point with switches.
@@ -151,8 +151,8 @@ Second review
      - The supply row was read at T = 19.95 ns only, where the comparator spends least time
        at its trip point and draws least.
      - blocks supply row
-     - The supply bench takes the mean over three 1 us windows (armed, T = 10.05 ns and
-       T = 19.95 ns) and reports the largest.
+     - The supply bench takes the mean over three 1 us windows (armed, T = 10.5 ns and
+       T = 19.5 ns) and reports the largest.
      - Covered: supply bench.
 
 Third review: the first cut and the layout plan
@@ -477,10 +477,17 @@ then, to drop the 10 ns rule of finding 24.
        drew 516.8 uA.
      - blocks a row
      - Routed control in the bench; clock gates and small clock buffers.
-     - Covered: supply bench; 413.0 uA best, in ``signoff/pending``.
+     - Covered: supply bench; 396.3 uA in the T = 10.5 ns window (clean-clone run of
+       bf1f764).
    * - R13
      - No wait from power-up to RST_N in the datasheet; jitter noise referred with the
        nominal 4 pF.
      - misleads a user
      - A 60 us wait; the ramp's own slope at each corner.
      - Covered: ``make startup``; jitter bench (26.3 ps at ff_125C_1v98).
+   * - R14
+     - At a relative tolerance of 3e-3 the supply decks lost channel A's conversions, so CI
+       gave no supply figure.
+     - blocks a row
+     - Tolerance 1e-3; hits 0.5 ns from clock edges.
+     - Covered: supply bench; ``make supply-reltol`` at 3e-4.

@@ -26,9 +26,10 @@ The datasheet, `doc/datasheet.rst`, holds every row of the specification with it
 each corner, its view and the run that made it, the timing, the two channels, the conversion
 memory, the code density and the curves. In short, from the clean-clone run of `.ci/run`
 on commit d243267, where `signoff run` ended SIGNOFF PASS on both configurations; the
-supply and flow rows from the clean-clone run of c086fd2, which ended SIGNOFF OPEN on
-`signoff/gavrel.toml` with the supply row in `signoff/pending`; the jitter row from the clean-clone run of 8430791, which ended
-the same way. The
+flow rows from the clean-clone run of c086fd2, and the jitter row from that of 8430791,
+which ended SIGNOFF OPEN on `signoff/gavrel.toml`; the supply row from the clean-clone run
+of bf1f764, whose one failed item on `signoff/gavrel.toml` was that row still standing in
+`signoff/pending` though met, which signoff asks to be removed. The
 whole-circuit rows are judged on the two-channel circuit, the worse channel giving the figure.
 
 | Row | Limit | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | View |
@@ -38,7 +39,7 @@ whole-circuit rows are judged on the two-channel circuit, the worse channel givi
 | Offset sigma after auto-zero | 20 ps | 17.7 ps | | | extracted core |
 | Code span error, two channels | 2 LSB | 0.4 LSB | 0.6 LSB | 0.4 LSB | extracted cores |
 | Hit to VALID / READY, two channels | 900 / 1000 ns | 851 / 991 ns | 851 / 991 ns | 851 / 991 ns | extracted cores |
-| Supply current, two channels | 400 uA | not met: 413.0 uA best, outside CI | | | extracted cores, routed control |
+| Supply current, two channels | 400 uA | 396.3 uA | | | extracted cores, routed control |
 | Model stretch factor against transistors | 0.5 % | 0.036 % | 0.17 % | 0.056 % | model |
 | Control bench failures | 0 | 0 | | | RTL in Icarus |
 | Worst setup and hold slack, 5 % derate | 0 ns | 2.61 and 0.091 ns over the flow's own ss_n40C_1v60 and ff_n40C_1v95 Liberty corners | | | routed |
@@ -46,11 +47,12 @@ whole-circuit rows are judged on the two-channel circuit, the worse channel givi
 | Jitter estimate from .noise (stretch row, gates nothing) | 25 ps | 20.9 ps | 17.0 ps | 26.3 ps, missed | noise circuits on the schematic, ramp slope from the extracted core |
 
 Channel B's conversions move by at most 1.2 ps for a hit of channel A anywhere from
-20 ns before B's hit to B's READY (crosstalk bench, tt_27C_1v80). Five items stand in
-`signoff/pending`, the first four each after three recorded attempts. The supply current misses: with the
-control as the flow routes it, its own clock tree and wires counted, the macro drew 516.8 uA
-on the flow's stock clock tree and 413.0 uA with the clock gates and small clock buffers of
-today's control on an earlier tree (design notes, Supply current). A 15 ns conversion after
+20 ns before B's hit to B's READY (crosstalk bench, tt_27C_1v80). Four items stand in
+`signoff/pending`, the first three each after three recorded attempts. The supply row no
+longer stands there: with the control as the flow routes it, its clock gates, small clock
+buffers and wires counted, the macro draws 396.3 uA at most, in the window of two 10.5 ns
+conversions, 0.9 % under the limit (supply bench at a relative tolerance of 1e-3, design
+notes, Supply current). A 15 ns conversion after
 a 19.95 ns one reads 10.3 to 15.8 ps low against the 10 ps aim (memory bench). Channel A
 takes a rising SW edge 0.05 ns after a clock edge at that edge at every locked corner,
 deciding 50 to 60 ps after the edge at tt and ff (aperture bench in CI, and `make aperture-sweep`
@@ -92,7 +94,7 @@ stay in as listed misses.
 | `make density` | the model bench at the three locked corners, then code-density DNL and INL of the model over 10^6 seeded random hits each, every hit following the one before through the memory term, into build/density |
 | `make memory` | a 15 ns conversion after reset, after 10.05 and 19.95 ns and after a refresh, against one after another 15 ns, at the three locked corners side by side, into build/memory, failing on a shift over 10 ps unless the case is a listed miss |
 | `make startup` | the macro held in reset from a 100 ns ramp of VDD and IREF with no initial condition, at the three locked corners, printing when each bias net settles within 2 mV of its operating point, into build/startup; RST_N is released at least 60 us after the ramp (datasheet, Timing) |
-| `make supply-reltol` | the supply bench's three windows at tt_27C_1v80 at a relative tolerance of 3e-4 instead of the bench's 1e-3, into build/supply_reltol, printing the supply figure to set beside the sign-off's |
+| `make supply-reltol` | the supply bench's three windows at tt_27C_1v80 at a relative tolerance of 3e-4 instead of the bench's 1e-3, into build/supply_reltol, printing the supply figure to set beside the sign-off's; three decks of about 4 GB of memory each |
 | `make recovery` | a conversion with no trip, a hit 1 us later that must be ignored, and the hits 2 us and 3 us after it, at the three locked corners, into build/recovery |
 | `make plots` | the datasheet curves in `doc/figures`, from the last `signoff run`, `make corners` and `make density` |
 | `make layout-caps` | prints the extracted capacitance of the charge nets, after `signoff extract signoff/core.toml gavrel_core` |
@@ -101,10 +103,11 @@ stay in as listed misses.
 | `make tables` | regenerates the gm/ID tables in `sizing/tables` |
 
 `.ci/run` installs the Python packages into `build/venv` and calls `make test`, which took
-71.9 minutes on 8 cores on a clean clone of 8430791, far over the 30 minutes that CI aims
-at. The supply bench's three window decks are the longest part, 56 to 60 minutes each with
-the routed control on transistors, and they start about 10 minutes in, once the flow has
-routed the control.
+98.6 minutes on 8 cores on a clean clone of bf1f764, with up to three decks of `make supply-reltol`
+beside it at the lowest priority, far over the 30 minutes that CI aims at. The supply
+bench's three window decks are the longest part, 68 minutes (armed) and 85 minutes (both
+conversion windows) with the routed control on transistors at a relative tolerance of
+1e-3, and they start about 10 minutes in, once the flow has routed the control.
 The sign-off's flow and model benches, and the memory, crosstalk and hold benches beside
 it, run at a lower priority, so that the supply decks keep their cores. Benches
 that hold no row (the bias, core and comparator blocks of `signoff/gavrel.toml`, and the
