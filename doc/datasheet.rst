@@ -459,8 +459,8 @@ failed item on ``signoff/gavrel.toml`` was the supply row, met, still standing i
 ``signoff/pending``, which signoff asks to be removed. The other figures
 come from the clean-clone run of d243267 with an empty HOME (24.5 minutes on 8 cores), whose
 analog circuits and control function are unchanged. The jitter figures come from the
-clean-clone run of 8430791 (71.9 minutes on 8 cores), which ended the same way on both
-configurations. Every other row is met but the jitter estimate at ff_125C_1v98,
+clean-clone run of 8430791 (71.9 minutes on 8 cores), which ended as that of c086fd2 did
+on both configurations. Every other row is met but the jitter estimate at ff_125C_1v98,
 26.3 ps against 25 ps, a stretch row that is printed and gates nothing. The core row is judged in
 ``signoff/core.toml``. The flow's slacks are the worst over its slow (ss_n40C_1v60) and
 fast (ff_n40C_1v95) Liberty corners in one run. The autozero bench gives a preamplifier

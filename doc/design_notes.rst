@@ -1242,7 +1242,7 @@ In the clean-clone CI run of bf1f764 both channels gave VALID in both conversion
 and the windows averaged 328.3 uA armed, 396.3 uA at T = 10.5 ns and 377.1 uA at
 T = 19.5 ns, so the row is met with 3.7 uA (0.9 %) to spare.
 ``make supply-reltol`` runs the same three decks at a relative tolerance of 3e-4, to show
-how far the figure moves with the tolerance.
+how far the figure moves with the tolerance (below).
 
 Supply current of 516.8 uA once the routed control was counted (row supply_current)
    The bench used to simulate the control as Yosys had mapped it, with no clock tree, no
@@ -1311,6 +1311,16 @@ No supply figure in CI at a relative tolerance of 3e-3 (row supply_current)
    (conversion windows) from about 10 minutes in, and CI took 98.6 minutes in all. That
    run failed on one item only: the supply row, met, still stood in signoff/pending, and
    signoff asks for such a row to be removed.
+
+   At 3e-4 both channels converted in both windows, and the windows averaged 328.0 uA
+   armed, 395.5 uA at T = 10.5 ns and 375.6 uA at T = 19.5 ns. The figure moves by
+   0.8 uA, a fifth of the 3.7 uA to spare, and the long window by 1.5 uA; there channel
+   B's VALID came one clock period later at 3e-4 (2026.2 against 2016.2 ns), one count
+   more. These are the decks that ``make supply-reltol`` wrote at tt_27C_1v80, outside CI.
+   That run was killed for memory beside the CI run of bf1f764, since each deck holds
+   about 4 GB. The decks were then run by hand in its folder, each about two hours, beside
+   that CI run and paused while the CI run of d362b4c needed the memory, and were judged
+   by the bench's own post (gavrel.benchpost.supply_current).
 
 First-edge decision of channel A 50 to 60 ps after the edge on the new tree
    On the low-power tree channel A's first-edge register sees the clock 87 ps after SW

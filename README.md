@@ -94,7 +94,7 @@ stay in as listed misses.
 | `make density` | the model bench at the three locked corners, then code-density DNL and INL of the model over 10^6 seeded random hits each, every hit following the one before through the memory term, into build/density |
 | `make memory` | a 15 ns conversion after reset, after 10.05 and 19.95 ns and after a refresh, against one after another 15 ns, at the three locked corners side by side, into build/memory, failing on a shift over 10 ps unless the case is a listed miss |
 | `make startup` | the macro held in reset from a 100 ns ramp of VDD and IREF with no initial condition, at the three locked corners, printing when each bias net settles within 2 mV of its operating point, into build/startup; RST_N is released at least 60 us after the ramp (datasheet, Timing) |
-| `make supply-reltol` | the supply bench's three windows at tt_27C_1v80 at a relative tolerance of 3e-4 instead of the bench's 1e-3, into build/supply_reltol, printing the supply figure to set beside the sign-off's; three decks of about 4 GB of memory each |
+| `make supply-reltol` | the supply bench's three windows at tt_27C_1v80 at a relative tolerance of 3e-4 instead of the bench's 1e-3, into build/supply_reltol, printing the supply figure to set beside the sign-off's (design notes, Supply current); three decks of about 4 GB of memory each, about two hours |
 | `make recovery` | a conversion with no trip, a hit 1 us later that must be ignored, and the hits 2 us and 3 us after it, at the three locked corners, into build/recovery |
 | `make plots` | the datasheet curves in `doc/figures`, from the last `signoff run`, `make corners` and `make density` |
 | `make layout-caps` | prints the extracted capacitance of the charge nets, after `signoff extract signoff/core.toml gavrel_core` |
