@@ -453,10 +453,8 @@ and the other rows on one channel, whose cells both channels share.
 
 The flow's slacks come from ``.ci/run`` on a clean clone of commit c086fd2 (81.7 minutes
 on 8 cores), which ended SIGNOFF PASS on ``signoff/core.toml`` and SIGNOFF OPEN on
-``signoff/gavrel.toml``. The supply figure comes from the clean-clone run of bf1f764
-(98.6 minutes on 8 cores), which ended SIGNOFF PASS on ``signoff/core.toml``; its one
-failed item on ``signoff/gavrel.toml`` was the supply row, met, still standing in
-``signoff/pending``, which signoff asks to be removed. The other figures
+``signoff/gavrel.toml``. The supply figures come from the clean-clone run of d362b4c
+(83.7 minutes on 8 cores), which ended SIGNOFF PASS on both configurations. The other figures
 come from the clean-clone run of d243267 with an empty HOME (24.5 minutes on 8 cores), whose
 analog circuits and control function are unchanged. The jitter figures come from the
 clean-clone run of 8430791 (71.9 minutes on 8 cores), which ended as that of c086fd2 did
@@ -482,7 +480,7 @@ both channels armed, and both converting, channel B's hit 90 or 100 ns after cha
 at T = 10.5 ns and 19.5 ns, each hit 0.5 ns from a clock edge. The controller drives the
 clk port from a kit buf_4 on its own supply, and the control's clock tree, from that port
 to its flip-flops and clock gates, draws from VDD. The windows' means are 328.3 uA armed,
-396.3 uA at T = 10.5 ns and 377.1 uA at T = 19.5 ns (clean-clone run of bf1f764): the row
+396.3 uA at T = 10.5 ns and 377.1 uA at T = 19.5 ns (clean-clone run of d362b4c): the row
 is met with 0.9 % to spare (design notes, Supply current). The control clocks its sequence
 registers only at the edges where they move and stops its counter while armed, and its
 tree is built from small clock buffers, so the control alone draws about 116 uA while

@@ -1238,11 +1238,11 @@ source, clear of both channels' first-edge decision points, 0 to 60 ps after the
 tt_27C_1v80 (``make aperture-sweep``): the short window's hits 0.5 ns before an edge
 (T = 10.5 ns on both channels), the long window's 0.5 ns after one (T = 19.5 ns).
 
-In the clean-clone CI run of bf1f764 both channels gave VALID in both conversion windows,
-and the windows averaged 328.3 uA armed, 396.3 uA at T = 10.5 ns and 377.1 uA at
-T = 19.5 ns, so the row is met with 3.7 uA (0.9 %) to spare.
-``make supply-reltol`` runs the same three decks at a relative tolerance of 3e-4, to show
-how far the figure moves with the tolerance (below).
+In the clean-clone CI run of d362b4c, which ended SIGNOFF PASS on both configurations,
+both channels gave VALID in both conversion windows, and the windows averaged 328.3 uA
+armed, 396.3 uA at T = 10.5 ns and 377.1 uA at T = 19.5 ns, so the row is met with
+3.7 uA (0.9 %) to spare. ``make supply-reltol`` runs the same three decks at a relative
+tolerance of 3e-4, to show how far the figure moves with the tolerance (below).
 
 Supply current of 516.8 uA once the routed control was counted (row supply_current)
    The bench used to simulate the control as Yosys had mapped it, with no clock tree, no
@@ -1310,7 +1310,9 @@ No supply figure in CI at a relative tolerance of 3e-3 (row supply_current)
    channels converted in both windows, the decks ran 68 minutes (armed) and 85 minutes
    (conversion windows) from about 10 minutes in, and CI took 98.6 minutes in all. That
    run failed on one item only: the supply row, met, still stood in signoff/pending, and
-   signoff asks for such a row to be removed.
+   signoff asks for such a row to be removed. With the row out of the list, the
+   clean-clone run of d362b4c gave the same three means and SIGNOFF PASS on both
+   configurations in 83.7 minutes.
 
    At 3e-4 both channels converted in both windows, and the windows averaged 328.0 uA
    armed, 395.5 uA at T = 10.5 ns and 375.6 uA at T = 19.5 ns. The figure moves by

@@ -49,7 +49,7 @@ First review
      - incomplete figure
      - Supply bench runs the routed control on the kit's transistor cells, with its clock
        tree and wire capacitance, the clock entering at its clk port.
-     - Covered: supply bench, 396.3 uA at most (clean-clone run of bf1f764, R12).
+     - Covered: supply bench, 396.3 uA at most (clean-clone run of d362b4c, R12).
    * - 5
      - Jitter estimate missed the held sample, the coupling node's kT/C and source noise,
        and .noise cannot sit at the trip point with switches.
@@ -478,7 +478,7 @@ then, to drop the 10 ns rule of finding 24.
      - blocks a row
      - Routed control in the bench; clock gates and small clock buffers.
      - Covered: supply bench; 396.3 uA in the T = 10.5 ns window (clean-clone run of
-       bf1f764).
+       d362b4c).
    * - R13
      - No wait from power-up to RST_N in the datasheet; jitter noise referred with the
        nominal 4 pF.

@@ -28,8 +28,7 @@ memory, the code density and the curves. In short, from the clean-clone run of `
 on commit d243267, where `signoff run` ended SIGNOFF PASS on both configurations; the
 flow rows from the clean-clone run of c086fd2, and the jitter row from that of 8430791,
 which ended SIGNOFF OPEN on `signoff/gavrel.toml`; the supply row from the clean-clone run
-of bf1f764, whose one failed item on `signoff/gavrel.toml` was that row still standing in
-`signoff/pending` though met, which signoff asks to be removed. The
+of d362b4c, which ended SIGNOFF PASS on both configurations. The
 whole-circuit rows are judged on the two-channel circuit, the worse channel giving the figure.
 
 | Row | Limit | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | View |
@@ -103,11 +102,12 @@ stay in as listed misses.
 | `make tables` | regenerates the gm/ID tables in `sizing/tables` |
 
 `.ci/run` installs the Python packages into `build/venv` and calls `make test`, which took
-98.6 minutes on 8 cores on a clean clone of bf1f764, with up to three decks of `make supply-reltol`
-beside it at the lowest priority, far over the 30 minutes that CI aims at. The supply
-bench's three window decks are the longest part, 68 minutes (armed) and 85 minutes (both
-conversion windows) with the routed control on transistors at a relative tolerance of
-1e-3, and they start about 10 minutes in, once the flow has routed the control.
+83.7 minutes on 8 cores on a clean clone of d362b4c, with decks of `make supply-reltol`
+beside it at the lowest priority for its first 48 minutes, far over the 30 minutes that CI
+aims at. The supply bench's three window decks are the longest part, 57 minutes (armed)
+and 73 minutes (both conversion windows) with the routed control on transistors at a
+relative tolerance of 1e-3, and they start about 8 minutes in, once the flow has routed
+the control.
 The sign-off's flow and model benches, and the memory, crosstalk and hold benches beside
 it, run at a lower priority, so that the supply decks keep their cores. Benches
 that hold no row (the bias, core and comparator blocks of `signoff/gavrel.toml`, and the
