@@ -1,10 +1,9 @@
 * Supply bench drive: the two-channel macro and its routed control; the deck gives sw_source
 
 * KLU suits the few thousand devices of the control. At a relative tolerance of 1e-3 both
-* channels convert in every window; at 3e-3 channel A gave no VALID in either conversion
-* window (clean-clone CI run of 9191bf0). make
-* supply-reltol runs the windows at 3e-4 to show how far the figure moves (design notes,
-* Supply current).
+* channels convert in every window; at 3e-3 channel A converted in neither window (design notes,
+* Supply current). make supply-reltol runs the windows at 3e-4 to show how far the figure
+* moves.
 .options klu reltol=1e-3
 
 * The IP's own supply, with the 10 uA reference drawn from it

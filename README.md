@@ -50,8 +50,8 @@ Channel B's conversions move by at most 1.2 ps for a hit of channel A anywhere f
 `signoff/pending`, the first three each after three recorded attempts. The supply row no
 longer stands there: with the control as the flow routes it, its clock gates, small clock
 buffers and wires counted, the macro draws 396.3 uA at most, in the window of two 10.5 ns
-conversions, 0.9 % under the limit (supply bench at a relative tolerance of 1e-3, design
-notes, Supply current). A 15 ns conversion after
+conversions, 0.9 % under the limit (supply bench at a relative tolerance of 1e-3, in the
+clean-clone run of d362b4c; design notes, Supply current). A 15 ns conversion after
 a 19.95 ns one reads 10.3 to 15.8 ps low against the 10 ps aim (memory bench). Channel A
 takes a rising SW edge 0.05 ns after a clock edge at that edge at every locked corner,
 deciding 50 to 60 ps after the edge at tt and ff (aperture bench in CI, and `make aperture-sweep`
